@@ -1,0 +1,38 @@
+# Odepix: benches, tests and sign-off
+
+CONFIG  := signoff/odepix.toml
+CORNER  ?= tt
+BENCHES := chain pdh gain enc trim csa_stb pd_stb shaper_stb overload afterpulse powerup pd_tran
+PYTHON  ?= python3
+
+.PHONY: all setup main check rtl signoff $(BENCHES) clean
+
+all: rtl
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# Main job: the whole channel at the typical corner
+main: setup
+	$(MAKE) chain CORNER=tt
+
+# The project's own tests
+check: setup
+	$(PYTHON) -m pytest -q tests
+
+# RTL for the chain's d_cosim
+rtl: build/rtl/odepix_seq_cosim.vvp
+
+build/rtl/odepix_seq_cosim.vvp: rtl/odepix_seq.sv benches/odepix_seq_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s odepix_seq_cosim $^
+
+# One bench at one corner, for example: make chain CORNER=ss_hot
+$(BENCHES): rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,26 @@
+odepix chain: collected pulse, bipolar transient, strobes
+
+.param qfc_collected=20 qfc_bipolar=20 ctest_nominal=200f
+.param tp_rest={vdd/2}
+.param dv1={qfc_collected*1e-15/ctest_nominal} dv2={qfc_bipolar*1e-15/ctest_nominal}
+.param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
+.include benches/channel_rig.inc
+
+* SCHEDULE
+* Electrons into IN are a falling step on TP. The bipolar transient is the same
+* step taken back after 300 ns.
+vtp tp_source 0 pwl(0 {tp_rest} 3u {tp_rest} 3.005u {tp_rest-dv1}
++ 10.5u {tp_rest-dv1} 10.505u {tp_rest-dv1-dv2} 10.8u {tp_rest-dv1-dv2} 10.805u {tp_rest-dv1})
+vrstn rstn_source 0 pwl(0 0 1u 0 1.001u {vddd})
+vstrobe strobe_source 0 pwl(0 0 9.4u 0 9.401u {vddd} 9.5u {vddd} 9.501u 0
++ 17.4u 0 17.401u {vddd} 17.5u {vddd} 17.501u 0)
+
+.control
+save v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
++ v(strobe) v(rst_n) i(vdd) i(vddd) v(vdd) v(vddd)
+tran 10n 17.8u
+set wr_singlescale
+set wr_vecnames
+wrdata chain.dat v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn) v(strobe) v(rst_n) i(vdd) i(vddd) v(vdd) v(vddd)
+.endc
+.end

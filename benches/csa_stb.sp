@@ -1,0 +1,133 @@
+Charge amplifier and leakage-compensation loop stability
+
+* SUPPLIES AND BIAS LINES
+vsup vdd 0 {vdd}
+vcsa vddcsa 0 {vdd}
+inb vdd nb 5u
+xdnb nb nb 0 0 sg13_hv_nmos w=2u l=2u
+ipb pb 0 5u
+xdpb pb pb vdd vdd sg13_hv_pmos w=4u l=2u
+
+* PIXEL AND TEST INPUT
+cdet in 0 {cdet_pf*1p}
+ileak in 0 dc 1n
+vtp tpsource 0 0
+rtp tpsource tp 50
+
+* Stands in for the virtual ground of the first shaper stage until odepix_shaper is placed.
+epz pz 0 vref1 0 1
+
+xcsa vddcsa 0 in tp pz vref1 nb pb odepix_csa
+
+* LOOP INJECTION
+* Shunt currents at both ends of a series resistor in each loop. A pair of opposite currents
+* equals a voltage source in series with the resistor, a single one a shunt current source,
+* so two runs give Tian's voltage and current injections.
+icsa_a 0 xcsa.g dc 0 ac 0
+icsa_b 0 xcsa.fg dc 0 ac 0
+ilc_a 0 xcsa.ctl dc 0 ac 0
+ilc_b 0 xcsa.ctlg dc 0 ac 0
+
+* The high-gain leakage loop needs more Newton iterations and a start near its solution.
+.option itl1=1000
+.nodeset v(in)={vdd-0.66} v(xcsa.out)={vdd-0.66} v(xcsa.g)={vdd-1.42} v(xcsa.fg)={vdd-1.42} v(vref1)={vdd-1.42}
+.nodeset v(xcsa.srcf)={vdd-0.66} v(xcsa.vgf)={vdd-1.13} v(xcsa.srcz)={vdd-1.42} v(xcsa.vgz)={vdd-1.89}
+.nodeset v(xcsa.ctl)={vdd-0.6} v(xcsa.ctlg)={vdd-0.6} v(xcsa.lcs)={vdd-0.033} v(xcsa.lcm)={vdd-0.54}
+.nodeset v(xcsa.lcd)={vdd-0.45} v(xcsa.lctail)={vdd-1.47} v(xcsa.lcn)=0.53
+
+.control
+
+* OPERATING POINT AT 1 NA
+op
+let csa_ua = -i(vcsa)*1e6
+let mf_vds_mv = (v(xcsa.out)-v(in))*1000
+let mpz_vds_mv = (v(xcsa.g)-v(pz))*1000
+echo "csa_ua = $&csa_ua"
+echo "mf_vds_mv = $&mf_vds_mv"
+echo "mpz_vds_mv = $&mpz_vds_mv"
+
+* MF VDS OVER LEAKAGE
+* Both sweeps start from the converged point at 1 nA. The lowest point is 20 pA, because at
+* exactly zero the compensation current has no solution Newton can reach.
+dc ileak 1n 6n 0.25n
+let vds_abs = abs(v(xcsa.out)-v(in))*1000
+meas dc vds_high max vds_abs
+set vds_high_value = "$&vds_high"
+dc ileak 1n 20p -20p
+let vds_abs = abs(v(xcsa.out)-v(in))*1000
+meas dc vds_low max vds_abs
+let vds_high = $vds_high_value
+let mf_vds_max_mv = (vds_high+vds_low)/2+abs(vds_high-vds_low)/2
+echo "mf_vds_max_mv = $&mf_vds_max_mv"
+
+* CSA LOOP
+alter @icsa_a[acmag]=-1
+alter @icsa_b[acmag]=1
+ac dec 20 1k 1g
+set vplot = $curplot
+alter @icsa_a[acmag]=1
+alter @icsa_b[acmag]=0
+ac dec 20 1k 1g
+alter @icsa_a[acmag]=0
+let rb = real({$vplot}.xcsa.fg[0]-{$vplot}.xcsa.g[0])
+let tv = -{$vplot}.xcsa.g/({$vplot}.xcsa.g+rb)
+let iy = (xcsa.g-xcsa.fg)/rb
+let ti = -(iy-1)/iy
+let tl = (tv*ti-1)/(tv+ti+2)
+let tmag = mag(tl)
+let tph = 180/pi*cph(tl)
+meas ac csa_fc when tmag=1 fall=last
+meas ac csa_ph find tph at=csa_fc
+let pm_deg = 180+csa_ph
+echo "csa_fc_hz = $&csa_fc"
+echo "pm_deg = $&pm_deg"
+
+* LEAKAGE LOOP AT 1 NA
+alter @ilc_a[acmag]=-1
+alter @ilc_b[acmag]=1
+ac dec 20 0.01 100k
+set vplot = $curplot
+alter @ilc_a[acmag]=1
+alter @ilc_b[acmag]=0
+ac dec 20 0.01 100k
+let rb = real({$vplot}.xcsa.ctlg[0]-{$vplot}.xcsa.ctl[0])
+let tv = -{$vplot}.xcsa.ctl/({$vplot}.xcsa.ctl+rb)
+let iy = (xcsa.ctl-xcsa.ctlg)/rb
+let ti = -(iy-1)/iy
+let tl = (tv*ti-1)/(tv+ti+2)
+let tmag = mag(tl)
+let tph = 180/pi*cph(tl)
+meas ac lc1_fc when tmag=1 fall=last
+meas ac lc1_ph find tph at=lc1_fc
+let lc1_pm = 180+lc1_ph
+echo "lc1_fc_hz = $&lc1_fc"
+echo "lc1_pm_deg = $&lc1_pm"
+set lc1_pm_value = "$&lc1_pm"
+
+* LEAKAGE LOOP AT 5 NA
+alter ileak dc=5n
+alter @ilc_a[acmag]=-1
+alter @ilc_b[acmag]=1
+ac dec 20 0.01 100k
+set vplot = $curplot
+alter @ilc_a[acmag]=1
+alter @ilc_b[acmag]=0
+ac dec 20 0.01 100k
+let rb = real({$vplot}.xcsa.ctlg[0]-{$vplot}.xcsa.ctl[0])
+let tv = -{$vplot}.xcsa.ctl/({$vplot}.xcsa.ctl+rb)
+let iy = (xcsa.ctl-xcsa.ctlg)/rb
+let ti = -(iy-1)/iy
+let tl = (tv*ti-1)/(tv+ti+2)
+let tmag = mag(tl)
+let tph = 180/pi*cph(tl)
+meas ac lc5_fc when tmag=1 fall=last
+meas ac lc5_ph find tph at=lc5_fc
+let lc5_pm = 180+lc5_ph
+echo "lc5_fc_hz = $&lc5_fc"
+echo "lc5_pm_deg = $&lc5_pm"
+let lc1_pm = $lc1_pm_value
+let lc_pm_deg = (lc1_pm+lc5_pm)/2-abs(lc1_pm-lc5_pm)/2
+echo "lc_pm_deg = $&lc_pm_deg"
+.endc
+
+.end

@@ -1,0 +1,24 @@
+odepix overload: 500 fC collected, then a 20 fC pulse
+
+.param ctest_nominal=200f tp_rest={vdd/2}
+.param dv_overload={500e-15/ctest_nominal} dv_probe={20e-15/ctest_nominal}
+.param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
+.include benches/channel_analog.inc
+
+* SCHEDULE
+* The 500 fC step needs 2.5 V on 200 fF, so TP starts high.
+vtp tp_source 0 pwl(0 {vdd-0.2} 2u {vdd-0.2} 2.005u {vdd-0.2-dv_overload}
++ 42u {vdd-0.2-dv_overload} 42.005u {vdd-0.2-dv_overload-dv_probe})
+vph2p ph2p 0 0
+vrstp rstp 0 {vddd}
+vph2n ph2n 0 0
+vrstn rstn 0 {vddd}
+
+.control
+save v(tp_source) i(vsense) v(xchan.out) v(vbl)
+tran 20n 46u
+set wr_singlescale
+set wr_vecnames
+wrdata overload.dat v(tp_source) i(vsense) v(xchan.out) v(vbl)
+.endc
+.end

@@ -1,0 +1,22 @@
+odepix pdh: one event through the whole channel
+
+.param ctest_nominal=200f tp_rest={vdd/2}
+.param dv={pol*qfc*1e-15/ctest_nominal}
+.param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
+.include benches/channel_rig.inc
+
+* SCHEDULE
+* Electrons into IN (pol 1) are a falling step on TP.
+vtp tp_source 0 pwl(0 {tp_rest} 2u {tp_rest} 2.005u {tp_rest-dv})
+vrstn rstn_source 0 pwl(0 0 1u 0 1.001u {vddd})
+vstrobe strobe_source 0 0
+
+.control
+save v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
++ v(strobe) v(rst_n) i(vdd) i(vddd) v(vdd) v(vddd)
+tran 10n 8.6u
+set wr_singlescale
+set wr_vecnames
+wrdata pdh.dat v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn) v(strobe) v(rst_n) i(vdd) i(vddd) v(vdd) v(vddd)
+.endc
+.end

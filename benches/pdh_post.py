@@ -1,0 +1,38 @@
+"""Figures of the pdh bench: held amplitude error and flag delay of one event."""
+
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from odepix_meas.chain import analyse_chain  # noqa: E402
+from odepix_meas.wave import MeasureError, read_wrdata  # noqa: E402
+
+IDLE = (1.5e-6, 1.95e-6)
+
+
+def main():
+    polarity = int(float(os.environ["SIGNOFF_POL"]))
+    wave = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pdh.dat"))
+    vddd = float(wave["v(vddd)"][0])
+    result = analyse_chain(wave, [[polarity]], vddd / 2, IDLE)
+    event = result.events[0]
+    lobe = event.lobes[0]
+    print(f"charge_fc = {abs(event.charge) * 1e15:.4f}")
+    print(f"peak_mv = {lobe.peak * 1e3:.3f}")
+    print(f"false_flags = {result.false_flags}")
+    if lobe.flag_time is None:
+        raise MeasureError("the flag never rose")
+    print(f"held_mv = {lobe.held * 1e3:.3f}")
+    print(f"hold_err_mv = {lobe.hold_error * 1e3:.3f}")
+    print(f"hold_err_rel = {lobe.hold_error_relative:.4f}")
+    print(f"flag_delay_ns = {lobe.flag_delay * 1e9:.1f}")
+    print(f"gain_mv_fc = {lobe.held / abs(event.charge) * 1e-18:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"pdh_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,22 @@
+odepix power-up: supplies ramped from zero, no operating point
+
+.param ctest_nominal=200f tp_rest={vdd/2}
+.param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
+.include benches/channel_analog.inc
+
+vtp tp_source 0 {tp_rest}
+vph2p ph2p 0 0
+vrstp rstp 0 {vddd}
+vph2n ph2n 0 0
+vrstn rstn 0 {vddd}
+
+.control
+save v(xchan.out) v(vbl) v(in) v(xchan.vref1)
+alterparam supply_start = 0
+reset
+tran 1u 20m uic
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.dat v(xchan.out) v(vbl) v(in) v(xchan.vref1)
+.endc
+.end

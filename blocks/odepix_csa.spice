@@ -1,0 +1,177 @@
+* VREF1 is filtered by a picoampere transconductor into 10 pF rather than a pseudo-resistor.
+* Two small series rhigh resistors (follower gate, compensation control line) are added as the
+* loop-break points of the csa_stb testbench.
+.subckt odepix_csa vdd vss in tp pz vref1 nb pb
+
+* INPUT DEVICE AND FOLDED CASCODE
+xm1 fold in vdd vdd sg13_hv_pmos w=480u l=0.4u ng=24          ; 0.5 pF of gate for Cdet/3, gm about 3.3 mS at 250 uA
+xmsink fold nb vss vss sg13_hv_nmos w=116u l=2u ng=8            ; 58 nb units, 290 uA
+xmcn g vcn fold vss sg13_hv_nmos w=20u l=0.5u ng=2              ; 40 uA, wide for a high fold-node pole
+xmcp g vcp loadp vdd sg13_hv_pmos w=16u l=0.5u ng=2
+xmload loadp pb vdd vdd sg13_hv_pmos w=32u l=2u ng=2            ; 8 pb units, 40 uA
+cw_fold fold vss 10f                                            ; wire estimate
+cw_g g vss 10f                                                  ; wire estimate
+
+* cascode gate bias
+xmbp vcn pb vdd vdd sg13_hv_pmos w=4u l=2u
+xmbn vcn vcn vss vss sg13_hv_nmos w=1u l=4u                     ; sets fold near 0.5 V
+xmbp2 vcp vcp vdd vdd sg13_hv_pmos w=1u l=2u                    ; leaves about 0.4 V on the load source
+xmbn2 vcp nb vss vss sg13_hv_nmos w=2u l=2u
+
+* FOLLOWER
+* The series gate resistor is also the loop-gain break point of the csa_stb testbench.
+xrg g fg vss rhigh w=0.5u l=1u
+xmfo vss fg out out sg13_hv_pmos w=40u l=0.5u ng=4              ; low Vsg keeps G above the cascode at ss_cold
+xmfs out pb vdd vdd sg13_hv_pmos w=32u l=2u ng=2                ; 40 uA
+cw_out out vss 10f                                              ; wire estimate
+
+* FEEDBACK, TEST AND POLE-ZERO CAPACITORS
+* One 100 fF cmim unit throughout: Cf 3, Ctest 2, C1 60.
+xcf1 out in cap_cmim w=8.165u l=8.165u
+xcf2 out in cap_cmim w=8.165u l=8.165u
+xcf3 out in cap_cmim w=8.165u l=8.165u
+xct1 tp in cap_cmim w=8.165u l=8.165u
+xct2 tp in cap_cmim w=8.165u l=8.165u
+xc1_1 g pz cap_cmim w=8.165u l=8.165u
+xc1_2 g pz cap_cmim w=8.165u l=8.165u
+xc1_3 g pz cap_cmim w=8.165u l=8.165u
+xc1_4 g pz cap_cmim w=8.165u l=8.165u
+xc1_5 g pz cap_cmim w=8.165u l=8.165u
+xc1_6 g pz cap_cmim w=8.165u l=8.165u
+xc1_7 g pz cap_cmim w=8.165u l=8.165u
+xc1_8 g pz cap_cmim w=8.165u l=8.165u
+xc1_9 g pz cap_cmim w=8.165u l=8.165u
+xc1_10 g pz cap_cmim w=8.165u l=8.165u
+xc1_11 g pz cap_cmim w=8.165u l=8.165u
+xc1_12 g pz cap_cmim w=8.165u l=8.165u
+xc1_13 g pz cap_cmim w=8.165u l=8.165u
+xc1_14 g pz cap_cmim w=8.165u l=8.165u
+xc1_15 g pz cap_cmim w=8.165u l=8.165u
+xc1_16 g pz cap_cmim w=8.165u l=8.165u
+xc1_17 g pz cap_cmim w=8.165u l=8.165u
+xc1_18 g pz cap_cmim w=8.165u l=8.165u
+xc1_19 g pz cap_cmim w=8.165u l=8.165u
+xc1_20 g pz cap_cmim w=8.165u l=8.165u
+xc1_21 g pz cap_cmim w=8.165u l=8.165u
+xc1_22 g pz cap_cmim w=8.165u l=8.165u
+xc1_23 g pz cap_cmim w=8.165u l=8.165u
+xc1_24 g pz cap_cmim w=8.165u l=8.165u
+xc1_25 g pz cap_cmim w=8.165u l=8.165u
+xc1_26 g pz cap_cmim w=8.165u l=8.165u
+xc1_27 g pz cap_cmim w=8.165u l=8.165u
+xc1_28 g pz cap_cmim w=8.165u l=8.165u
+xc1_29 g pz cap_cmim w=8.165u l=8.165u
+xc1_30 g pz cap_cmim w=8.165u l=8.165u
+xc1_31 g pz cap_cmim w=8.165u l=8.165u
+xc1_32 g pz cap_cmim w=8.165u l=8.165u
+xc1_33 g pz cap_cmim w=8.165u l=8.165u
+xc1_34 g pz cap_cmim w=8.165u l=8.165u
+xc1_35 g pz cap_cmim w=8.165u l=8.165u
+xc1_36 g pz cap_cmim w=8.165u l=8.165u
+xc1_37 g pz cap_cmim w=8.165u l=8.165u
+xc1_38 g pz cap_cmim w=8.165u l=8.165u
+xc1_39 g pz cap_cmim w=8.165u l=8.165u
+xc1_40 g pz cap_cmim w=8.165u l=8.165u
+xc1_41 g pz cap_cmim w=8.165u l=8.165u
+xc1_42 g pz cap_cmim w=8.165u l=8.165u
+xc1_43 g pz cap_cmim w=8.165u l=8.165u
+xc1_44 g pz cap_cmim w=8.165u l=8.165u
+xc1_45 g pz cap_cmim w=8.165u l=8.165u
+xc1_46 g pz cap_cmim w=8.165u l=8.165u
+xc1_47 g pz cap_cmim w=8.165u l=8.165u
+xc1_48 g pz cap_cmim w=8.165u l=8.165u
+xc1_49 g pz cap_cmim w=8.165u l=8.165u
+xc1_50 g pz cap_cmim w=8.165u l=8.165u
+xc1_51 g pz cap_cmim w=8.165u l=8.165u
+xc1_52 g pz cap_cmim w=8.165u l=8.165u
+xc1_53 g pz cap_cmim w=8.165u l=8.165u
+xc1_54 g pz cap_cmim w=8.165u l=8.165u
+xc1_55 g pz cap_cmim w=8.165u l=8.165u
+xc1_56 g pz cap_cmim w=8.165u l=8.165u
+xc1_57 g pz cap_cmim w=8.165u l=8.165u
+xc1_58 g pz cap_cmim w=8.165u l=8.165u
+xc1_59 g pz cap_cmim w=8.165u l=8.165u
+xc1_60 g pz cap_cmim w=8.165u l=8.165u
+cw_in in vss 5f                                                 ; wire estimate
+
+* FEEDBACK MOS AND POLE-ZERO COPIES
+xmf out vgf in in sg13_hv_pmos w=1u l=10u                       ; weak inversion, about 55 pA forward current
+xmpz1 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz2 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz3 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz4 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz5 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz6 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz7 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz8 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz9 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz10 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz11 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz12 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz13 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz14 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz15 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz16 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz17 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz18 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz19 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz20 g vgz pz pz sg13_hv_pmos w=1u l=10u
+
+* GATE REPLICAS
+* Each buffer copies its reference (IN for Mf, VREF1 for Mpz) onto the source of a diode
+* replica, so that the gate sits a fixed Vsg below the fixed end of its device.
+xmrf vgf vgf srcf srcf sg13_hv_pmos w=40u l=10u ng=4            ; 40 x Mf
+xmrfs vgf nn vss vss sg13_hv_nmos w=1u l=5u
+xmbf1 bufd in tailf vss sg13_hv_nmos w=4u l=2u
+xmbf2 srcf srcf tailf vss sg13_hv_nmos w=4u l=2u
+xmbf3 bufd bufd vdd vdd sg13_hv_pmos w=2u l=4u
+xmbf4 srcf bufd vdd vdd sg13_hv_pmos w=2u l=4u
+xmbf5 tailf nb vss vss sg13_hv_nmos w=1u l=10u                  ; about 0.5 uA
+
+xmrz vgz vgz srcz srcz sg13_hv_pmos w=40u l=10u ng=4
+xmrzs vgz nn vss vss sg13_hv_nmos w=1u l=5u
+xmbz1 bufzd vref1 tailz vss sg13_hv_nmos w=4u l=2u
+xmbz2 srcz srcz tailz vss sg13_hv_nmos w=4u l=2u
+xmbz3 bufzd bufzd vdd vdd sg13_hv_pmos w=2u l=4u
+xmbz4 srcz bufzd vdd vdd sg13_hv_pmos w=2u l=4u
+xmbz5 tailz nb vss vss sg13_hv_nmos w=1u l=10u
+
+* NANOAMPERE AND PICOAMPERE LADDER
+xmladder nn pb vdd vdd sg13_hv_pmos w=0.5u l=20u                    ; about 60 nA
+xmnn nn nn vss vss sg13_hv_nmos w=20u l=2u ng=2
+xmlp pp nn vss vss sg13_hv_nmos w=0.5u l=20u
+xmpp pp pp vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+
+* LEAKAGE COMPENSATION
+xms1 ctl out lctail vss sg13_hv_nmos w=2u l=10u
+xms2 lcd in lctail vss sg13_hv_nmos w=2u l=10u                  ; small gate on IN
+xms3 lcd lcd vdd vdd sg13_hv_pmos w=2u l=10u
+xms4 ctl lcd vdd vdd sg13_hv_pmos w=2u l=10u
+xms5 lctail nn vss vss sg13_hv_nmos w=0.5u l=30u                ; about 0.13 nA, sets the loop crossover
+xcint1 ctl vdd cap_cmim w=57.7u l=57.7u                         ; 10 pF integrator
+xcint2 ctl vdd cap_cmim w=57.7u l=57.7u
+* The series resistor is the loop-gain break point of the csa_stb testbench.
+xrb ctl ctlg vss rhigh w=0.5u l=2u
+xrdeg vdd lcs vss rhigh w=0.5u l=138u                           ; 400 kOhm, gain independent of current
+xmt lcn ctlg lcs vdd sg13_hv_pmos w=10u l=1u
+xmln lcn lcn vss vss sg13_hv_nmos w=4u l=2u
+xmln2 lcm lcn vss vss sg13_hv_nmos w=4u l=2u
+xmlb lcm lcm vdd vdd sg13_hv_pmos w=100u l=4u ng=10
+xmlo in lcm vdd vdd sg13_hv_pmos w=1u l=4u                      ; 1/100 of the control current into IN
+
+* VREF1 FILTER
+* The subthreshold OTA has a picoampere tail, so VREF1 follows G with a time constant near
+* 0.7 s and a pulse on G can move it only by tail current x duration / 10 pF.
+xmv1 vld g vtail vdd sg13_hv_pmos w=2u l=4u
+xmv2 vref1 vref1 vtail vdd sg13_hv_pmos w=2u l=4u
+xmv3 vld vld vss vss sg13_hv_nmos w=1u l=40u
+xmv4 vref1 vld vss vss sg13_hv_nmos w=1u l=40u                  ; long, for a low systematic offset
+xmv5 vtail pp vdd vdd sg13_hv_pmos w=0.5u l=12u                 ; about 1.2 pA
+xcref1 vref1 vss cap_cmim w=57.7u l=57.7u
+xcref2 vref1 vss cap_cmim w=57.7u l=57.7u
+* At power-up the diodes pull VREF1 to within about one threshold of G in milliseconds, and the
+* OTA slews the rest at about 0.1 V/s. They stay off for the 0.27 V of an 80 fC event.
+xmd1 g g vref1 vref1 sg13_hv_pmos w=0.5u l=4u
+xmd2 vref1 vref1 g g sg13_hv_pmos w=0.5u l=4u
+
+.ends

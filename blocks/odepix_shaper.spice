@@ -1,0 +1,147 @@
+* The stages sit in odepix_shaper_core, whose amplifier outputs and the ref2 line leave it on
+* pairs of ports. odepix_shaper ties each pair, and the stability testbench opens one of them.
+
+* TRIM LOGIC CELLS
+.subckt odepix_shaper_inv vdd vss a y
+xmp y a vdd vdd sg13_hv_pmos w=1u l=0.4u
+xmn y a vss vss sg13_hv_nmos w=0.5u l=0.45u
+.ends odepix_shaper_inv
+
+.subckt odepix_shaper_nand3 vdd vss a b c y
+xmpa y a vdd vdd sg13_hv_pmos w=1u l=0.4u
+xmpb y b vdd vdd sg13_hv_pmos w=1u l=0.4u
+xmpc y c vdd vdd sg13_hv_pmos w=1u l=0.4u
+xmna y a n1 vss sg13_hv_nmos w=1.5u l=0.45u
+xmnb n1 b n2 vss sg13_hv_nmos w=1.5u l=0.45u
+xmnc n2 c vss vss sg13_hv_nmos w=1.5u l=0.45u
+.ends odepix_shaper_nand3
+
+* One tap of the gain string. The gate carries no DC current, so the switch only adds
+* its own noise and a little capacitance at the input node.
+.subckt odepix_shaper_tap vdd vss a b c tap sense
+xnand vdd vss a b c selb odepix_shaper_nand3
+xinv vdd vss selb sel odepix_shaper_inv
+xmn tap sel sense vss sg13_hv_nmos w=2u l=0.45u
+xmp tap selb sense vdd sg13_hv_pmos w=4u l=0.4u
+.ends odepix_shaper_tap
+
+.subckt odepix_shaper_core vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb
++ a1 f1 a2 f2 a3 r2a r2b
+
+* STAGE 1, CR
+xa1 vdd vss vref1 pz a1 nb pb odepix_samp
+xr2 f1 pz vss rhigh w=0.5u l=51.48u                   ; 167 kOhm
+xc2 f1 pz cap_cmim w=36.5u l=36.5u                     ; 2.0 pF, C1/C2 = 3
+cw_pz pz vss 10f                                       ; wire estimate
+cw_f1 f1 vss 10f                                       ; wire estimate
+
+* STAGE 2, RC^2 INVERTING
+* R4 C4 is 306 ns, not 333 ns. The amplifier's finite GBW against a noise gain of 5 adds about
+* 20 ns to this pole, and the fitted poles and the 1.0 us peak come out right with it.
+xrt1 f1 tee vss rhigh w=0.5u l=9.17u                   ; 30 kOhm
+xrt2 tee s2n vss rhigh w=0.5u l=9.17u                  ; 30 kOhm
+xct1 tee vss cap_cmim w=69.8u l=69.8u                  ; three of these, 21.9 pF, RC/2 = 329 ns
+xct2 tee vss cap_cmim w=69.8u l=69.8u
+xct3 tee vss cap_cmim w=69.8u l=69.8u
+xa2 vdd vss r2b s2n a2 nb pb odepix_samp
+xr4 f2 s2n vss rhigh w=0.5u l=36.96u                   ; 120 kOhm, G2 = R4/(2 R) = 2
+xc4 f2 s2n cap_cmim w=41.15u l=41.15u                  ; 2.55 pF
+cw_f2 f2 vss 10f                                       ; wire estimate
+cw_ref2 r2b vss 10f                                    ; wire estimate
+
+* STAGE 3, RC NON-INVERTING
+* The input RC sits a little below 333 ns to leave room for the amplifiers' own poles
+xr3 f2 s3p vss rhigh w=0.5u l=18.43u                   ; 60 kOhm, light load on stage 2
+xc3 s3p vss cap_cmim w=59.9u l=59.9u                   ; 5.39 pF
+xa3 vdd vss s3p sense a3 nb pb odepix_samp
+cw_sense sense vss 5f                                  ; wire estimate
+cw_out out vss 20f                                     ; wire estimate
+
+* GAIN STRING
+* 62 units of 0.79 kOhm from out down to vbl. Code k selects node n(32-k), so the gain
+* is 62/(32-k): 1.94 at code 0, 2.21 at code 4 and 2.48 at code 7, in steps of 3 to 4 %.
+xs62 out n61 vss rhigh w=2u l=1u
+xs61 n61 n60 vss rhigh w=2u l=1u
+xs60 n60 n59 vss rhigh w=2u l=1u
+xs59 n59 n58 vss rhigh w=2u l=1u
+xs58 n58 n57 vss rhigh w=2u l=1u
+xs57 n57 n56 vss rhigh w=2u l=1u
+xs56 n56 n55 vss rhigh w=2u l=1u
+xs55 n55 n54 vss rhigh w=2u l=1u
+xs54 n54 n53 vss rhigh w=2u l=1u
+xs53 n53 n52 vss rhigh w=2u l=1u
+xs52 n52 n51 vss rhigh w=2u l=1u
+xs51 n51 n50 vss rhigh w=2u l=1u
+xs50 n50 n49 vss rhigh w=2u l=1u
+xs49 n49 n48 vss rhigh w=2u l=1u
+xs48 n48 n47 vss rhigh w=2u l=1u
+xs47 n47 n46 vss rhigh w=2u l=1u
+xs46 n46 n45 vss rhigh w=2u l=1u
+xs45 n45 n44 vss rhigh w=2u l=1u
+xs44 n44 n43 vss rhigh w=2u l=1u
+xs43 n43 n42 vss rhigh w=2u l=1u
+xs42 n42 n41 vss rhigh w=2u l=1u
+xs41 n41 n40 vss rhigh w=2u l=1u
+xs40 n40 n39 vss rhigh w=2u l=1u
+xs39 n39 n38 vss rhigh w=2u l=1u
+xs38 n38 n37 vss rhigh w=2u l=1u
+xs37 n37 n36 vss rhigh w=2u l=1u
+xs36 n36 n35 vss rhigh w=2u l=1u
+xs35 n35 n34 vss rhigh w=2u l=1u
+xs34 n34 n33 vss rhigh w=2u l=1u
+xs33 n33 n32 vss rhigh w=2u l=1u
+xs32 n32 n31 vss rhigh w=2u l=1u
+xs31 n31 n30 vss rhigh w=2u l=1u
+xs30 n30 n29 vss rhigh w=2u l=1u
+xs29 n29 n28 vss rhigh w=2u l=1u
+xs28 n28 n27 vss rhigh w=2u l=1u
+xs27 n27 n26 vss rhigh w=2u l=1u
+xs26 n26 n25 vss rhigh w=2u l=1u
+xs25 n25 n24 vss rhigh w=2u l=1u
+xs24 n24 n23 vss rhigh w=2u l=1u
+xs23 n23 n22 vss rhigh w=2u l=1u
+xs22 n22 n21 vss rhigh w=2u l=1u
+xs21 n21 n20 vss rhigh w=2u l=1u
+xs20 n20 n19 vss rhigh w=2u l=1u
+xs19 n19 n18 vss rhigh w=2u l=1u
+xs18 n18 n17 vss rhigh w=2u l=1u
+xs17 n17 n16 vss rhigh w=2u l=1u
+xs16 n16 n15 vss rhigh w=2u l=1u
+xs15 n15 n14 vss rhigh w=2u l=1u
+xs14 n14 n13 vss rhigh w=2u l=1u
+xs13 n13 n12 vss rhigh w=2u l=1u
+xs12 n12 n11 vss rhigh w=2u l=1u
+xs11 n11 n10 vss rhigh w=2u l=1u
+xs10 n10 n9 vss rhigh w=2u l=1u
+xs9 n9 n8 vss rhigh w=2u l=1u
+xs8 n8 n7 vss rhigh w=2u l=1u
+xs7 n7 n6 vss rhigh w=2u l=1u
+xs6 n6 n5 vss rhigh w=2u l=1u
+xs5 n5 n4 vss rhigh w=2u l=1u
+xs4 n4 n3 vss rhigh w=2u l=1u
+xs3 n3 n2 vss rhigh w=2u l=1u
+xs2 n2 n1 vss rhigh w=2u l=1u
+xs1 n1 vbl vss rhigh w=2u l=1u
+
+* TAP SELECT
+xi2 vdd vss gtrim2 g2b odepix_shaper_inv
+xi1 vdd vss gtrim1 g1b odepix_shaper_inv
+xi0 vdd vss gtrim0 g0b odepix_shaper_inv
+xt0 vdd vss g2b g1b g0b n32 sense odepix_shaper_tap
+xt1 vdd vss g2b g1b gtrim0 n31 sense odepix_shaper_tap
+xt2 vdd vss g2b gtrim1 g0b n30 sense odepix_shaper_tap
+xt3 vdd vss g2b gtrim1 gtrim0 n29 sense odepix_shaper_tap
+xt4 vdd vss gtrim2 g1b g0b n28 sense odepix_shaper_tap
+xt5 vdd vss gtrim2 g1b gtrim0 n27 sense odepix_shaper_tap
+xt6 vdd vss gtrim2 gtrim1 g0b n26 sense odepix_shaper_tap
+xt7 vdd vss gtrim2 gtrim1 gtrim0 n25 sense odepix_shaper_tap
+
+* BASELINE HOLDER
+xblh vdd vss out vbl r2a nb pb odepix_blh
+
+.ends odepix_shaper_core
+
+.subckt odepix_shaper vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb
+xcore vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb o1 o1 o2 o2 out ref2 ref2
++ odepix_shaper_core
+.ends odepix_shaper

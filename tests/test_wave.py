@@ -1,0 +1,69 @@
+import os
+
+import numpy as np
+import pytest
+
+from conftest import crrc3
+from odepix_meas.wave import MeasureError, crossings, extremum, mean_over, read_wrdata, recovery_time, value_at
+
+
+def test_read_good(cases):
+    wave = read_wrdata(os.path.join(cases, "wrdata_good.txt"))
+    assert list(wave.time) == [0.0, 1e-9, 2e-9, 3e-9]
+    assert list(wave["v(b)"]) == [0.0, 0.5, 1.0, 1.5]
+    with pytest.raises(MeasureError):
+        wave["v(c)"]
+
+
+@pytest.mark.parametrize("name", ["wrdata_short_row.txt", "wrdata_text.txt", "wrdata_empty.txt", "missing.txt"])
+def test_read_garbled_fails(cases, name):
+    with pytest.raises(MeasureError):
+        read_wrdata(os.path.join(cases, name))
+
+
+def test_extremum_of_a_crrc3_pulse():
+    time = np.arange(0, 5e-6, 10e-9)
+    pulse = 1.65 + crrc3(time, 1e-6, 333e-9, 0.2)
+    when, value = extremum(time, pulse, 0, 5e-6, 1)
+    assert abs(when - (1e-6 + 999e-9)) < 2e-9
+    assert abs(value - 1.85) < 20e-6
+
+
+def test_extremum_polarity_picks_the_other_lobe():
+    time = np.arange(0, 4e-6, 5e-9)
+    wave = crrc3(time, 0, 333e-9, 0.1) - crrc3(time, 300e-9, 333e-9, 0.1)
+    high_time, high = extremum(time, wave, 0, 4e-6, 1)
+    low_time, low = extremum(time, wave, 0, 4e-6, -1)
+    assert high > 0 > low
+    assert high_time < low_time
+    with pytest.raises(MeasureError):
+        extremum(time, wave, 0, 4e-6, 0)
+
+
+def test_crossings_by_edge():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert crossings(time, value, 1.0, 1) == [0.5, 2.5]
+    assert crossings(time, value, 1.0, -1) == [1.5, 3.5]
+
+
+def test_value_and_mean():
+    time = np.linspace(0, 1, 101)
+    ramp = 2 * time
+    assert value_at(time, ramp, 0.25) == pytest.approx(0.5)
+    assert mean_over(time, ramp, 0, 1) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        value_at(time, ramp, 2.0)
+    with pytest.raises(MeasureError):
+        mean_over(time, ramp, 2.0, 3.0)
+
+
+def test_recovery_time():
+    time = np.linspace(0, 50e-6, 50001)
+    out = 1.65 + 0.9 * np.exp(-np.clip(time - 2e-6, 0, None) / 3e-6) * (time >= 2e-6)
+    # 0.9 exp(-t/3us) falls to 8 mV at 3 us x ln(112.5) = 14.17 us
+    assert recovery_time(time, out, 1.65, 2e-6, 40e-6, 8e-3) == pytest.approx(14.17e-6, abs=0.02e-6)
+    with pytest.raises(MeasureError):
+        recovery_time(time, out, 1.65, 2e-6, 10e-6, 8e-3)
+    with pytest.raises(MeasureError):
+        recovery_time(time, np.full_like(time, 1.65), 1.65, 2e-6, 40e-6, 8e-3)
