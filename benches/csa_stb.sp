@@ -33,7 +33,7 @@ ilc_b 0 xcsa.ctlg dc 0 ac 0
 .nodeset v(in)={vdd-0.66} v(xcsa.out)={vdd-0.66} v(xcsa.g)={vdd-1.42} v(xcsa.fg)={vdd-1.42} v(vref1)={vdd-1.42}
 .nodeset v(xcsa.srcf)={vdd-0.66} v(xcsa.vgf)={vdd-1.13} v(xcsa.srcz)={vdd-1.42} v(xcsa.vgz)={vdd-1.89}
 .nodeset v(xcsa.ctl)={vdd-0.6} v(xcsa.ctlg)={vdd-0.6} v(xcsa.lcs)={vdd-0.033} v(xcsa.lcm)={vdd-0.54}
-.nodeset v(xcsa.lcd)={vdd-0.45} v(xcsa.lctail)={vdd-1.47} v(xcsa.lcn)=0.53
+.nodeset v(xcsa.nbf)=0.93 v(xcsa.lcd)={vdd-0.45} v(xcsa.lctail)={vdd-1.47} v(xcsa.lcn)=0.53
 
 .control
 

@@ -7,16 +7,18 @@ odepix enc: output noise of the channel and a 1 fC transient
 * TEST PULSE, AC SOURCE FOR THE NOISE RUN
 vtp tp_source 0 pwl(0 {tp_rest} 1u {tp_rest} 1.005u {tp_rest-dv}) ac 1
 vph2p ph2p 0 0
-vrstp rstp 0 0
+vrstp rstp 0 {vddd}
 vph2n ph2n 0 0
-vrstn rstn 0 0
+vrstn rstn 0 {vddd}
 
 * DETECTOR LEAKAGE SHOT NOISE
-* The 1 nA leakage source is silent in .noise. A resistor of 2kT/(q I) has the
-* current noise 2qI; its short-circuit current is copied into IN.
-.param leak=1n kelvin={temp+273.15}
-rshot shot 0 {2*1.380649e-23*kelvin/(1.602176634e-19*leak)}
-vshot shot 0 0
+* The 1 nA leakage source is silent in .noise. A diode carrying 1 nA has the shot noise
+* 2qI; a large capacitor shorts it for AC and its current is copied into IN.
+ishot 0 shot 1n
+dshot shot 0 shotdiode
+.model shotdiode d(is=1e-14)
+cshot shot shortac 1
+vshot shortac 0 0
 fshot 0 in vshot 1
 
 .control

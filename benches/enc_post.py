@@ -9,7 +9,9 @@ sys.path.insert(0, os.getcwd())
 
 from odepix_meas.chain import delivered_charge, step_edges  # noqa: E402
 from odepix_meas.enc import enc, integrated_noise, peak_per_electron  # noqa: E402
-from odepix_meas.wave import MeasureError, extremum, mean_over, read_wrdata  # noqa: E402
+from odepix_meas.wave import MeasureError, extremum, mean_over, read_wrdata, require_settled  # noqa: E402
+
+SETTLE = 1e-3          # OUT before the test pulse, V
 
 
 def main():
@@ -23,6 +25,7 @@ def main():
         raise MeasureError(f"{len(steps)} test-pulse steps, one expected")
     start = steps[0][0]
     out = tran["v(xchan.out)"]
+    require_settled(tran.time, out, 0.1e-6, start, SETTLE, "OUT")
     baseline = mean_over(tran.time, out, start - 0.5e-6, start)
     _, peak = extremum(tran.time, out, start, tran.time[-1], 1)
     charge = delivered_charge(tran.time, tran["i(vsense)"], start - 0.1e-6, tran.time[-1])

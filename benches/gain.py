@@ -17,7 +17,7 @@ TARGET = 10.0          # mV/fC
 CODES = range(8)
 EVENT = 1e-6
 
-# Detectors held in track and discriminators idle, so the shaper sees its
+# Detectors held in reset and discriminators idle, so the shaper sees its
 # real loads while the codes are stepped without the sequencer.
 SWEEP = """
 .param ctest_nominal=200f tp_rest={{vdd/2}} dv={{pol*qfc*1e-15/ctest_nominal}}
@@ -25,9 +25,9 @@ SWEEP = """
 {analog}
 vtp tp_source 0 pwl(0 {{tp_rest}} {event} {{tp_rest}} {edge} {{tp_rest-dv}})
 vph2p ph2p 0 0
-vrstp rstp 0 0
+vrstp rstp 0 {{vddd}}
 vph2n ph2n 0 0
-vrstn rstn 0 0
+vrstn rstn 0 {{vddd}}
 """
 
 

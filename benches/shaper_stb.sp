@@ -1,4 +1,7 @@
 Odepix shaper loop margins, pole fit and pulse response
+
+* blh_pm runs without a stage; stage 1 is then the default
+.param stage=1
 .include blocks/odepix_shaper.spice
 
 * SUPPLY AND BIAS

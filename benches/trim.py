@@ -11,8 +11,8 @@ from odepix_meas.search import trim_search, trip_point  # noqa: E402
 from odepix_meas.wave import MeasureError, read_wrdata  # noqa: E402
 
 THRESHOLD = 15e-3      # VTHP and VTHN sit this far from VBL
-SPAN = 90e-3           # sweep either side of VBL
-STEP = 0.1e-3
+SPAN = 70e-3           # sweep either side of VBL
+STEP = 0.2e-3
 CODES = range(32)
 
 NETLIST = """

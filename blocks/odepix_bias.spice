@@ -9,8 +9,8 @@ xnp pb iref vss vss sg13_hv_nmos w=2u l=2u     ; 5 uA into the pb diode
 xpb pb pb vdd vdd sg13_hv_pmos w=4u l=2u
 cw_nb nb vss 20f                                ; wire estimate
 cw_pb pb vss 20f                                ; wire estimate
-cdnb nb vss cap_cmim w=20u l=20u                ; 0.6 pF quiets the long bias lines
-cdpb vdd pb cap_cmim w=20u l=20u
+cdnb nb vss cap_cmim w=60u l=60u                ; 5.4 pF holds the bias lines against switching
+cdpb vdd pb cap_cmim w=60u l=60u
 
 * VBL DIVIDER
 * 2 x 600 kOhm of rhigh draws under 3 uA; with the cmim it filters supply noise above 100 kHz.

@@ -5,7 +5,11 @@
 
 * INPUT DEVICE AND FOLDED CASCODE
 xm1 fold in vdd vdd sg13_hv_pmos w=480u l=0.4u ng=24          ; 0.5 pF of gate for Cdet/3, gm about 3.3 mS at 250 uA
-xmsink fold nb vss vss sg13_hv_nmos w=116u l=2u ng=8            ; 58 nb units, 290 uA
+xmsink fold nbf vss vss sg13_hv_nmos w=116u l=2u ng=8           ; 58 nb units, 290 uA
+* The sink's gate is filtered locally to about 3 us, because a glitch on the shared nb line
+* (switching in the detectors) would otherwise reach the input node as a current step.
+xrnbf nb nbf vss rhigh w=0.5u l=150u                            ; 440 kOhm
+xcnbf nbf vss cap_cmim w=55u l=55u                              ; 4.5 pF
 xmcn g vcn fold vss sg13_hv_nmos w=20u l=0.5u ng=2              ; 40 uA, wide for a high fold-node pole
 xmcp g vcp loadp vdd sg13_hv_pmos w=16u l=0.5u ng=2
 xmload loadp pb vdd vdd sg13_hv_pmos w=32u l=2u ng=2            ; 8 pb units, 40 uA

@@ -87,6 +87,7 @@ def analyse_chain(wave, expected, flag_level, idle):
     baseline_minus_vbl = baseline - mean_over(time, vbl, idle[1] - 0.3e-6, idle[1])
 
     detectors = {1: (wave["v(holdp)"], wave["v(flagp)"]), -1: (wave["v(holdn)"], wave["v(flagn)"])}
+    kicks = [when for _, flag in detectors.values() for when in flag_rises(time, flag, flag_level, time[0], time[-1])]
     events = []
     claimed = {1: [], -1: []}
     for start, polarities in zip(starts, expected):
@@ -95,7 +96,7 @@ def analyse_chain(wave, expected, flag_level, idle):
         event = Event(start, stop, charge)
         for polarity in polarities:
             hold, flag = detectors[polarity]
-            lobe = measure_lobe(time, shaper, hold, flag, baseline, polarity, start, stop, flag_level)
+            lobe = measure_lobe(time, shaper, hold, flag, baseline, polarity, start, stop, flag_level, kicks)
             event.lobes.append(lobe)
             if lobe.flag_time is not None:
                 claimed[polarity].append(lobe.flag_time)

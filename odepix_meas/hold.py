@@ -2,10 +2,13 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from .wave import MeasureError, crossings, extremum, value_at
 
 READ_DELAY = 5e-6           # held value is read this long after the flag
 FLAG_WINDOW = 500e-9        # flag must rise within this of the true peak
+KICK = (-5e-9, 60e-9)       # around a flag rise, the hold switch kicks OUT
 ALLOWANCE_FLOOR = 1e-3      # V
 ALLOWANCE_FRACTION = 0.01
 
@@ -47,10 +50,15 @@ class Lobe:
         return 0.0 <= self.flag_delay <= FLAG_WINDOW and self.hold_error_relative <= 1.0
 
 
-def measure_lobe(time, shaper, hold, flag, baseline, polarity, start, stop, flag_level):
+def measure_lobe(time, shaper, hold, flag, baseline, polarity, start, stop, flag_level, kicks=()):
     """One lobe: the shaper's extreme of the given polarity in [start, stop],
-    the first flag rise after start, and the held value READ_DELAY after it."""
-    peak_time, peak_value = extremum(time, shaper, start, stop, polarity)
+    the first flag rise after start, and the held value READ_DELAY after it.
+    Samples within KICK of any time in kicks (flag rises of either detector,
+    where a hold switch closes) are left out of the peak search."""
+    quiet = np.ones_like(time, dtype=bool)
+    for when in kicks:
+        quiet &= ~((time >= when + KICK[0]) & (time <= when + KICK[1]))
+    peak_time, peak_value = extremum(time[quiet], shaper[quiet], start, stop, polarity)
     rises = [when for when in crossings(time, flag, flag_level, 1) if start <= when <= stop + READ_DELAY]
     flag_time = rises[0] if rises else None
     held = None

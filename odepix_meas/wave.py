@@ -120,3 +120,13 @@ def recovery_time(time, out, baseline, start, stop, band):
     if last >= time[selected][-1]:
         raise MeasureError(f"not back within {band * 1e3:g} mV by {(stop - start) * 1e6:.1f} us")
     return last - start
+
+
+def require_settled(time, value, start, stop, tolerance, what):
+    """Fail unless value stays within tolerance of its mean over [start, stop];
+    a figure taken from a circuit still moving off its operating point is void."""
+    selected = window(time, start, stop)
+    spread = float(value[selected].max() - value[selected].min())
+    if spread > tolerance:
+        raise MeasureError(f"{what} moves by {spread * 1e3:.2f} mV before the event: not settled")
+    return spread

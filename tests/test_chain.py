@@ -146,3 +146,19 @@ def test_step_edges_and_charge():
     assert step_edges(time, -value, 1e6)[0][1] == -1
     current = np.where((time > 0.2e-6) & (time <= 0.3e-6), 1e-7, 0.0)
     assert delivered_charge(time, current, 0, 1e-6) == pytest.approx(1e-14, rel=0.02)
+
+
+def test_hold_switch_kick_is_not_the_peak():
+    time = np.arange(0, 10e-6, 5e-9)
+    shaper = VBL + crrc3(time, 1e-6, TAU, 0.1)
+    flag_time = 2e-6 + 150e-9
+    kick = (time >= flag_time) & (time < flag_time + 20e-9)
+    shaper = np.where(kick, shaper + 0.02, shaper)
+    flag = VDDD * (time >= flag_time)
+    hold = np.full_like(time, VBL + 0.1)
+    lobe = measure_lobe(time, shaper, hold, flag, VBL, 1, 0.5e-6, 9e-6, VDDD / 2, [flag_time])
+    assert lobe.peak == pytest.approx(0.1, abs=1e-4)
+    assert lobe.flag_delay == pytest.approx(150e-9, abs=6e-9)
+    # without the kick window the spike would be taken as the peak
+    spiked = measure_lobe(time, shaper, hold, flag, VBL, 1, 0.5e-6, 9e-6, VDDD / 2)
+    assert spiked.peak > 0.11

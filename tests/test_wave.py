@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import crrc3
-from odepix_meas.wave import MeasureError, crossings, extremum, mean_over, read_wrdata, recovery_time, value_at
+from odepix_meas.wave import MeasureError, crossings, extremum, mean_over, read_wrdata, recovery_time, require_settled, value_at
 
 
 def test_read_good(cases):
@@ -67,3 +67,14 @@ def test_recovery_time():
         recovery_time(time, out, 1.65, 2e-6, 10e-6, 8e-3)
     with pytest.raises(MeasureError):
         recovery_time(time, np.full_like(time, 1.65), 1.65, 2e-6, 40e-6, 8e-3)
+
+
+def test_require_settled():
+    time = np.linspace(0, 1e-6, 101)
+    flat = np.full_like(time, 1.65) + 0.2e-3 * np.sin(time * 1e7)
+    assert require_settled(time, flat, 0, 1e-6, 1e-3, "OUT") < 1e-3
+    drifting = 1.65 + 40e-3 * time / 1e-6
+    with pytest.raises(MeasureError):
+        require_settled(time, drifting, 0, 1e-6, 1e-3, "OUT")
+    with pytest.raises(MeasureError):
+        require_settled(time, flat, 2e-6, 3e-6, 1e-3, "OUT")
