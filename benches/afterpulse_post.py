@@ -5,12 +5,13 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
+from odepix_meas.post import run, run_data  # noqa: E402
 from odepix_meas.chain import step_edges  # noqa: E402
-from odepix_meas.wave import MeasureError, extremum, mean_over, read_wrdata  # noqa: E402
+from odepix_meas.wave import MeasureError, extremum, mean_over  # noqa: E402
 
 
 def main():
-    wave = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "afterpulse.dat"))
+    wave = run_data("afterpulse.dat")
     steps = step_edges(wave.time, wave["v(tp_source)"], 1e5)
     if len(steps) != 2:
         raise MeasureError(f"{len(steps)} test-pulse steps, two expected")
@@ -28,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"afterpulse_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "afterpulse_post")

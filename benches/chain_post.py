@@ -6,15 +6,14 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from odepix_meas.chain import analyse_chain  # noqa: E402
-from odepix_meas.wave import MeasureError, read_wrdata  # noqa: E402
+from odepix_meas.post import run, run_data  # noqa: E402
 
 EXPECTED = [[1], [1, -1]]       # collected pulse, then the bipolar transient
 IDLE = (1.5e-6, 2.95e-6)
 
 
 def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    wave = read_wrdata(os.path.join(run, "chain.dat"))
+    wave = run_data("chain.dat")
     vddd = float(wave["v(vddd)"][0])
     result = analyse_chain(wave, EXPECTED, vddd / 2, IDLE)
 
@@ -39,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"chain_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "chain_post")

@@ -7,19 +7,19 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
+from odepix_meas.post import run, run_data  # noqa: E402
 from odepix_meas.chain import delivered_charge, step_edges  # noqa: E402
 from odepix_meas.enc import enc, integrated_noise, peak_per_electron  # noqa: E402
-from odepix_meas.wave import MeasureError, extremum, mean_over, read_wrdata, require_settled  # noqa: E402
+from odepix_meas.wave import MeasureError, extremum, mean_over, require_settled  # noqa: E402
 
 SETTLE = 1e-3          # OUT before the test pulse, V
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    noise = read_wrdata(os.path.join(folder, "enc_noise.dat"))
+    noise = run_data("enc_noise.dat")
     mean_square = integrated_noise(noise.time, noise["onoise_spectrum"] ** 2)
 
-    tran = read_wrdata(os.path.join(folder, "enc_tran.dat"))
+    tran = run_data("enc_tran.dat")
     steps = step_edges(tran.time, tran["v(tp_source)"], 1e5)
     if len(steps) != 1:
         raise MeasureError(f"{len(steps)} test-pulse steps, one expected")
@@ -37,8 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"enc_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "enc_post")

@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
+from odepix_meas.post import run  # noqa: E402
 from odepix_meas.chain import analyse_chain, delivered_charge  # noqa: E402
 from odepix_meas.ngspice import Run  # noqa: E402
 from odepix_meas.search import gain_code_search  # noqa: E402
@@ -95,8 +96,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"gain: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "gain")

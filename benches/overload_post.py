@@ -5,14 +5,15 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
+from odepix_meas.post import run, run_data  # noqa: E402
 from odepix_meas.chain import step_edges  # noqa: E402
-from odepix_meas.wave import MeasureError, extremum, mean_over, read_wrdata, recovery_time  # noqa: E402
+from odepix_meas.wave import MeasureError, extremum, mean_over, recovery_time  # noqa: E402
 
 BAND = 8e-3             # 1 % of the 0.8 V full scale
 
 
 def main():
-    wave = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "overload.dat"))
+    wave = run_data("overload.dat")
     steps = step_edges(wave.time, wave["v(tp_source)"], 1e6)
     if len(steps) != 2:
         raise MeasureError(f"{len(steps)} test-pulse steps, two expected")
@@ -26,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"overload_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "overload_post")

@@ -5,15 +5,16 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
+from odepix_meas.post import run, run_data  # noqa: E402
 from odepix_meas.chain import analyse_chain  # noqa: E402
-from odepix_meas.wave import MeasureError, read_wrdata  # noqa: E402
+from odepix_meas.wave import MeasureError  # noqa: E402
 
 IDLE = (1.5e-6, 1.95e-6)
 
 
 def main():
     polarity = int(float(os.environ["SIGNOFF_POL"]))
-    wave = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pdh.dat"))
+    wave = run_data("pdh.dat")
     vddd = float(wave["v(vddd)"][0])
     result = analyse_chain(wave, [[polarity]], vddd / 2, IDLE)
     event = result.events[0]
@@ -31,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"pdh_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "pdh_post")

@@ -5,13 +5,14 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from odepix_meas.wave import MeasureError, read_wrdata, recovery_time  # noqa: E402
+from odepix_meas.post import run, run_data  # noqa: E402
+from odepix_meas.wave import recovery_time  # noqa: E402
 
 BAND = 2e-3
 
 
 def main():
-    wave = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "powerup.dat"))
+    wave = run_data("powerup.dat")
     time = wave.time
     settled_vbl = float(wave["v(vbl)"][-1])
     print(f"in_final_v = {wave['v(in)'][-1]:.4f}")
@@ -20,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"powerup_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "powerup_post")

@@ -6,9 +6,10 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
+from odepix_meas.post import run  # noqa: E402
 from odepix_meas.ngspice import Run  # noqa: E402
 from odepix_meas.search import trim_search, trip_point  # noqa: E402
-from odepix_meas.wave import MeasureError, read_wrdata  # noqa: E402
+from odepix_meas.wave import read_wrdata  # noqa: E402
 
 THRESHOLD = 15e-3      # VTHP and VTHN sit this far from VBL
 SPAN = 70e-3           # sweep either side of VBL
@@ -84,8 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "trim")

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .hold import Lobe, flag_rises, measure_lobe
+from .hold import flag_rises, measure_lobe
 from .wave import MeasureError, crossings, mean_over
 
 

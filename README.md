@@ -20,7 +20,32 @@ and a small SystemVerilog sequencer holds each lobe and raises its flag until a 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet). Each names the command that
+made it; `sim BENCH` is `signoff sim signoff/odepix.toml BENCH`, and "all" means every corner
+of the specification. Rows not met, and rows not yet measured at every corner, are in
+signoff/pending with their reasons.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| function_tt | 3 lobes | 3 lobes: 20.3 fC collected held at 204.35 mV against a 204.13 mV peak; bipolar 20.3 fC lobes +100.85 / -52.43 mV held against +101.24 / -51.78 mV; no false flag | `sim chain --corner tt` |
+| flag delay in the chain | 0 to 500 ns | 143.7, 141.5 and 169.3 ns | `sim chain --corner tt` |
+| power | 3.3 mW | 2.544 mW | `sim chain --corner tt` |
+| gain (shaper peak, code 4) | 9 to 11 mV/fC | 10.07 mV/fC (204.13 mV for 20.27 fC) | `sim chain --corner tt` |
+| csa_pm | 55 deg | 84.1 to 87.7 deg over 0.5 to 3 pF | `sim csa_stb --corner tt` |
+| lc_pm | 55 deg | 76.6 deg (worse of 1 and 5 nA) | `sim csa_stb --corner tt` |
+| pd_pm | 55 deg | 67.0 to 85.3 deg, both detectors and phases | `sim pd_stb`, all |
+| shaper_pm | 55 deg | 61.0 to 131.3 deg | `sim shaper_stb`, all |
+| blh_pm | 55 deg | 89.6 to 89.7 deg | `sim shaper_stb`, all |
+| trim_offset | +-2 mV | -1.30 to +1.10 mV after trim (raw -7.3 to +11.7 mV), 20 seeds | `sim trim` |
+| afterpulse_shift (project row) | +-2 mV | -0.23 mV; VREF1 moved 3 uV | `sim afterpulse --corner tt` |
+| enc | 250 e | not measured: the 85 C operating point does not converge | `sim enc` |
+| gain (held, code search) | 9 to 11 mV/fC | not measured: the code sweep's operating point fails | `sim gain --corner tt` |
+| inl, model_agreement | | model not built | |
+| logic and flow rows | | not built | |
+
+Shaper at tt (`sim shaper_stb --corner tt`): fitted poles 318.8, 325.6, 324.4 and 325.1 ns,
+peak at 1010 ns, 3.07 V at OUT per volt of step at G. CSA at tt (`sim csa_stb --corner tt`):
+332 uA, Mf's Vds 0.07 mV at 1 nA and at most 0.23 mV from 20 pA to 6 nA, Mpz's Vds 1.08 mV.
 
 ## Use
 

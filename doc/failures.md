@@ -16,3 +16,83 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: with the unit fingers the step was 3.3 mV, and the top codes fell outside the 32 mV range.
 - Cause: the degeneration resistor was sized for a 100 nA LSB, and the finger units give 200 nA.
 - Fix: rdeg from 23 kOhm to 14 kOhm. The step is now 2.0 mV at tt.
+
+## Baseline holder crossed over too high
+- Seen: the first baseline holder crossed over near 320 Hz, which lets a pulse move the baseline by 0.3 % of its peak.
+- Cause: the weak-inversion copies at l=5u against l=1u diodes divided by 37, not 100.
+- Fix: mirrors of matched length at the intended W/L ratio. The crossover is now 101 Hz.
+
+## Baseline holder offset
+- Seen: OUT sat 1.05 mV from VBL at tt and 2.06 mV at ff_hot.
+- Cause: the short 1:100 copies saw different drain voltages.
+- Fix: copies at l=10u, giving 0.54 mV at tt and 1.35 mV at ff_hot.
+
+## Third shaper pole too slow
+- Seen: the fitted tau3 was 400 to 477 ns instead of 333 ns.
+- Cause: S2 works at a noise gain of 5, and the amplifier's 16 MHz GBW added about 4/wu to the pole.
+- Fix: GBW raised to about 30 MHz (smaller Cc, shorter output PMOS) and R4 C4 set to 306 ns. S3's margin, which fell to 51 degrees, was restored to 66 degrees with a larger output gm and a 5.5 kOhm zero resistor.
+
+## Peak detector operating point in reset
+- Seen: the detector's operating point did not converge with rst high.
+- Cause: the reset clamp pulls Ch one way only, so its level was undefined.
+- Fix: the one-way device keeps 125 nA flowing into the clamp during rst.
+
+## Held value 1 mV high
+- Seen: the held error was about +1 mV at 20 mV.
+- Cause: the detector amplifier's gain collapsed above vdd - 0.4 V, where its output rests at the end of tracking.
+- Fix: wide weak-inversion loads and cascodes, and 2 um input devices.
+
+## Track-phase margin at 50 nA
+- Seen: 29 to 39 degrees with 50 nA drawn from Ch.
+- Cause: the pole of the diode node was too low for the one-way device's current.
+- Fix: a 2:1 diode to one-way mirror and smaller output switches and cascodes. The worst margin over the corners is now 67 degrees.
+
+## Late peak flag
+- Seen: pkf came 230 to 280 ns after the peak.
+- Cause: the nanoampere sense mirror discharged its own gate too slowly.
+- Fix: the comparison is made at 0.6 to 1.25 uA after a mirror gain taken from W/L.
+
+## PDP at ss_cold and 800 mV
+- Seen: the held value was 12 mV low.
+- Cause: the one-way device went into triode under its cascode and could not follow the pulse.
+- Fix: the diode and the one-way device are twice as wide. The error is now -2 mV.
+
+## Leakage compensation saturated
+- Seen: the CSA operating point came out with the compensation current at its limit and OUT at 1.2 V.
+- Cause: an NMOS transconductor degenerated to vss needs ctl near 0.6 V, which the integrator cannot reach.
+- Fix: a degenerated PMOS transconductor from vdd, an NMOS 1:1 mirror and the 1:100 PMOS mirror, with the integrator's sense swapped.
+
+## Feedback time constant too short
+- Seen: tau_f was about 70 us.
+- Cause: the Mf replica ran at too high a current.
+- Fix: the replica sink was halved, which gives about 130 us.
+
+## VREF1 offset
+- Seen: VREF1 sat 2.2 mV from G, a 10 % Mpz to Mf mismatch.
+- Cause: the filter amplifier's load mirror saw 0.16 V and 1.88 V on its two sides.
+- Fix: a 40 um load, which leaves 1.07 mV. The residual is still open (pending list).
+
+## Channel operating point
+- Seen: ngspice found no operating point for the whole channel, although every block converged in its own testbench.
+- Cause: Mf conducts only picoamperes for reverse Vds, so a Newton step with excess compensation current throws OUT far from IN, and the full channel never returns from the default guess.
+- Fix: the rig starts Newton from a converged operating point at tt, written by benches/nodeset.py. It does not converge at 85 C yet (pending list).
+
+## Floating hold capacitors at the operating point
+- Seen: with the sequencer in the circuit the operating point failed again.
+- Cause: d_cosim drives every output to 0 while the operating point is found, so both detectors were in track with Ch floating.
+- Fix: the chain rig ORs the reset lines with RST_N low in XSPICE gates, as the sequencer's own asynchronous reset does once it runs.
+
+## False flag at reset release
+- Seen: at tt the chain took a 15 mV pulse about 1 us after RST_N rose, and FLAGP rose on it before the first event.
+- Cause: the detectors' reset switches coupled into the shared nb line, and the CSA's 290 uA sink, biased straight from nb, turned the glitch into a current step at the input.
+- Fix: the CSA sink's gate is filtered locally (440 kOhm and 4.5 pF), and the nb and pb decoupling in the bias block is 5.4 pF. The baseline now moves 1.4 mV before the first event.
+
+## Hold-switch kick taken as the lobe's peak
+- Seen: the chain reported the negative lobe's peak 7 mV deeper than its true peak, at the very instant of its flag.
+- Cause: closing the PDN hold switch kicks OUT by a few mV, and the peak search took the kick.
+- Fix: the measurement leaves out 5 ns before to 60 ns after every flag rise when it searches for a shaper peak.
+
+## ENC from an unsettled start
+- Seen: the enc bench printed 52 e at 85 C.
+- Cause: the operating point at 85 C did not converge, so the run started from a transient state and OUT drifted by 37 mV before the test pulse.
+- Fix: the ENC post now refuses a run whose OUT moves by more than 1 mV before the pulse. The 85 C operating point is open.
