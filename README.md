@@ -30,6 +30,8 @@ signoff/pending with their reasons.
 | function_tt | 3 lobes | 3 lobes: 20.3 fC collected held at 204.35 mV against a 204.13 mV peak; bipolar 20.3 fC lobes +100.85 / -52.43 mV held against +101.24 / -51.78 mV; no false flag | `sim chain --corner tt` |
 | flag delay in the chain | 0 to 500 ns | 143.7, 141.5 and 169.3 ns | `sim chain --corner tt` |
 | power | 3.3 mW | 2.544 mW | `sim chain --corner tt` |
+| hold_error, pdh | max(1 mV, 1 %) | 0.20 to 0.73 of the allowance at 2, 10 and 80 fC, both polarities (80 fC: 768.60 mV held at 767.08; -825.03 at -822.08) | `signoff run`, pdh at tt |
+| flag_delay, pdh | 0 to 500 ns | 98 to 169 ns | `signoff run`, pdh at tt |
 | gain (shaper peak, code 4) | 9 to 11 mV/fC | 10.07 mV/fC (204.13 mV for 20.27 fC) | `sim chain --corner tt` |
 | csa_pm | 55 deg | 84.1 to 87.7 deg over 0.5 to 3 pF | `sim csa_stb --corner tt` |
 | lc_pm | 55 deg | 76.6 deg (worse of 1 and 5 nA) | `sim csa_stb --corner tt` |

@@ -10,9 +10,9 @@ their reason.
 | ID | Severity | Failing case | Fix | Covered by | Status |
 |---|---|---|---|---|---|
 | DR1 | critical | The PMOS input puts IN and the CSA output near VDD - Vsg, so Mf and Mpz would carry DC and the pole-zero cancellation fails. | Leakage compensation holds Mf's Vds near zero; a PMOS follower in the loop carries Cf and Mf; G drives C1 and Mpz; S1 references VREF1. | csa_stb prints `mf_vds_mv`, `mpz_vds_mv` and `mf_vds_max_mv`; chain baseline; pdh at 80 fC | met at tt: Mf 0.07 mV, at most 0.23 mV over 20 pA to 6 nA, Mpz 1.08 mV (`sim csa_stb --corner tt`, with a stand-in for S1's virtual ground); 85 C pending |
-| DR2 | critical | In hold, a free one-way device lets the follower recharge Ch, and pkf can fire. | The one-way gate goes to its rail in hold and pkf is held low; Ch 2 pF. | pdh at 2 and 10 fC; pd_pm in phase 2 | bench in place, judged at every corner next |
+| DR2 | critical | In hold, a free one-way device lets the follower recharge Ch, and pkf can fire. | The one-way gate goes to its rail in hold and pkf is held low; Ch 2 pF. | pdh at 2 and 10 fC; pd_pm in phase 2 | met at tt: held within 0.73 of the allowance (`signoff run`, pdh); pd_pm in phase 2 at least 83 deg at every corner |
 | DR3 | critical | Four inversions would give a negative pulse for a collected event. | S3 is non-inverting. | chain: the collected 20 fC pulse lands on PDP and FLAGP only | met at tt: the collected pulse is held by PDP and raises FLAGP only (`sim chain --corner tt`) |
-| DR4 | major | The flag can come close to 500 ns at the slow corners. | pkf from a mirror of the one-way current; sequencer at 40 MHz. | flag_delay at 2 fC, ss_hot and ss_cold | bench in place, judged at every corner next |
+| DR4 | major | The flag can come close to 500 ns at the slow corners. | pkf from a mirror of the one-way current; sequencer at 40 MHz. | flag_delay at 2 fC, ss_hot and ss_cold | 98 and 127 ns at 2 fC, tt (`signoff run`, pdh); ss corners pending |
 | DR5 | minor | The gain formula lacked the stage gains and the peak factor. | Gain = (1/Cf)(C1/C2) G2 G3 x 0.224. | gain bench prints the gain at code 4 (within 5 % of 10 mV/fC) | 10.07 mV/fC at the shaper peak, code 4, tt (`sim chain --corner tt`); the held-gain search is pending |
 | DR6 | critical | After power-up only the LC loop brings IN to its level, in milliseconds, and a sequencer armed on a moving baseline takes a false peak. | Benches start from the operating point with RST_N low; RST_N stays low until the baseline settles; a make target records the power-up time. | chain prints `baseline_drift_mv` and `false_flags`; `make powerup` | at tt the baseline moves 1.4 mV before the first event with no false flag (`sim chain --corner tt`); `make powerup` has not been run yet |
 | DR7 | major | With the CSA output near 3 V, +80 fC at ff drives the load into triode. | Cf 300 fF and the follower. | pdh at 80 fC, ff_hot and ff_cold | bench in place, judged at every corner next |
