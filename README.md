@@ -68,6 +68,10 @@ the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 item is listed in signoff/pending with its reason. ngspice 45 with Icarus Verilog for d_cosim,
 Python 3 with numpy and scipy, and GNU make are used as well.
 
+The whole sign-off is long: the first `.ci/run` on a clean clone (8 cores) had passed the
+tests and the lock check and was still simulating pdh after 42 minutes, chiefly because the
+slow-corner chain and pdh runs start from operating points that are not yet reliable.
+
 ## Layout of the repository
 
 | Folder | Contents |
