@@ -4,7 +4,6 @@
 
 .include benches/channel_analog.inc
 
-
 * LOGIC INPUTS, 50 OHM AND 1 NS EDGES
 vclk clk_source 0 pulse(0 {vddd} 5n 1n 1n 11.5n 25n)
 rclk clk_source clk 50

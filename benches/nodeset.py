@@ -1,7 +1,6 @@
 """Write the channel's .nodeset (or .ic) lines from an ngspice 'print all' dump of a
 converged operating point:
 python3 benches/nodeset.py DUMP VDD nodeset > benches/channel_nodeset.inc
-python3 benches/nodeset.py DUMP VDD ic > benches/channel_ic.inc
 
 Each node is written relative to the nearest of vss, vdd/2 and vdd, so the file serves
 the other supplies as a first guess."""

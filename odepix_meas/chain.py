@@ -87,7 +87,8 @@ def analyse_chain(wave, expected, flag_level, idle):
     baseline_minus_vbl = baseline - mean_over(time, vbl, idle[1] - 0.3e-6, idle[1])
 
     detectors = {1: (wave["v(holdp)"], wave["v(flagp)"]), -1: (wave["v(holdn)"], wave["v(flagn)"])}
-    kicks = [when for _, flag in detectors.values() for when in flag_rises(time, flag, flag_level, time[0], time[-1])]
+    rises = {polarity: flag_rises(time, flag, flag_level, time[0], time[-1]) for polarity, (_, flag) in detectors.items()}
+    kicks = [when for times in rises.values() for when in times]
     events = []
     claimed = {1: [], -1: []}
     for start, polarities in zip(starts, expected):
@@ -103,8 +104,8 @@ def analyse_chain(wave, expected, flag_level, idle):
         events.append(event)
 
     false_flags = 0
-    for polarity, (_, flag) in detectors.items():
-        for when in flag_rises(time, flag, flag_level, time[0], time[-1]):
+    for polarity, times in rises.items():
+        for when in times:
             if not any(abs(when - mine) < 1e-12 for mine in claimed[polarity]):
                 false_flags += 1
                 for event in events:

@@ -123,7 +123,7 @@ def recovery_time(time, out, baseline, start, stop, band):
 
 
 def require_settled(time, value, start, stop, tolerance, what):
-    """Fail unless value stays within tolerance of its mean over [start, stop];
+    """Fail unless value's peak-to-peak spread over [start, stop] is within tolerance;
     a figure taken from a circuit still moving off its operating point is void."""
     selected = window(time, start, stop)
     spread = float(value[selected].max() - value[selected].min())
