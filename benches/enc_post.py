@@ -1,23 +1,27 @@
-"""ENC of the enc bench: output noise over the peak per electron."""
+"""ENC of the enc bench: output noise over the peak per electron, its share in each band
+and the largest device contributions."""
 
 import os
+import re
 import sys
-
-import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
 from odepix_meas.post import run, run_data  # noqa: E402
 from odepix_meas.chain import delivered_charge, step_edges  # noqa: E402
-from odepix_meas.enc import enc, integrated_noise, peak_per_electron  # noqa: E402
-from odepix_meas.wave import MeasureError, extremum, mean_over, require_settled  # noqa: E402
+from odepix_meas.enc import band_power, device_spectra, enc, largest, peak_per_electron  # noqa: E402
+from odepix_meas.wave import MeasureError, extremum, mean_over, read_raw, require_settled  # noqa: E402
 
-SETTLE = 1e-3          # OUT before the test pulse, V
+LOW, HIGH = 10.0, 1e9                  # integration limits, Hz
+BANDS = {"low": (LOW, 30e3), "mid": (30e3, 1e6), "high": (1e6, HIGH)}
+SETTLE = 1e-3                          # OUT before the test pulse, V
+TOP = 5
 
 
 def main():
-    noise = run_data("enc_noise.dat")
-    mean_square = integrated_noise(noise.time, noise["onoise_spectrum"] ** 2)
+    noise = read_raw(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "enc_noise.raw"))
+    frequency = noise.time
+    mean_square = band_power(frequency, noise["onoise_spectrum"], LOW, HIGH)
 
     tran = run_data("enc_tran.dat")
     steps = step_edges(tran.time, tran["v(tp_source)"], 1e5)
@@ -25,15 +29,23 @@ def main():
         raise MeasureError(f"{len(steps)} test-pulse steps, one expected")
     start = steps[0][0]
     out = tran["v(xchan.out)"]
-    require_settled(tran.time, out, 0.1e-6, start, SETTLE, "OUT")
+    require_settled(tran.time, out, start - 5e-6, start, SETTLE, "OUT")
     baseline = mean_over(tran.time, out, start - 0.5e-6, start)
     _, peak = extremum(tran.time, out, start, tran.time[-1], 1)
     charge = delivered_charge(tran.time, tran["i(vsense)"], start - 0.1e-6, tran.time[-1])
     per_electron = peak_per_electron(peak - baseline, charge)
 
-    print(f"noise_uv = {np.sqrt(mean_square) * 1e6:.2f}")
+    print(f"noise_uv = {mean_square**0.5 * 1e6:.2f}")
     print(f"uv_per_electron = {per_electron * 1e6:.5f}")
     print(f"enc_e = {enc(mean_square, per_electron):.1f}")
+    for name, (low, high) in BANDS.items():
+        power = band_power(frequency, noise["onoise_spectrum"], low, high)
+        print(f"enc_{name}_e = {enc(power, per_electron):.1f}")
+        print(f"share_{name}_pct = {power / mean_square * 100:.1f}")
+    devices = {name: band_power(frequency, density, LOW, HIGH) for name, density in device_spectra(noise.signals).items()}
+    for rank, (device, power) in enumerate(largest(devices, TOP), 1):
+        label = re.sub(r"[^a-z0-9]+", "_", device.lower()).strip("_")
+        print(f"top{rank}_{label}_e = {enc(power, per_electron):.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
-"""Gain-code search at 10 fC for one polarity: the shaper peak at every GTRIM
-code, then the held amplitude through the whole channel at the chosen code."""
+"""Gain code at 10 fC for one polarity: the shaper peak at code 4 gives the code, and the
+held amplitude through the whole channel at that code confirms it."""
 
 import os
 import re
@@ -10,12 +10,12 @@ sys.path.insert(0, os.getcwd())
 from odepix_meas.post import run  # noqa: E402
 from odepix_meas.chain import analyse_chain, delivered_charge  # noqa: E402
 from odepix_meas.ngspice import Run  # noqa: E402
-from odepix_meas.search import gain_code_search  # noqa: E402
+from odepix_meas.gain import choose_code  # noqa: E402
 from odepix_meas.wave import MeasureError, extremum, mean_over, read_wrdata  # noqa: E402
 
 CHARGE_FC = 10
 TARGET = 10.0          # mV/fC
-CODES = range(8)
+FIRST_CODE = 4
 EVENT = 1e-6
 
 # Detectors held in reset and discriminators idle, so the shaper sees its
@@ -32,16 +32,15 @@ vrstn rstn 0 {{vddd}}
 """
 
 
-def sweep_control(codes):
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "save v(xchan.out) i(vsense)"]
-    for code in codes:
-        lines += [
-            f"alterparam gtrim_code = {code}",
-            "reset",
-            f"tran 5n {EVENT + 3e-6}",
-            f"wrdata gain_{code}.dat v(xchan.out) i(vsense)",
-        ]
-    return "\n".join(lines + [".endc"])
+CONTROL = f"""
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xchan.out) i(vsense)
+tran 5n {EVENT + 3e-6}
+wrdata gain_{FIRST_CODE}.dat v(xchan.out) i(vsense)
+.endc
+"""
 
 
 def resolved(root, name):
@@ -67,21 +66,19 @@ def main():
     run = Run()
     header = f".param qfc={CHARGE_FC} pol={polarity}\n"
     analog = resolved(run.root, "channel_analog.inc")
-    body = SWEEP.format(analog=analog, event=EVENT, edge=EVENT + 5e-9) + sweep_control(CODES)
-    run.simulate("gain_sweep", header + body)
+    body = SWEEP.format(analog=analog, event=EVENT, edge=EVENT + 5e-9).replace("gtrim_code=4", f"gtrim_code={FIRST_CODE}")
+    run.simulate("gain_first", header + body + CONTROL)
 
-    gains = {}
-    for code in CODES:
-        wave = read_wrdata(run.path(f"gain_{code}.dat"))
-        out = wave["v(xchan.out)"]
-        baseline = mean_over(wave.time, out, EVENT - 0.4e-6, EVENT)
-        _, peak = extremum(wave.time, out, EVENT, wave.time[-1], polarity)
-        charge = delivered_charge(wave.time, wave["i(vsense)"], EVENT - 0.1e-6, wave.time[-1])
-        gains[code] = abs(peak - baseline) / abs(charge) * 1e-12
-        print(f"shaper_gain_code{code}_mv_fc = {gains[code]:.4f}")
-    code, _ = gain_code_search(gains, TARGET)
+    wave = read_wrdata(run.path(f"gain_{FIRST_CODE}.dat"))
+    out = wave["v(xchan.out)"]
+    baseline = mean_over(wave.time, out, EVENT - 0.4e-6, EVENT)
+    _, peak = extremum(wave.time, out, EVENT, wave.time[-1], polarity)
+    charge = delivered_charge(wave.time, wave["i(vsense)"], EVENT - 0.1e-6, wave.time[-1])
+    measured = abs(peak - baseline) / abs(charge) * 1e-12
+    code, predicted = choose_code(measured, FIRST_CODE, TARGET)
+    print(f"shaper_gain_code{FIRST_CODE}_mv_fc = {measured:.4f}")
     print(f"gain_code = {code}")
-    print(f"gain_code4_mv_fc = {gains[4]:.4f}")
+    print(f"predicted_mv_fc = {predicted:.4f}")
 
     run.simulate("gain_held", header + held_deck(run.root, code))
     wave = read_wrdata(run.path("pdh.dat"))

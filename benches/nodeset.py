@@ -8,7 +8,10 @@ the other supplies as a first guess."""
 import re
 import sys
 
-SKIP = {"vdd", "vddd"}
+# The channel's own nodes, and the rig nets that only the channel drives. Bench sources and
+# noise generators are left out, since a nodeset on a node that a source holds can keep
+# Newton from converging.
+RIG_NODES = {"in", "vbl", "holdp", "holdn", "iref", "tp", "vthp", "vthn", "discp", "discn", "pkfp", "pkfn"}
 
 
 def main(dump, vdd, card):
@@ -20,7 +23,7 @@ def main(dump, vdd, card):
                 values[match.group(1)] = float(match.group(2))
     entries = []
     for node, value in values.items():
-        if node in SKIP:
+        if not (node.startswith("xchan.") or node in RIG_NODES):
             continue
         reference = min((0.0, "0"), (vdd / 2, "vdd/2"), (vdd, "vdd"), key=lambda pair: abs(value - pair[0]))
         offset = value - reference[0]

@@ -28,7 +28,7 @@ def main():
     print(f"hold_err_mv = {lobe.hold_error * 1e3:.3f}")
     print(f"hold_err_rel = {lobe.hold_error_relative:.4f}")
     print(f"flag_delay_ns = {lobe.flag_delay * 1e9:.1f}")
-    print(f"gain_mv_fc = {lobe.held / abs(event.charge) * 1e-18:.4f}")
+    print(f"gain_mv_fc = {abs(lobe.held) / abs(event.charge) * 1e-12:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,36 +1,49 @@
-* VREF1 is filtered by a picoampere transconductor into 10 pF rather than a pseudo-resistor.
-* Two small series rhigh resistors (follower gate, compensation control line) are added as the
-* loop-break points of the csa_stb testbench.
 .subckt odepix_csa vdd vss in tp pz vref1 nb pb
 
 * INPUT DEVICE AND FOLDED CASCODE
 xm1 fold in vdd vdd sg13_hv_pmos w=480u l=0.4u ng=24          ; 0.5 pF of gate for Cdet/3, gm about 3.3 mS at 250 uA
 xmsink fold nbf vss vss sg13_hv_nmos w=116u l=2u ng=8           ; 58 nb units, 290 uA
-* The sink's gate is filtered locally to about 3 us, because a glitch on the shared nb line
-* (switching in the detectors) would otherwise reach the input node as a current step.
-xrnbf nb nbf vss rhigh w=0.5u l=150u                            ; 440 kOhm
-xcnbf nbf vss cap_cmim w=55u l=55u                              ; 4.5 pF
 xmcn g vcn fold vss sg13_hv_nmos w=20u l=0.5u ng=2              ; 40 uA, wide for a high fold-node pole
 xmcp g vcp loadp vdd sg13_hv_pmos w=16u l=0.5u ng=2
-xmload loadp pb vdd vdd sg13_hv_pmos w=32u l=2u ng=2            ; 8 pb units, 40 uA
+xmload loadp pbf vdd vdd sg13_hv_pmos w=32u l=2u ng=2           ; 8 pb units, 40 uA
 cw_fold fold vss 10f                                            ; wire estimate
 cw_g g vss 10f                                                  ; wire estimate
 
+* QUIET BIAS LINES
+* The sink and the cascode load put their gate noise straight onto the signal path, and the
+* shared nb and pb lines carry the bias block's noise across the whole band. Each line is
+* filtered here to a few kHz, well below the shaper's band, and the pb filter returns to vdd
+* so that the load's Vsg holds through a supply step.
+* The filter resistors carry no DC current. They are long MOS devices in deep triode rather
+* than rhigh, because the rhigh model needs three times the Newton iterations a timestep
+* when it carries no current, which made every channel transient several times slower.
+xrnbf nb vdd nbf vss sg13_hv_nmos w=0.5u l=200u                 ; about 1.5 MOhm in triode
+xcnbf1 nbf vss cap_cmim w=57.7u l=57.7u                         ; four of these, 20 pF
+xcnbf2 nbf vss cap_cmim w=57.7u l=57.7u
+xcnbf3 nbf vss cap_cmim w=57.7u l=57.7u
+xcnbf4 nbf vss cap_cmim w=57.7u l=57.7u
+xrpbf pb vss pbf vdd sg13_hv_pmos w=0.5u l=200u                 ; about 4 MOhm in triode
+xcpbf1 vdd pbf cap_cmim w=57.7u l=57.7u                         ; two of these, 10 pF
+xcpbf2 vdd pbf cap_cmim w=57.7u l=57.7u
+cw_nbf nbf vss 20f                                              ; wire estimate
+cw_pbf pbf vss 20f                                              ; wire estimate
+
 * cascode gate bias
-xmbp vcn pb vdd vdd sg13_hv_pmos w=4u l=2u
+xmbp vcn pbf vdd vdd sg13_hv_pmos w=4u l=2u
 xmbn vcn vcn vss vss sg13_hv_nmos w=1u l=4u                     ; sets fold near 0.5 V
 xmbp2 vcp vcp vdd vdd sg13_hv_pmos w=1u l=2u                    ; leaves about 0.4 V on the load source
-xmbn2 vcp nb vss vss sg13_hv_nmos w=2u l=2u
+xmbn2 vcp nbf vss vss sg13_hv_nmos w=2u l=2u
 
 * FOLLOWER
 * The series gate resistor is also the loop-gain break point of the csa_stb testbench.
 xrg g fg vss rhigh w=0.5u l=1u
 xmfo vss fg out out sg13_hv_pmos w=40u l=0.5u ng=4              ; low Vsg keeps G above the cascode at ss_cold
-xmfs out pb vdd vdd sg13_hv_pmos w=32u l=2u ng=2                ; 40 uA
+xmfs out pbf vdd vdd sg13_hv_pmos w=32u l=2u ng=2               ; 40 uA
 cw_out out vss 10f                                              ; wire estimate
 
 * FEEDBACK, TEST AND POLE-ZERO CAPACITORS
-* One 100 fF cmim unit throughout: Cf 3, Ctest 2, C1 60.
+* One 100 fF cmim unit throughout: Cf 3, Ctest 2, C1 120. C1 is twice the plan's 6 pF, which
+* halves the shaper's own noise referred to the input.
 xcf1 out in cap_cmim w=8.165u l=8.165u
 xcf2 out in cap_cmim w=8.165u l=8.165u
 xcf3 out in cap_cmim w=8.165u l=8.165u
@@ -96,6 +109,66 @@ xc1_57 g pz cap_cmim w=8.165u l=8.165u
 xc1_58 g pz cap_cmim w=8.165u l=8.165u
 xc1_59 g pz cap_cmim w=8.165u l=8.165u
 xc1_60 g pz cap_cmim w=8.165u l=8.165u
+xc1_61 g pz cap_cmim w=8.165u l=8.165u
+xc1_62 g pz cap_cmim w=8.165u l=8.165u
+xc1_63 g pz cap_cmim w=8.165u l=8.165u
+xc1_64 g pz cap_cmim w=8.165u l=8.165u
+xc1_65 g pz cap_cmim w=8.165u l=8.165u
+xc1_66 g pz cap_cmim w=8.165u l=8.165u
+xc1_67 g pz cap_cmim w=8.165u l=8.165u
+xc1_68 g pz cap_cmim w=8.165u l=8.165u
+xc1_69 g pz cap_cmim w=8.165u l=8.165u
+xc1_70 g pz cap_cmim w=8.165u l=8.165u
+xc1_71 g pz cap_cmim w=8.165u l=8.165u
+xc1_72 g pz cap_cmim w=8.165u l=8.165u
+xc1_73 g pz cap_cmim w=8.165u l=8.165u
+xc1_74 g pz cap_cmim w=8.165u l=8.165u
+xc1_75 g pz cap_cmim w=8.165u l=8.165u
+xc1_76 g pz cap_cmim w=8.165u l=8.165u
+xc1_77 g pz cap_cmim w=8.165u l=8.165u
+xc1_78 g pz cap_cmim w=8.165u l=8.165u
+xc1_79 g pz cap_cmim w=8.165u l=8.165u
+xc1_80 g pz cap_cmim w=8.165u l=8.165u
+xc1_81 g pz cap_cmim w=8.165u l=8.165u
+xc1_82 g pz cap_cmim w=8.165u l=8.165u
+xc1_83 g pz cap_cmim w=8.165u l=8.165u
+xc1_84 g pz cap_cmim w=8.165u l=8.165u
+xc1_85 g pz cap_cmim w=8.165u l=8.165u
+xc1_86 g pz cap_cmim w=8.165u l=8.165u
+xc1_87 g pz cap_cmim w=8.165u l=8.165u
+xc1_88 g pz cap_cmim w=8.165u l=8.165u
+xc1_89 g pz cap_cmim w=8.165u l=8.165u
+xc1_90 g pz cap_cmim w=8.165u l=8.165u
+xc1_91 g pz cap_cmim w=8.165u l=8.165u
+xc1_92 g pz cap_cmim w=8.165u l=8.165u
+xc1_93 g pz cap_cmim w=8.165u l=8.165u
+xc1_94 g pz cap_cmim w=8.165u l=8.165u
+xc1_95 g pz cap_cmim w=8.165u l=8.165u
+xc1_96 g pz cap_cmim w=8.165u l=8.165u
+xc1_97 g pz cap_cmim w=8.165u l=8.165u
+xc1_98 g pz cap_cmim w=8.165u l=8.165u
+xc1_99 g pz cap_cmim w=8.165u l=8.165u
+xc1_100 g pz cap_cmim w=8.165u l=8.165u
+xc1_101 g pz cap_cmim w=8.165u l=8.165u
+xc1_102 g pz cap_cmim w=8.165u l=8.165u
+xc1_103 g pz cap_cmim w=8.165u l=8.165u
+xc1_104 g pz cap_cmim w=8.165u l=8.165u
+xc1_105 g pz cap_cmim w=8.165u l=8.165u
+xc1_106 g pz cap_cmim w=8.165u l=8.165u
+xc1_107 g pz cap_cmim w=8.165u l=8.165u
+xc1_108 g pz cap_cmim w=8.165u l=8.165u
+xc1_109 g pz cap_cmim w=8.165u l=8.165u
+xc1_110 g pz cap_cmim w=8.165u l=8.165u
+xc1_111 g pz cap_cmim w=8.165u l=8.165u
+xc1_112 g pz cap_cmim w=8.165u l=8.165u
+xc1_113 g pz cap_cmim w=8.165u l=8.165u
+xc1_114 g pz cap_cmim w=8.165u l=8.165u
+xc1_115 g pz cap_cmim w=8.165u l=8.165u
+xc1_116 g pz cap_cmim w=8.165u l=8.165u
+xc1_117 g pz cap_cmim w=8.165u l=8.165u
+xc1_118 g pz cap_cmim w=8.165u l=8.165u
+xc1_119 g pz cap_cmim w=8.165u l=8.165u
+xc1_120 g pz cap_cmim w=8.165u l=8.165u
 cw_in in vss 5f                                                 ; wire estimate
 
 * FEEDBACK MOS AND POLE-ZERO COPIES
@@ -120,6 +193,26 @@ xmpz17 g vgz pz pz sg13_hv_pmos w=1u l=10u
 xmpz18 g vgz pz pz sg13_hv_pmos w=1u l=10u
 xmpz19 g vgz pz pz sg13_hv_pmos w=1u l=10u
 xmpz20 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz21 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz22 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz23 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz24 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz25 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz26 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz27 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz28 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz29 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz30 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz31 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz32 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz33 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz34 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz35 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz36 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz37 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz38 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz39 g vgz pz pz sg13_hv_pmos w=1u l=10u
+xmpz40 g vgz pz pz sg13_hv_pmos w=1u l=10u
 
 * GATE REPLICAS
 * Each buffer copies its reference (IN for Mf, VREF1 for Mpz) onto the source of a diode
@@ -130,7 +223,7 @@ xmbf1 bufd in tailf vss sg13_hv_nmos w=4u l=2u
 xmbf2 srcf srcf tailf vss sg13_hv_nmos w=4u l=2u
 xmbf3 bufd bufd vdd vdd sg13_hv_pmos w=2u l=4u
 xmbf4 srcf bufd vdd vdd sg13_hv_pmos w=2u l=4u
-xmbf5 tailf nb vss vss sg13_hv_nmos w=1u l=10u                  ; about 0.5 uA
+xmbf5 tailf nbf vss vss sg13_hv_nmos w=1u l=10u                  ; about 0.5 uA
 
 xmrz vgz vgz srcz srcz sg13_hv_pmos w=40u l=10u ng=4
 xmrzs vgz nn vss vss sg13_hv_nmos w=1u l=5u
@@ -138,13 +231,11 @@ xmbz1 bufzd vref1 tailz vss sg13_hv_nmos w=4u l=2u
 xmbz2 srcz srcz tailz vss sg13_hv_nmos w=4u l=2u
 xmbz3 bufzd bufzd vdd vdd sg13_hv_pmos w=2u l=4u
 xmbz4 srcz bufzd vdd vdd sg13_hv_pmos w=2u l=4u
-xmbz5 tailz nb vss vss sg13_hv_nmos w=1u l=10u
+xmbz5 tailz nbf vss vss sg13_hv_nmos w=1u l=10u
 
-* NANOAMPERE AND PICOAMPERE LADDER
-xmladder nn pb vdd vdd sg13_hv_pmos w=0.5u l=20u                    ; about 60 nA
+* NANOAMPERE LADDER
+xmladder nn pbf vdd vdd sg13_hv_pmos w=0.5u l=20u                    ; about 60 nA
 xmnn nn nn vss vss sg13_hv_nmos w=20u l=2u ng=2
-xmlp pp nn vss vss sg13_hv_nmos w=0.5u l=20u
-xmpp pp pp vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 
 * LEAKAGE COMPENSATION
 xms1 ctl out lctail vss sg13_hv_nmos w=2u l=10u
@@ -163,19 +254,30 @@ xmln2 lcm lcn vss vss sg13_hv_nmos w=4u l=2u
 xmlb lcm lcm vdd vdd sg13_hv_pmos w=100u l=4u ng=10
 xmlo in lcm vdd vdd sg13_hv_pmos w=1u l=4u                      ; 1/100 of the control current into IN
 
-* VREF1 FILTER
-* The subthreshold OTA has a picoampere tail, so VREF1 follows G with a time constant near
-* 0.7 s and a pulse on G can move it only by tail current x duration / 10 pF.
-xmv1 vld g vtail vdd sg13_hv_pmos w=2u l=4u
-xmv2 vref1 vref1 vtail vdd sg13_hv_pmos w=2u l=4u
-xmv3 vld vld vss vss sg13_hv_nmos w=1u l=40u
-xmv4 vref1 vld vss vss sg13_hv_nmos w=1u l=40u                  ; long, for a low systematic offset
-xmv5 vtail pp vdd vdd sg13_hv_pmos w=0.5u l=12u                 ; about 1.2 pA
-xcref1 vref1 vss cap_cmim w=57.7u l=57.7u
+* VREF1 REPLICA
+* A 20 uA copy of the follower at its current density is closed around by a two-stage
+* amplifier that puts the copy's source at IN, so its gate sits at G's DC level whenever Mf's
+* Vds is zero. IN carries no pulse, so VREF1 follows none, and every node here is biased in
+* microamperes. The MOS resistors and 20 pF keep the amplifier's noise below the band.
+xmrep vss rgate rsrc rsrc sg13_hv_pmos w=20u l=0.5u ng=2       ; half the follower, wide for low 1/f noise
+xmreps rsrc pbf vdd vdd sg13_hv_pmos w=16u l=2u ng=2            ; four pb units, 20 uA
+xmra ra rsrc rtail vss sg13_hv_nmos w=20u l=2u ng=2             ; 40 um2 for about 1 mV of offset
+xmrb rb in rtail vss sg13_hv_nmos w=20u l=2u ng=2
+xmrt rtail nbf vss vss sg13_hv_nmos w=2u l=2u                   ; 5 uA
+xmrla ra ra vdd vdd sg13_hv_pmos w=4u l=4u
+xmrlb rb ra vdd vdd sg13_hv_pmos w=4u l=4u
+xmr2 rgate rb vdd vdd sg13_hv_pmos w=8u l=4u                    ; second stage, about 5 uA
+xmr2s rgate nbf vss vss sg13_hv_nmos w=2u l=2u
+* The second stage runs at 5 uA, so the Miller capacitor's right-half-plane zero would sit
+* below the crossover. The series resistor of about 2/gm2 moves it into the left half-plane.
+xrrz rb vss rzc vdd sg13_hv_pmos w=0.5u l=2.5u                 ; about 60 kOhm in triode
+xcrc rzc rgate cap_cmim w=25.8u l=25.8u                         ; 1 pF Miller capacitor
+xrrefn rgate vdd vref1 vss sg13_hv_nmos w=0.5u l=200u           ; both in triode, a few MOhm
+xrrefp rgate vss vref1 vdd sg13_hv_pmos w=0.5u l=200u
+xcref1 vref1 vss cap_cmim w=57.7u l=57.7u                       ; four of these, 20 pF
 xcref2 vref1 vss cap_cmim w=57.7u l=57.7u
-* At power-up the diodes pull VREF1 to within about one threshold of G in milliseconds, and the
-* OTA slews the rest at about 0.1 V/s. They stay off for the 0.27 V of an 80 fC event.
-xmd1 g g vref1 vref1 sg13_hv_pmos w=0.5u l=4u
-xmd2 vref1 vref1 g g sg13_hv_pmos w=0.5u l=4u
+xcref3 vref1 vss cap_cmim w=57.7u l=57.7u
+xcref4 vref1 vss cap_cmim w=57.7u l=57.7u
+cw_vref1 vref1 vss 10f                                          ; wire estimate
 
 .ends

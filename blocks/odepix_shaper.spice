@@ -44,8 +44,8 @@ xct1 tee vss cap_cmim w=69.8u l=69.8u                  ; three of these, 21.9 pF
 xct2 tee vss cap_cmim w=69.8u l=69.8u
 xct3 tee vss cap_cmim w=69.8u l=69.8u
 xa2 vdd vss r2b s2n a2 nb pb odepix_samp
-xr4 f2 s2n vss rhigh w=0.5u l=36.96u                   ; 120 kOhm, G2 = R4/(2 R) = 2
-xc4 f2 s2n cap_cmim w=41.15u l=41.15u                  ; 2.55 pF
+xr4 f2 s2n vss rhigh w=0.5u l=18.43u                   ; 60 kOhm, G2 = R4/(2 R) = 1 against the doubled C1
+xc4 f2 s2n cap_cmim w=58.2u l=58.2u                    ; 5.1 pF
 cw_f2 f2 vss 10f                                       ; wire estimate
 cw_ref2 r2b vss 10f                                    ; wire estimate
 

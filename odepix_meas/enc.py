@@ -38,3 +38,41 @@ def enc(mean_square, per_electron):
     if per_electron <= 0 or not np.isfinite(per_electron):
         raise MeasureError(f"peak per electron of {per_electron!r}")
     return float(np.sqrt(mean_square) / per_electron)
+
+
+
+def band_power(frequency, density, low, high):
+    """Mean-square noise (V^2) of a density (V/rtHz) between two frequencies, by the
+    trapezoid rule on the squared density, with the ends interpolated."""
+    frequency = np.asarray(frequency, dtype=float)
+    slack = 1e-9 * frequency[-1]
+    if not frequency[0] - slack <= low < high <= frequency[-1] + slack:
+        raise MeasureError(f"band {low:g} to {high:g} Hz outside the data, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    power = np.asarray(density, dtype=float) ** 2
+    low, high = max(low, frequency[0]), min(high, frequency[-1])
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    return integrated_noise(grid, np.interp(grid, frequency, power))
+
+
+def device_spectra(signals):
+    """Each device's output noise density from an ngspice noise1 plot. A device's own
+    vector is onoise_DEVICE; its sources, onoise_DEVICE_SOURCE, are dropped so that
+    nothing is counted twice, and so is the total, onoise_spectrum."""
+    names = [name for name in signals if name.startswith("onoise_") and name != "onoise_spectrum" and "#" not in name]
+    devices = {
+        name[len("onoise_"):]: signals[name]
+        for name in names
+        if not any(name.startswith(other + "_") for other in names if other != name)
+    }
+    if not devices:
+        raise MeasureError("no device noise in the plot")
+    return devices
+
+
+def largest(contributions, count):
+    """The count largest contributions as (name, value) pairs, largest first; equal
+    values are ordered by name."""
+    if count < 1 or len(contributions) < count:
+        raise MeasureError(f"{len(contributions)} contributions, {count} asked for")
+    return sorted(contributions.items(), key=lambda item: (-item[1], item[0]))[:count]

@@ -130,3 +130,49 @@ def require_settled(time, value, start, stop, tolerance, what):
     if spread > tolerance:
         raise MeasureError(f"{what} moves by {spread * 1e3:.2f} mV before the event: not settled")
     return spread
+
+
+def read_raw(path):
+    """Read a real-valued ngspice binary raw file (the plot that 'write' saves)."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            # tab-separated: index, name (which may hold spaces), type
+            names = [entry.split("\t")[2].lower() for entry in header[number + 1 :] if len(entry.split("\t")) >= 4]
+            break
+        fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count in the header") from None
+    if fields.get("Flags", "").split()[:1] != ["real"]:
+        raise MeasureError(f"{path}: only real plots are read, not {fields.get('Flags')!r}")
+    if len(names) != count or count < 2:
+        raise MeasureError(f"{path}: {count} variables announced, {len(names)} named")
+    body = data[marker + len(b"Binary:\n") :]
+    if len(body) != 8 * count * points or points < 2:
+        raise MeasureError(f"{path}: {len(body)} bytes of data for {points} points of {count} variables")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: data that is not finite")
+    # a model may give two sources one name; the second becomes NAME#2
+    signals = {}
+    for column, name in enumerate(names[1:], 1):
+        key, copy = name, 1
+        while key in signals:
+            copy += 1
+            key = f"{name}#{copy}"
+        signals[key] = values[:, column].copy()
+    return Waveforms(values[:, 0].copy(), signals)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from odepix_meas.enc import ELECTRON, enc, integrated_noise, peak_per_electron
+from odepix_meas.enc import ELECTRON, band_power, device_spectra, enc, integrated_noise, largest, peak_per_electron
 from odepix_meas.wave import MeasureError
 
 
@@ -52,3 +52,45 @@ def test_garbled_scale_fails():
         enc(-1.0, 1e-6)
     with pytest.raises(MeasureError):
         enc(1e-8, 0.0)
+
+
+def test_band_power_white_and_edges():
+    frequency = np.logspace(1, 9, 161)
+    density = np.full_like(frequency, 10e-9)
+    assert band_power(frequency, density, 30e3, 1e6) == pytest.approx(1e-16 * (1e6 - 30e3), rel=1e-9)
+    assert band_power(frequency, density, 10, 1e9) == pytest.approx(1e-16 * (1e9 - 10), rel=1e-9)
+    # twice the density is four times the power
+    assert band_power(frequency, 2 * density, 30e3, 1e6) == pytest.approx(4e-16 * (1e6 - 30e3), rel=1e-9)
+
+
+def test_band_power_outside_the_data_fails():
+    frequency = np.logspace(1, 9, 161)
+    with pytest.raises(MeasureError):
+        band_power(frequency, np.ones_like(frequency), 1.0, 1e3)
+    with pytest.raises(MeasureError):
+        band_power(frequency, np.ones_like(frequency), 1e6, 1e3)
+
+
+def test_device_spectra_drops_sources_and_total():
+    ones = np.ones(3)
+    signals = {
+        "frequency": ones, "inoise_spectrum": ones, "onoise_spectrum": 5 * ones,
+        "onoise_m1": 2 * ones, "onoise_m1_flicker": ones, "onoise_m1_flicker#2": ones,
+        "onoise_r2": 3 * ones, "onoise_r2_body thermal noise": 3 * ones,
+    }
+    devices = device_spectra(signals)
+    assert sorted(devices) == ["m1", "r2"]
+    assert devices["r2"][0] == 3
+
+
+def test_device_spectra_empty_fails():
+    with pytest.raises(MeasureError):
+        device_spectra({"onoise_spectrum": np.ones(3)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_in_both_orders(order):
+    contributions = dict(list({"a": 1.0, "b": 3.0, "c": 2.0}.items())[::order])
+    assert largest(contributions, 2) == [("b", 3.0), ("c", 2.0)]
+    with pytest.raises(MeasureError):
+        largest(contributions, 4)

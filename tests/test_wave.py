@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import crrc3
-from odepix_meas.wave import MeasureError, crossings, extremum, mean_over, read_wrdata, recovery_time, require_settled, value_at
+from odepix_meas.wave import MeasureError, crossings, extremum, mean_over, read_wrdata, recovery_time, require_settled, value_at, read_raw
 
 
 def test_read_good(cases):
@@ -78,3 +78,32 @@ def test_require_settled():
         require_settled(time, drifting, 0, 1e-6, 1e-3, "OUT")
     with pytest.raises(MeasureError):
         require_settled(time, flat, 2e-6, 3e-6, 1e-3, "OUT")
+
+
+def raw_bytes(flags="real", names=("frequency", "onoise_spectrum"), points=3, drop=0):
+    lines = ["Title: t", f"Flags: {flags}", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{number}\t{name}\tvoltage" for number, name in enumerate(names)]
+    data = np.arange(points * len(names), dtype="<f8").tobytes()
+    return ("\n".join(lines) + "\nBinary:\n").encode() + data[: len(data) - drop]
+
+
+def test_read_raw_known_values(tmp_path):
+    path = tmp_path / "plot.raw"
+    path.write_bytes(raw_bytes(names=("frequency", "a b", "c", "c")))
+    wave = read_raw(path)
+    assert list(wave.time) == [0, 4, 8]
+    assert list(wave["a b"]) == [1, 5, 9]
+    assert list(wave["c"]) == [2, 6, 10] and list(wave["c#2"]) == [3, 7, 11]
+
+
+@pytest.mark.parametrize("content", [raw_bytes(drop=8), raw_bytes(flags="complex"), b"Title: t\nValues:\n", raw_bytes(points=1)])
+def test_read_raw_garbled_fails(tmp_path, content):
+    path = tmp_path / "plot.raw"
+    path.write_bytes(content)
+    with pytest.raises(MeasureError):
+        read_raw(path)
+
+
+def test_read_raw_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_raw(tmp_path / "none.raw")

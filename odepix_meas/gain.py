@@ -1,0 +1,27 @@
+"""Gain code from one measurement: the GTRIM taps of the shaper's last stage."""
+
+from .search import gain_code_search
+from .wave import MeasureError
+
+STRING_UNITS = 62      # rhigh units from OUT down to VBL in the gain string
+TAP_BASE = 32          # code k senses the node STRING_UNITS - (TAP_BASE - k) units below OUT
+CODES = range(8)
+
+
+def stage_gain(code):
+    """Non-inverting gain of the last shaper stage at a GTRIM code."""
+    if code not in CODES:
+        raise MeasureError(f"gain code {code!r} outside 0 to 7")
+    return STRING_UNITS / (TAP_BASE - code)
+
+
+def predicted_gains(measured, code):
+    """Channel gain at every code, scaled from the gain measured at one code."""
+    if not measured > 0:
+        raise MeasureError(f"measured gain of {measured!r}")
+    return {other: measured * stage_gain(other) / stage_gain(code) for other in CODES}
+
+
+def choose_code(measured, code, target):
+    """The code whose predicted gain lies nearest the target, and that gain."""
+    return gain_code_search(predicted_gains(measured, code), target)

@@ -1,0 +1,36 @@
+import math
+
+import pytest
+
+from odepix_meas.gain import choose_code, predicted_gains, stage_gain
+from odepix_meas.wave import MeasureError
+
+
+def test_stage_gain_known_taps():
+    assert stage_gain(0) == pytest.approx(62 / 32)
+    assert stage_gain(4) == pytest.approx(62 / 28)
+    assert stage_gain(7) == pytest.approx(62 / 25)
+
+
+def test_nominal_stays_at_code_four():
+    assert choose_code(10.0, 4, 10.0) == (4, pytest.approx(10.0))
+
+
+def test_low_gain_moves_up_and_high_gain_down():
+    # 9.0 at code 4 is 10.08 at code 7; 11.0 at code 4 is 9.94 at code 1
+    code, gain = choose_code(9.0, 4, 10.0)
+    assert code == 7 and gain == pytest.approx(9.0 * 28 / 25)
+    code, gain = choose_code(11.0, 4, 10.0)
+    assert code == 1 and gain == pytest.approx(11.0 * 28 / 31)
+
+
+def test_measured_at_another_code():
+    gains = predicted_gains(10.0, 6)
+    assert gains[6] == pytest.approx(10.0)
+    assert gains[4] == pytest.approx(10.0 * 26 / 28)
+
+
+@pytest.mark.parametrize("measured, code", [(0.0, 4), (-10.0, 4), (math.nan, 4), (10.0, 8), (10.0, -1)])
+def test_garbled_fails(measured, code):
+    with pytest.raises(MeasureError):
+        predicted_gains(measured, code)
