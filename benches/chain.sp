@@ -16,11 +16,22 @@ vstrobe strobe_source 0 pwl(0 0 9.4u 0 9.401u {vddd} 9.5u {vddd} 9.501u 0
 + 17.4u 0 17.401u {vddd} 17.5u {vddd} 17.501u 0)
 
 .control
+* OPERATING POINT GUARD
+* A failed operating point becomes a transient one that can leave the CSA latched. Such a
+* run is stopped here, before the long transient, and its post finds no data.
+op
+let op_in_margin = v(vddin)-v(in)
+let op_out_offset = abs(v(xchan.out)-v(vbl))
+if (op_in_margin > 1.2) | (op_in_margin < 0.3) | (op_out_offset > 0.05)
+  echo "operating point out of range: vddin - in = $&op_in_margin V, out - vbl = $&op_out_offset V"
+  quit
+end
+destroy all
 save v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
-+ v(strobe) v(rst_n) i(vdd) i(vddd) v(vdd) v(vddd)
++ v(strobe) v(rst_n) i(vdd) i(vddin) i(vddd) v(vdd) v(vddin) v(vddd)
 tran 10n 17.8u
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn) v(strobe) v(rst_n) i(vdd) i(vddd) v(vdd) v(vddd)
+wrdata chain.dat v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn) v(strobe) v(rst_n) i(vdd) i(vddin) i(vddd) v(vdd) v(vddin) v(vddd)
 .endc
 .end

@@ -5,9 +5,14 @@
 .include blocks/odepix.spice
 
 * SUPPLIES AND REFERENCE CURRENT
-* supply_start = 0 ramps both supplies up from zero over 10 us (power-up run)
-.param supply_start=1
-vdd vdd 0 dc {vdd} pwl(0 {vdd*supply_start} 10u {vdd})
+* supply_start = 0 ramps the supplies up from zero over 10 us (power-up run), and
+* supply_step steps VDD at step_time with 100 ns edges. Each supply has 1 ohm of source
+* impedance, and VDDIN, the input device's own supply, stays quiet.
+.param supply_start=1 supply_step=0 step_time=1
+vdd vdd_source 0 dc {vdd} pwl(0 {vdd*supply_start} 10u {vdd} {step_time} {vdd} {step_time+100n} {vdd+supply_step})
+rvdd vdd_source vdd 1
+vddin vddin_source 0 dc {vdd} pwl(0 {vdd*supply_start} 10u {vdd})
+rvddin vddin_source vddin 1
 vddd vddd 0 dc {vddd} pwl(0 {vddd*supply_start} 10u {vddd})
 iref vdd iref 10u
 rref vdd iref 20meg
@@ -19,16 +24,11 @@ rtp tp_source tp_feed 50
 vsense tp_feed tp 0
 
 * THRESHOLD AND CODE PINS
-* Threshold DACs referred to VBL through a 1 ms filter, so they carry VBL's DC
-* but not its small dip during a pulse.
-evthp vthp_set 0 vol='v(vbl)+vth_offset'
-rthpf vthp_set vthp_feed 100k
-cthpf vthp_feed 0 10n
-rthp vthp_feed vthp 1k
-evthn vthn_set 0 vol='v(vbl)-vth_offset'
-rthnf vthn_set vthn_feed 100k
-cthnf vthn_feed 0 10n
-rthn vthn_feed vthn 1k
+* The thresholds come from DAC outputs at vdd/2 plus or minus the threshold, through 1 kOhm.
+vthp_set vthp_set 0 {vdd/2+vth_offset}
+rthp vthp_set vthp 1k
+vthn_set vthn_set 0 {vdd/2-vth_offset}
+rthn vthn_set vthn 1k
 vtrimp4 trimp4 0 {vdd*(floor(trimp_code/16)-2*floor(trimp_code/32))}
 vtrimp3 trimp3 0 {vdd*(floor(trimp_code/8)-2*floor(trimp_code/16))}
 vtrimp2 trimp2 0 {vdd*(floor(trimp_code/4)-2*floor(trimp_code/8))}
@@ -50,8 +50,8 @@ vgtrim0 gtrim0 0 {vdd*(gtrim_code-2*floor(gtrim_code/2))}
 .include benches/channel_nodeset.inc
 
 * CHANNEL
-xchan vdd vddd 0 in tp iref vthp vthn
+xchan vdd vddin vddd 0 in tp iref vthp vthn
 + trimp4 trimp3 trimp2 trimp1 trimp0 trimn4 trimn3 trimn2 trimn1 trimn0 gtrim2 gtrim1 gtrim0
-+ holdp holdn vbl ph2p rstp ph2n rstn discp discn pkfp pkfn odepix
++ holdp holdn vbl rst_n ph2p rstp ph2n rstn discp discn pkfp pkfn odepix
 choldp holdp 0 2p
 choldn holdn 0 2p

@@ -20,17 +20,8 @@ aadc [clk rst_n strobe discp discn pkfp pkfn] [d_clk d_rstn d_strobe d_discp d_d
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
 aseq [d_clk d_rstn d_strobe d_discp d_discn d_pkfp d_pkfn] [d_ph2p d_rstp d_ph2n d_rstn_out d_flagp d_flagn] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/odepix_seq_cosim.vvp"]
-adac [d_ph2p d_ph2n d_flagp d_flagn] [ph2p ph2n flagp flagn] bridge_out
+adac [d_ph2p d_rstp d_ph2n d_rstn_out d_flagp d_flagn] [ph2p rstp ph2n rstn flagp flagn] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=300p t_fall=300p)
 
-* d_cosim holds every output at 0 while the operating point is found, which would leave
-* both hold capacitors floating in track. The reset lines are therefore ORed with RST_N
-* low, as the sequencer's own asynchronous reset does once it runs.
-ainvrst d_rstn d_reset_hold reset_inv
-.model reset_inv d_inverter(rise_delay=100p fall_delay=100p)
-aorp [d_rstp d_reset_hold] d_rstp_or reset_or
-aorn [d_rstn_out d_reset_hold] d_rstn_or reset_or
-.model reset_or d_or(rise_delay=100p fall_delay=100p)
-adacrst [d_rstp_or d_rstn_or] [rstp rstn] bridge_out
 cflagp flagp 0 50f
 cflagn flagn 0 50f

@@ -14,10 +14,17 @@ ileak in 0 dc 1n
 vtp tpsource 0 0
 rtp tpsource tp 50
 
-* Stands in for the virtual ground of the first shaper stage until odepix_shaper is placed.
-epz pz 0 vref1 0 1
+* FIRST SHAPER STAGE
+* G sees C1 into the first stage's virtual ground, which holds only up to that amplifier's
+* bandwidth, so the stage is here as in odepix_shaper. Its load is the next stage's input.
+xs1 vdd 0 vref1 pz s1out nb pb odepix_samp
+xr2 s1out pz 0 rhigh w=0.5u l=51.48u
+xc2 s1out pz cap_cmim w=36.5u l=36.5u
+cw_pz pz 0 10f
+xrt1 s1out tee 0 rhigh w=0.5u l=9.17u
+xct tee 0 cap_cmim w=120.9u l=120.9u
 
-xcsa vddcsa 0 in tp pz vref1 nb pb odepix_csa
+xcsa vddcsa vddcsa 0 in tp pz vref1 nb pb odepix_csa
 
 * LOOP INJECTION
 * Shunt currents at both ends of a series resistor in each loop. A pair of opposite currents
@@ -34,6 +41,8 @@ ilc_b 0 xcsa.ctlg dc 0 ac 0
 .nodeset v(xcsa.srcf)={vdd-0.66} v(xcsa.vgf)={vdd-1.13} v(xcsa.srcz)={vdd-1.42} v(xcsa.vgz)={vdd-1.89}
 .nodeset v(xcsa.ctl)={vdd-0.6} v(xcsa.ctlg)={vdd-0.6} v(xcsa.lcs)={vdd-0.033} v(xcsa.lcm)={vdd-0.54}
 .nodeset v(xcsa.nbf)=0.93 v(xcsa.lcd)={vdd-0.45} v(xcsa.lctail)={vdd-1.47} v(xcsa.lcn)=0.53
+.nodeset v(xcsa.pbf)={vdd/2+0.573} v(xcsa.rgate)={vdd-1.42} v(xcsa.rsrc)={vdd-0.66} v(xcsa.rtail)={vdd/2-0.03}
+.nodeset v(xcsa.ra)={vdd-1.095} v(xcsa.rb)={vdd-1.095} v(pz)={vdd-1.42} v(s1out)={vdd-1.42} v(tee)={vdd-1.42}
 
 .control
 

@@ -12,6 +12,7 @@ vph2p ph2p 0 0
 vrstp rstp 0 {vddd}
 vph2n ph2n 0 0
 vrstn rstn 0 {vddd}
+vrst_n rst_n 0 {vddd}
 
 * DETECTOR LEAKAGE SHOT NOISE
 * The 1 nA leakage source is silent in .noise. A resistor of 2kT/(qI) has the current noise
@@ -22,6 +23,17 @@ vshot shot 0 0
 fshot 0 in vshot 1
 
 .control
+* OPERATING POINT GUARD
+* A failed operating point becomes a transient one that can leave the CSA latched. Such a
+* run is stopped here, before the long transient, and its post finds no data.
+op
+let op_in_margin = v(vddin)-v(in)
+let op_out_offset = abs(v(xchan.out)-v(vbl))
+if (op_in_margin > 1.2) | (op_in_margin < 0.3) | (op_out_offset > 0.05)
+  echo "operating point out of range: vddin - in = $&op_in_margin V, out - vbl = $&op_out_offset V"
+  quit
+end
+destroy all
 set wr_singlescale
 set wr_vecnames
 noise v(xchan.out) vtp dec 20 10 1g 1

@@ -12,11 +12,22 @@ vrstn rstn_source 0 pwl(0 0 1u 0 1.001u {vddd})
 vstrobe strobe_source 0 0
 
 .control
+* OPERATING POINT GUARD
+* A failed operating point becomes a transient one that can leave the CSA latched. Such a
+* run is stopped here, before the long transient, and its post finds no data.
+op
+let op_in_margin = v(vddin)-v(in)
+let op_out_offset = abs(v(xchan.out)-v(vbl))
+if (op_in_margin > 1.2) | (op_in_margin < 0.3) | (op_out_offset > 0.05)
+  echo "operating point out of range: vddin - in = $&op_in_margin V, out - vbl = $&op_out_offset V"
+  quit
+end
+destroy all
 save v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
-+ v(strobe) v(rst_n) i(vdd) i(vddd) v(vdd) v(vddd)
++ v(strobe) v(rst_n) i(vdd) i(vddin) i(vddd) v(vdd) v(vddin) v(vddd)
 tran 10n 8.6u
 set wr_singlescale
 set wr_vecnames
-wrdata pdh.dat v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn) v(strobe) v(rst_n) i(vdd) i(vddd) v(vdd) v(vddd)
+wrdata pdh.dat v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn) v(strobe) v(rst_n) i(vdd) i(vddin) i(vddd) v(vdd) v(vddin) v(vddd)
 .endc
 .end

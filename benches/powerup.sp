@@ -9,6 +9,7 @@ vph2p ph2p 0 0
 vrstp rstp 0 {vddd}
 vph2n ph2n 0 0
 vrstn rstn 0 {vddd}
+vrst_n rst_n 0 {vddd}
 
 .control
 save v(xchan.out) v(vbl) v(in) v(xchan.vref1)

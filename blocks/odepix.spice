@@ -1,12 +1,12 @@
-.subckt odepix vdd vddd vss in tp iref vthp vthn
+.subckt odepix vdd vddin vddd vss in tp iref vthp vthn
 + trimp4 trimp3 trimp2 trimp1 trimp0 trimn4 trimn3 trimn2 trimn1 trimn0 gtrim2 gtrim1 gtrim0
-+ holdp holdn vbl ph2p rstp ph2n rstn discp discn pkfp pkfn
++ holdp holdn vbl rst_n ph2p rstp ph2n rstn discp discn pkfp pkfn
 
 * BIAS
 xbias vdd vss iref vbl nb pb odepix_bias
 
 * FRONT END
-xcsa vdd vss in tp pz vref1 nb pb odepix_csa
+xcsa vdd vddin vss in tp pz vref1 nb pb odepix_csa
 xshaper vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb odepix_shaper
 cw_out out vss 20f                              ; wire estimate, shaper to four loads
 
@@ -20,8 +20,9 @@ xdiscp vdd vddd vss out vthp trimp4 trimp3 trimp2 trimp1 trimp0 discp nb pb odep
 xdiscn vdd vddd vss vthn out trimn4 trimn3 trimn2 trimn1 trimn0 discn nb pb odepix_disc
 
 * LEVEL SHIFTERS FROM THE SEQUENCER
-xlsph2p vdd vddd vss ph2p ph2p_hv ph2p_hvb odepix_ls
-xlsrstp vdd vddd vss rstp rstp_hv rstp_hvb odepix_ls
-xlsph2n vdd vddd vss ph2n ph2n_hv ph2n_hvb odepix_ls
-xlsrstn vdd vddd vss rstn rstn_hv rstn_hvb odepix_ls
+* RST_N low holds both detectors in reset through their reset shifters.
+xlsph2p vdd vddd vss ph2p vddd ph2p_hv ph2p_hvb odepix_ls
+xlsrstp vdd vddd vss rstp rst_n rstp_hv rstp_hvb odepix_ls
+xlsph2n vdd vddd vss ph2n vddd ph2n_hv ph2n_hvb odepix_ls
+xlsrstn vdd vddd vss rstn rst_n rstn_hv rstn_hvb odepix_ls
 .ends odepix

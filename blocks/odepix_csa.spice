@@ -1,7 +1,9 @@
-.subckt odepix_csa vdd vss in tp pz vref1 nb pb
+.subckt odepix_csa vdd vddin vss in tp pz vref1 nb pb
 
 * INPUT DEVICE AND FOLDED CASCODE
-xm1 fold in vdd vdd sg13_hv_pmos w=480u l=0.4u ng=24          ; 0.5 pF of gate for Cdet/3, gm about 3.3 mS at 250 uA
+* The input device has its own supply pin. IN sits one Vsg below it and the pixel's
+* capacitance returns to a quiet bias, so every millivolt on this pin is 1.5 fC at the input.
+xm1 fold in vddin vddin sg13_hv_pmos w=480u l=0.4u ng=24          ; 0.5 pF of gate for Cdet/3, gm about 3.3 mS at 250 uA
 xmsink fold nbf vss vss sg13_hv_nmos w=116u l=2u ng=8           ; 58 nb units, 290 uA
 xmcn g vcn fold vss sg13_hv_nmos w=20u l=0.5u ng=2              ; 40 uA, wide for a high fold-node pole
 xmcp g vcp loadp vdd sg13_hv_pmos w=16u l=0.5u ng=2

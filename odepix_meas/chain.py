@@ -114,7 +114,7 @@ def analyse_chain(wave, expected, flag_level, idle):
                             lobe.spoiled = True
 
     lobes_ok = sum(1 for event in events for lobe in event.lobes if lobe.ok)
-    supplies = [(wave["v(vdd)"], wave["i(vdd)"]), (wave["v(vddd)"], wave["i(vddd)"])]
+    supplies = [(wave[f"v({name})"], wave[f"i({name})"]) for name in ("vdd", "vddin", "vddd")]
     return ChainResult(events, false_flags, lobes_ok, drift, baseline_minus_vbl, power(time, supplies, *idle))
 
 

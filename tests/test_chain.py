@@ -62,6 +62,8 @@ def rig(flag_delays=(80e-9, 80e-9, 80e-9), held_errors=(0.0, 0.0, 0.0), stray_fl
         "v(strobe)": strobe,
         "v(vdd)": np.full_like(time, 3.3),
         "i(vdd)": np.full_like(time, -800e-6),
+        "v(vddin)": np.full_like(time, 3.3),
+        "i(vddin)": np.full_like(time, -250e-6),
         "v(vddd)": np.full_like(time, VDDD),
         "i(vddd)": np.full_like(time, -10e-6),
     }
@@ -76,7 +78,7 @@ def test_good_run_counts_three_lobes():
     result = analyse_chain(rig(), EXPECTED, VDDD / 2, IDLE)
     assert result.lobes_ok == 3
     assert result.false_flags == 0
-    assert result.power == pytest.approx(3.3 * 800e-6 + VDDD * 10e-6)
+    assert result.power == pytest.approx(3.3 * 800e-6 + 3.3 * 250e-6 + VDDD * 10e-6)
     first = result.events[0]
     assert abs(first.charge) == pytest.approx(20e-15, rel=1e-6)
     assert first.lobes[0].flag_delay == pytest.approx(80e-9, abs=6e-9)

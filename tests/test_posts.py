@@ -42,7 +42,7 @@ def test_chain_post_known_run(tmp_path):
     figures = run_post("chain_post.py", tmp_path)
     assert figures["lobes_ok"] == 3
     assert figures["false_flags"] == 0
-    assert figures["power_mw"] == pytest.approx(3.3 * 0.8 + VDDD * 0.01, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(3.3 * 0.8 + 3.3 * 0.25 + VDDD * 0.01, rel=1e-6)
     assert figures["event1_charge_fc"] == pytest.approx(20.0, rel=1e-3)
     assert figures["event1_p_peak_mv"] == pytest.approx(200.0, rel=1e-3)
     assert figures["event1_p_flag_delay_ns"] == pytest.approx(80.0, abs=6.0)
@@ -72,8 +72,10 @@ def pdh_run(polarity=1, charge=10e-15, peak=0.100, error=0.3e-3, delay=120e-9):
         "v(strobe)": 0 * time,
         "v(rst_n)": VDDD * (time >= 1e-6),
         "i(vdd)": np.full_like(time, -800e-6),
+        "i(vddin)": np.full_like(time, -250e-6),
         "i(vddd)": np.full_like(time, -10e-6),
         "v(vdd)": np.full_like(time, 3.3),
+        "v(vddin)": np.full_like(time, 3.3),
         "v(vddd)": np.full_like(time, VDDD),
     }
     return time, signals
