@@ -150,6 +150,16 @@ let c1 = mean(band*ri)/mb - c3*mx
 let sum = c1/c0
 let prod = -c2/c0
 let tau4_ns = 1e9*(sum + sqrt(abs(sum*sum - 4*prod)))/2
+let y = v(xdut.xcore.s3p)/v(out)
+let rr = real(y)
+let ri = imag(y)/w
+let c2 = (mean(band*x*rr)/mb - mx*mean(band*rr)/mb)/vx
+let c0 = mean(band*rr)/mb - c2*mx
+let c3 = (mean(band*x*ri)/mb - mx*mean(band*ri)/mb)/vx
+let c1 = mean(band*ri)/mb - c3*mx
+let sum = c1/c0
+let prod = -c2/c0
+let tau_s3_ns = 1e9*(sum + sqrt(abs(sum*sum - 4*prod)))/2
 
 * PULSE
 tran 5n 40u
@@ -173,6 +183,7 @@ echo "tau1_ns = $&ac5.tau1_ns"
 echo "tau2_ns = $&ac5.tau2_ns"
 echo "tau3_ns = $&ac5.tau3_ns"
 echo "tau4_ns = $&ac5.tau4_ns"
+echo "tau_s3_ns = $&ac5.tau_s3_ns"
 echo "tpeak_ns = $&tpeak_ns"
 echo "gain_vv = $&gain_vv"
 echo "gain80_vv = $&gain80_vv"

@@ -10,7 +10,7 @@ xm2 d2 vbl tail vdd sg13_hv_pmos w=8u l=2u ng=2
 
 * DIVIDING MIRRORS
 * Each side is copied at 1:100, which brings the transconductance down to 3 nS and puts the
-* loop crossover near 100 Hz. Both sides take the same path, so the division adds no offset.
+* loop crossover near 45 Hz. Both sides take the same path, so the division adds no offset.
 xm3 d1 d1 vss vss sg13_hv_nmos w=50u l=5u ng=10
 xm4 d2 d2 vss vss sg13_hv_nmos w=50u l=5u ng=10
 xm5 up d1 vss vss sg13_hv_nmos w=1u l=10u
@@ -19,9 +19,15 @@ xm7 up up vdd vdd sg13_hv_pmos w=1u l=10u
 xm8 ref2 up vdd vdd sg13_hv_pmos w=1u l=10u
 
 * INTEGRATOR
-xci1 ref2 vss cap_cmim w=70u l=70u                       ; four of these, 29.4 pF
+* The mirrors' shot noise reaches out in proportion to 1/C of this node, times the low-frequency
+* gain of stages 2 and 3 (6), so the capacitor is made large.
+xci1 ref2 vss cap_cmim w=70u l=70u                       ; eight of these, 58.8 pF
 xci2 ref2 vss cap_cmim w=70u l=70u
 xci3 ref2 vss cap_cmim w=70u l=70u
 xci4 ref2 vss cap_cmim w=70u l=70u
+xci5 ref2 vss cap_cmim w=70u l=70u
+xci6 ref2 vss cap_cmim w=70u l=70u
+xci7 ref2 vss cap_cmim w=70u l=70u
+xci8 ref2 vss cap_cmim w=70u l=70u
 
 .ends odepix_blh

@@ -50,16 +50,21 @@ cw_f2 f2 vss 10f                                       ; wire estimate
 cw_ref2 r2b vss 10f                                    ; wire estimate
 
 * STAGE 3, RC NON-INVERTING
-* The input RC sits a little below 333 ns to leave room for the amplifiers' own poles
-xr3 f2 s3p vss rhigh w=0.5u l=18.43u                   ; 60 kOhm, light load on stage 2
-xc3 s3p vss cap_cmim w=59.9u l=59.9u                   ; 5.39 pF
-xa3 vdd vss s3p sense a3 nb pb odepix_samp
+* Stage 3 has a 9.1 pF Miller capacitor and drives 15 pF at out, so its loop crosses near
+* 1.8 MHz. Its own noise, the string's, the tap switch's and VBL's are then shaped with the
+* pulse, and the output capacitor takes what the detectors and discriminators put back on out.
+* The closed loop adds a pole of about 55 ns, so the input RC is 210 ns for a 1.0 us peak.
+xr3 f2 s3p vss rhigh w=0.5u l=6.45u                    ; 21 kOhm
+xc3 s3p vss cap_cmim w=81.6u l=81.6u                   ; 10 pF, low kT/C ahead of the gain
+xa3 vdd vss s3p sense a3 nb pb odepix_samp ccside=78u
+xcout out vss cap_cmim w=100u l=100u                   ; 15 pF
 cw_sense sense vss 5f                                  ; wire estimate
 cw_out out vss 20f                                     ; wire estimate
 
 * GAIN STRING
-* 62 units of 0.79 kOhm from out down to vbl. Code k selects node n(32-k), so the gain
-* is 62/(32-k): 1.94 at code 0, 2.21 at code 4 and 2.48 at code 7, in steps of 3 to 4 %.
+* 62 units of 0.79 kOhm from out down to vbl. Code k selects node n(35-k), so the gain
+* is 62/(35-k): 1.77 at code 0, 2.00 at code 4 and 2.21 at code 7, in steps of 3 to 4 %.
+* The split fourth pole raises the peak factor to about 0.25, hence 2.00 rather than 2.23.
 xs62 out n61 vss rhigh w=2u l=1u
 xs61 n61 n60 vss rhigh w=2u l=1u
 xs60 n60 n59 vss rhigh w=2u l=1u
@@ -127,14 +132,14 @@ xs1 n1 vbl vss rhigh w=2u l=1u
 xi2 vdd vss gtrim2 g2b odepix_shaper_inv
 xi1 vdd vss gtrim1 g1b odepix_shaper_inv
 xi0 vdd vss gtrim0 g0b odepix_shaper_inv
-xt0 vdd vss g2b g1b g0b n32 sense odepix_shaper_tap
-xt1 vdd vss g2b g1b gtrim0 n31 sense odepix_shaper_tap
-xt2 vdd vss g2b gtrim1 g0b n30 sense odepix_shaper_tap
-xt3 vdd vss g2b gtrim1 gtrim0 n29 sense odepix_shaper_tap
-xt4 vdd vss gtrim2 g1b g0b n28 sense odepix_shaper_tap
-xt5 vdd vss gtrim2 g1b gtrim0 n27 sense odepix_shaper_tap
-xt6 vdd vss gtrim2 gtrim1 g0b n26 sense odepix_shaper_tap
-xt7 vdd vss gtrim2 gtrim1 gtrim0 n25 sense odepix_shaper_tap
+xt0 vdd vss g2b g1b g0b n35 sense odepix_shaper_tap
+xt1 vdd vss g2b g1b gtrim0 n34 sense odepix_shaper_tap
+xt2 vdd vss g2b gtrim1 g0b n33 sense odepix_shaper_tap
+xt3 vdd vss g2b gtrim1 gtrim0 n32 sense odepix_shaper_tap
+xt4 vdd vss gtrim2 g1b g0b n31 sense odepix_shaper_tap
+xt5 vdd vss gtrim2 g1b gtrim0 n30 sense odepix_shaper_tap
+xt6 vdd vss gtrim2 gtrim1 g0b n29 sense odepix_shaper_tap
+xt7 vdd vss gtrim2 gtrim1 gtrim0 n28 sense odepix_shaper_tap
 
 * BASELINE HOLDER
 xblh vdd vss out vbl r2a nb pb odepix_blh

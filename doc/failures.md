@@ -96,3 +96,13 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: the enc bench printed 52 e at 85 C.
 - Cause: the operating point at 85 C did not converge, so the run started from a transient state and OUT drifted by 37 mV before the test pulse.
 - Fix: the ENC post now refuses a run whose OUT moves by more than 1 mV before the pulse. The 85 C operating point is open.
+
+## Shaper noise above 1 MHz
+- Seen: .noise at OUT (tt, 27 C) gave 348 uV rms from 1 MHz to 1 GHz. Stage 3 gave 271 uV of it (zero resistor, output stage, input pair), and the gain string, the tap switch, the VBL buffer and the detectors' input switches most of the rest.
+- Cause: stage 3 closed its loop near 13 MHz and OUT carried only its loads, so nothing after the fourth pole limited the bandwidth.
+- Fix: stage 3 has a 9.1 pF Miller capacitor and drives 15 pF at OUT, so its loop crosses near 1.8 MHz, and its input RC is 210 ns to keep the 1.0 us peak. The band now gives 98 uV, and the strobe kick on OUT in the chain fell to under 2 mV. A series RC after stage 3 was not used, because the detectors draw 1 uA from OUT in reset.
+
+## Shaper flicker noise below 30 kHz
+- Seen: 234 uV rms from 10 Hz to 30 kHz at OUT, mostly flicker noise of the stage 1 and 2 amplifiers, then the baseline holder's mirrors (55 uV).
+- Cause: stages 1 to 3 pass their own low-frequency noise to OUT with gains of 4 to 6 down to the holder's crossover. The amplifiers had 24 um2 input devices and 3 um2 loads.
+- Fix: input pair 96u/4u, load 24u/2u, tail 40 uA with a 1.5 pF Miller capacitor, and a 58.8 pF integrator in the holder. The band now gives 122 uV, of which the shaper's own devices give 80 uV.
