@@ -15,16 +15,27 @@ rbl blsrc vbl 100
 vref1 vref1 0 1.9
 vstage stage 0 {stage}
 
-* TRIM CODE 4
+* TRIM CODES
+* Gain code 4. The peaking-time code starts at its nominal 5, and the control section
+* searches it as a calibration at test would.
+.param ptrim=5
 rg2 vdd gt2 1k
 rg1 gt1 0 1k
 rg0 gt0 0 1k
+vpt3 pt3s 0 {vdd*(floor(ptrim/8)-2*floor(ptrim/16))}
+vpt2 pt2s 0 {vdd*(floor(ptrim/4)-2*floor(ptrim/8))}
+vpt1 pt1s 0 {vdd*(floor(ptrim/2)-2*floor(ptrim/4))}
+vpt0 pt0s 0 {vdd*(ptrim-2*floor(ptrim/2))}
+rpt3 pt3s pt3 1k
+rpt2 pt2s pt2 1k
+rpt1 pt1s pt1 1k
+rpt0 pt0s pt0 1k
 
 * PULSE PATH
 * G steps by 33.3 mV (10 fC at 3.33 mV/fC) at 2 us and by 0.27 V (80 fC) at 20 us
 vg g 0 dc 1.9 ac 0 pwl(0 1.9 2u 1.9 2.02u 1.9333 20u 1.9333 20.02u 2.2033)
 xc1 g pz cap_cmim w=63.2u l=63.2u                      ; the charge amplifier's 6 pF
-xdut vdd 0 pz vref1 out vbl gt2 gt1 gt0 nb pb odepix_shaper
+xdut vdd 0 pz vref1 out vbl gt2 gt1 gt0 pt3 pt2 pt1 pt0 nb pb odepix_shaper_trim
 cload out 0 2p                                         ; both peak detectors
 cdisc out 0 100f                                       ; both discriminators
 
@@ -33,7 +44,8 @@ cdisc out 0 100f                                       ; both discriminators
 * opened by a zero-volt source and a zero-ampere source for the Tian injection.
 vgl gl 0 1.9
 xc1l gl pzl cap_cmim w=63.2u l=63.2u
-xloop vdd 0 pzl vref1 outl vbl gt2 gt1 gt0 nb pb a1 f1 a2 f2 a3 a4 f4 odepix_shaper_core
+xloop vdd 0 pzl vref1 outl vbl gt2 gt1 gt0 pt3 pt2 pt1 pt0 nb pb a1 f1 a2 f2 a3 a4 f4
++ odepix_shaper_core
 cloadl outl 0 2p
 cdiscl outl 0 100f
 vi1 f1 a1 dc 0 ac 0
@@ -46,6 +58,75 @@ vi4 f4 a4 dc 0 ac 0
 ii4 0 a4 dc 0 ac 0
 
 .control
+
+* PEAKING-TIME SEARCH
+* The peak moves up with the code, so a bisection on 10 fC pulses finds the two codes around
+* 1.0 us, and the nearer one is kept for every analysis below. A peak time below zero marks a
+* code not yet run or a failed measure, and such a code is run again or loses.
+let lo = 0
+let hi = 15
+let tlo = -1
+let thi = -1
+let code = 0
+let best = -1
+let tpc = 0
+let crise = 0
+let cfall = 0
+while hi - lo > 1
+  let code = floor((lo + hi)/2)
+  alterparam ptrim = $&code
+  reset
+  tran 20n 7u
+  let crise = 0
+  let cfall = 0
+  meas tran ctop max v(out) from=2u to=7u
+  meas tran crise when v(out)=ctop-2u rise=1 from=2u to=7u
+  meas tran cfall when v(out)=ctop-2u fall=1 from=2u to=7u
+  let tpc = (crise + cfall)/2 - 2.01u
+  destroy
+  if tpc < 1u
+    let lo = code
+    let tlo = tpc
+  else
+    let hi = code
+    let thi = tpc
+  end
+end
+if tlo < 0
+  let code = lo
+  alterparam ptrim = $&code
+  reset
+  tran 20n 7u
+  let crise = 0
+  let cfall = 0
+  meas tran ctop max v(out) from=2u to=7u
+  meas tran crise when v(out)=ctop-2u rise=1 from=2u to=7u
+  meas tran cfall when v(out)=ctop-2u fall=1 from=2u to=7u
+  let tpc = (crise + cfall)/2 - 2.01u
+  destroy
+  let tlo = tpc
+end
+if thi < 0
+  let code = hi
+  alterparam ptrim = $&code
+  reset
+  tran 20n 7u
+  let crise = 0
+  let cfall = 0
+  meas tran ctop max v(out) from=2u to=7u
+  meas tran crise when v(out)=ctop-2u rise=1 from=2u to=7u
+  meas tran cfall when v(out)=ctop-2u fall=1 from=2u to=7u
+  let tpc = (crise + cfall)/2 - 2.01u
+  destroy
+  let thi = tpc
+end
+let best = hi
+if abs(tlo - 1u) < abs(thi - 1u)
+  let best = lo
+end
+alterparam ptrim = $&best
+reset
+
 op
 let stg = v(stage)
 set stg = "$&stg"
@@ -185,6 +266,7 @@ echo "tau3_ns = $&ac5.tau3_ns"
 echo "tau4_ns = $&ac5.tau4_ns"
 echo "tau_s3_ns = $&ac5.tau_s3_ns"
 echo "tpeak_ns = $&tpeak_ns"
+echo "ptrim_code = $&best"
 echo "gain_vv = $&gain_vv"
 echo "gain80_vv = $&gain80_vv"
 echo "baseline_mv = $&op1.baseline_mv"

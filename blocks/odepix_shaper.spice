@@ -1,5 +1,6 @@
 * The stages sit in odepix_shaper_core, whose amplifier outputs and the ref2 line leave it on
-* pairs of ports. odepix_shaper ties each pair, and the stability testbench opens one of them.
+* pairs of ports. odepix_shaper_trim ties each pair, and the stability testbench opens one of
+* them. odepix_shaper is the same with the peaking-time code held at its nominal.
 
 * TRIM LOGIC CELLS
 .subckt odepix_shaper_inv vdd vss a y
@@ -25,12 +26,34 @@ xmn tap sel sense vss sg13_hv_nmos w=2u l=0.45u
 xmp tap selb sense vdd sg13_hv_pmos w=4u l=0.4u
 .ends odepix_shaper_tap
 
-.subckt odepix_shaper_core vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb
-+ a1 f1 a2 f2 a3 r2a r2b
+.subckt odepix_shaper_core vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0
++ ptrim3 ptrim2 ptrim1 ptrim0 nb pb a1 f1 a2 f2 a3 r2a r2b
+
+* PEAKING-TIME CODE
+* Code k scales R2, the T capacitor, C4 and C3 together by (10 + k)/15, from 0.67 at code 0
+* to 1.67 at code 15, so code 5 is the nominal and the steps are 10 % of the base.
+xpi3 vdd vss ptrim3 pt3b odepix_shaper_inv
+xpi2 vdd vss ptrim2 pt2b odepix_shaper_inv
+xpi1 vdd vss ptrim1 pt1b odepix_shaper_inv
+xpi0 vdd vss ptrim0 pt0b odepix_shaper_inv
 
 * STAGE 1, CR
+* R2 is a 111 kOhm base and four binary segments on the pz side, where the bypass gates see
+* no signal. A segment is shorted while its bit is low.
 xa1 vdd vss vref1 pz a1 nb pb odepix_samp
-xr2 f1 pz vss rhigh w=0.5u l=51.48u                   ; 167 kOhm
+xr2 f1 r2s3 vss rhigh w=0.5u l=34.29u                  ; 111 kOhm base
+xr2s3 r2s3 r2s2 vss rhigh w=0.5u l=27.41u              ; 89 kOhm
+xr2s2 r2s2 r2s1 vss rhigh w=0.5u l=13.66u              ; 44.5 kOhm
+xr2s1 r2s1 r2s0 vss rhigh w=0.5u l=6.78u               ; 22.3 kOhm
+xr2s0 r2s0 pz vss rhigh w=0.5u l=3.34u                 ; 11.1 kOhm
+xr2n3 r2s3 pt3b r2s2 vss sg13_hv_nmos w=4u l=0.45u
+xr2p3 r2s3 ptrim3 r2s2 vdd sg13_hv_pmos w=8u l=0.4u
+xr2n2 r2s2 pt2b r2s1 vss sg13_hv_nmos w=4u l=0.45u
+xr2p2 r2s2 ptrim2 r2s1 vdd sg13_hv_pmos w=8u l=0.4u
+xr2n1 r2s1 pt1b r2s0 vss sg13_hv_nmos w=4u l=0.45u
+xr2p1 r2s1 ptrim1 r2s0 vdd sg13_hv_pmos w=8u l=0.4u
+xr2n0 r2s0 pt0b pz vss sg13_hv_nmos w=4u l=0.45u
+xr2p0 r2s0 ptrim0 pz vdd sg13_hv_pmos w=8u l=0.4u
 xc2 f1 pz cap_cmim w=36.5u l=36.5u                     ; 2.0 pF, C1/C2 = 3
 cw_pz pz vss 10f                                       ; wire estimate
 cw_f1 f1 vss 10f                                       ; wire estimate
@@ -38,14 +61,47 @@ cw_f1 f1 vss 10f                                       ; wire estimate
 * STAGE 2, RC^2 INVERTING
 * R4 C4 is 306 ns, not 333 ns. The amplifier's finite GBW against a noise gain of 5 adds about
 * 20 ns to this pole, and the fitted poles and the 1.0 us peak come out right with it.
+* The code switches capacitors only, so G2 stays R4/(2 R). A trim capacitor whose bit is low
+* has its free plate tied back to its signal node, so no plate floats.
 xrt1 f1 tee vss rhigh w=0.5u l=9.17u                   ; 30 kOhm
 xrt2 tee s2n vss rhigh w=0.5u l=9.17u                  ; 30 kOhm
-xct1 tee vss cap_cmim w=69.8u l=69.8u                  ; three of these, 21.9 pF, RC/2 = 329 ns
+xct1 tee vss cap_cmim w=69.8u l=69.8u                  ; two of these, 14.6 pF base
 xct2 tee vss cap_cmim w=69.8u l=69.8u
-xct3 tee vss cap_cmim w=69.8u l=69.8u
+xcta0 tee ctp0 cap_cmim w=31.2u l=31.2u                ; 1.46 pF
+xcta1 tee ctp1 cap_cmim w=44.1u l=44.1u                ; 2.92 pF
+xcta2 tee ctp2 cap_cmim w=62.4u l=62.4u                ; 5.84 pF
+xct3 tee ctp3 cap_cmim w=88.2u l=88.2u                 ; 11.7 pF, 21.9 pF at code 5
+xctg0 ctp0 ptrim0 vss vss sg13_hv_nmos w=4u l=0.45u
+xctg1 ctp1 ptrim1 vss vss sg13_hv_nmos w=4u l=0.45u
+xctg2 ctp2 ptrim2 vss vss sg13_hv_nmos w=4u l=0.45u
+xctg3 ctp3 ptrim3 vss vss sg13_hv_nmos w=4u l=0.45u
+xctb0 ctp0 pt0b tee vss sg13_hv_nmos w=1u l=0.45u
+xctb1 ctp1 pt1b tee vss sg13_hv_nmos w=1u l=0.45u
+xctb2 ctp2 pt2b tee vss sg13_hv_nmos w=1u l=0.45u
+xctb3 ctp3 pt3b tee vss sg13_hv_nmos w=1u l=0.45u
 xa2 vdd vss r2b s2n a2 nb pb odepix_samp
 xr4 f2 s2n vss rhigh w=0.5u l=36.96u                   ; 120 kOhm, G2 = R4/(2 R) = 2
-xc4 f2 s2n cap_cmim w=41.15u l=41.15u                  ; 2.55 pF
+xc4 f2 s2n cap_cmim w=33.6u l=33.6u                    ; 1.70 pF base, 2.55 pF at code 5
+xc4t0 f2 c4p0 cap_cmim w=10.6u l=10.6u                 ; 0.17 pF
+xc4t1 f2 c4p1 cap_cmim w=15.1u l=15.1u                 ; 0.34 pF
+xc4t2 f2 c4p2 cap_cmim w=21.3u l=21.3u                 ; 0.68 pF
+xc4t3 f2 c4p3 cap_cmim w=30.1u l=30.1u                 ; 1.36 pF
+xc4n0 c4p0 ptrim0 s2n vss sg13_hv_nmos w=1u l=0.45u
+xc4p0 c4p0 pt0b s2n vdd sg13_hv_pmos w=2u l=0.4u
+xc4n1 c4p1 ptrim1 s2n vss sg13_hv_nmos w=1u l=0.45u
+xc4p1 c4p1 pt1b s2n vdd sg13_hv_pmos w=2u l=0.4u
+xc4n2 c4p2 ptrim2 s2n vss sg13_hv_nmos w=1u l=0.45u
+xc4p2 c4p2 pt2b s2n vdd sg13_hv_pmos w=2u l=0.4u
+xc4n3 c4p3 ptrim3 s2n vss sg13_hv_nmos w=1u l=0.45u
+xc4p3 c4p3 pt3b s2n vdd sg13_hv_pmos w=2u l=0.4u
+xc4bn0 c4p0 pt0b f2 vss sg13_hv_nmos w=1u l=0.45u
+xc4bp0 c4p0 ptrim0 f2 vdd sg13_hv_pmos w=2u l=0.4u
+xc4bn1 c4p1 pt1b f2 vss sg13_hv_nmos w=1u l=0.45u
+xc4bp1 c4p1 ptrim1 f2 vdd sg13_hv_pmos w=2u l=0.4u
+xc4bn2 c4p2 pt2b f2 vss sg13_hv_nmos w=1u l=0.45u
+xc4bp2 c4p2 ptrim2 f2 vdd sg13_hv_pmos w=2u l=0.4u
+xc4bn3 c4p3 pt3b f2 vss sg13_hv_nmos w=1u l=0.45u
+xc4bp3 c4p3 ptrim3 f2 vdd sg13_hv_pmos w=2u l=0.4u
 cw_f2 f2 vss 10f                                       ; wire estimate
 cw_ref2 r2b vss 10f                                    ; wire estimate
 
@@ -55,7 +111,19 @@ cw_ref2 r2b vss 10f                                    ; wire estimate
 * pulse, and the output capacitor takes what the detectors and discriminators put back on out.
 * The closed loop adds a pole of about 55 ns, so the input RC is 210 ns for a 1.0 us peak.
 xr3 f2 s3p vss rhigh w=0.5u l=6.45u                    ; 21 kOhm
-xc3 s3p vss cap_cmim w=81.6u l=81.6u                   ; 10 pF, low kT/C ahead of the gain
+xc3 s3p vss cap_cmim w=66.6u l=66.6u                   ; 6.7 pF base, 10 pF at code 5
+xc3t0 s3p c3p0 cap_cmim w=21.1u l=21.1u                ; 0.67 pF
+xc3t1 s3p c3p1 cap_cmim w=29.8u l=29.8u                ; 1.33 pF
+xc3t2 s3p c3p2 cap_cmim w=42.1u l=42.1u                ; 2.66 pF
+xc3t3 s3p c3p3 cap_cmim w=59.6u l=59.6u                ; 5.33 pF
+xc3g0 c3p0 ptrim0 vss vss sg13_hv_nmos w=4u l=0.45u
+xc3g1 c3p1 ptrim1 vss vss sg13_hv_nmos w=4u l=0.45u
+xc3g2 c3p2 ptrim2 vss vss sg13_hv_nmos w=4u l=0.45u
+xc3g3 c3p3 ptrim3 vss vss sg13_hv_nmos w=4u l=0.45u
+xc3b0 c3p0 pt0b s3p vss sg13_hv_nmos w=1u l=0.45u
+xc3b1 c3p1 pt1b s3p vss sg13_hv_nmos w=1u l=0.45u
+xc3b2 c3p2 pt2b s3p vss sg13_hv_nmos w=1u l=0.45u
+xc3b3 c3p3 pt3b s3p vss sg13_hv_nmos w=1u l=0.45u
 xa3 vdd vss s3p sense a3 nb pb odepix_samp ccside=78u
 xcout out vss cap_cmim w=100u l=100u                   ; 15 pF
 cw_sense sense vss 5f                                  ; wire estimate
@@ -146,7 +214,14 @@ xblh vdd vss out vbl r2a nb pb odepix_blh
 
 .ends odepix_shaper_core
 
+.subckt odepix_shaper_trim vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0
++ ptrim3 ptrim2 ptrim1 ptrim0 nb pb
+xcore vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0 nb pb
++ o1 o1 o2 o2 out ref2 ref2 odepix_shaper_core
+.ends odepix_shaper_trim
+
+* Peaking-time code fixed at 5, the nominal
 .subckt odepix_shaper vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb
-xcore vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb o1 o1 o2 o2 out ref2 ref2
-+ odepix_shaper_core
+xcore vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 vss vdd vss vdd nb pb
++ o1 o1 o2 o2 out ref2 ref2 odepix_shaper_core
 .ends odepix_shaper
