@@ -1,4 +1,4 @@
-.subckt odepix_samp vdd vss inp inn out nb pb ccside=31.5u
+.subckt odepix_samp vdd vss inp inn out nb pb ccside=31.5u sinkunits=10
 
 * INPUT PAIR
 * Wide NMOS in weak inversion, so that the common mode reaches down to about 1.1 V. The long
@@ -15,7 +15,7 @@ xm4 d2 d1 vdd vdd sg13_hv_pmos w=24u l=2u ng=4
 * xm5 has five times the load's W/L but carries 2.5 times its current, which leaves stage 1
 * about 0.4 mV from VREF1 at tt. Matching the densities would cost output gm in stage 3.
 xm5 out d2 vdd vdd sg13_hv_pmos w=30u l=0.5u ng=10       ; gm near 0.4 mS
-xm6 out nb vss vss sg13_hv_nmos w=20u l=2u ng=10         ; 10 units, 50 uA
+xm6 out nb vss vss sg13_hv_nmos w={2u*sinkunits} l=2u ng={sinkunits} ; 5 uA a unit
 
 * COMPENSATION
 * ccside is the Miller capacitor's side. The default gives 1.5 pF; stage 3 takes a larger one.

@@ -109,7 +109,9 @@ cw_ref2 r2b vss 10f                                    ; wire estimate
 * Stage 3 has a 9.1 pF Miller capacitor and drives 15 pF at out, so its loop crosses near
 * 1.8 MHz. Its own noise, the string's, the tap switch's and VBL's are then shaped with the
 * pulse, and the output capacitor takes what the detectors and discriminators put back on out.
-* The closed loop adds a pole of about 55 ns, so the input RC is 210 ns for a 1.0 us peak.
+* The closed loop adds a pole of about 60 ns, so the input RC is 210 ns for a 1.0 us peak.
+* Its sink runs at 75 uA, because a falling 80 fC pulse at full speed needs about 45 uA for
+* the output capacitor and the string together.
 xr3 f2 s3p vss rhigh w=0.5u l=6.45u                    ; 21 kOhm
 xc3 s3p vss cap_cmim w=66.6u l=66.6u                   ; 6.7 pF base, 10 pF at code 5
 xc3t0 s3p c3p0 cap_cmim w=21.1u l=21.1u                ; 0.67 pF
@@ -124,7 +126,7 @@ xc3b0 c3p0 pt0b s3p vss sg13_hv_nmos w=1u l=0.45u
 xc3b1 c3p1 pt1b s3p vss sg13_hv_nmos w=1u l=0.45u
 xc3b2 c3p2 pt2b s3p vss sg13_hv_nmos w=1u l=0.45u
 xc3b3 c3p3 pt3b s3p vss sg13_hv_nmos w=1u l=0.45u
-xa3 vdd vss s3p sense a3 nb pb odepix_samp ccside=78u
+xa3 vdd vss s3p sense a3 nb pb odepix_samp ccside=78u sinkunits=15
 xcout out vss cap_cmim w=100u l=100u                   ; 15 pF
 cw_sense sense vss 5f                                  ; wire estimate
 cw_out out vss 20f                                     ; wire estimate

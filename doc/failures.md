@@ -106,3 +106,8 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: 234 uV rms from 10 Hz to 30 kHz at OUT, mostly flicker noise of the stage 1 and 2 amplifiers, then the baseline holder's mirrors (55 uV).
 - Cause: stages 1 to 3 pass their own low-frequency noise to OUT with gains of 4 to 6 down to the holder's crossover. The amplifiers had 24 um2 input devices and 3 um2 loads.
 - Fix: input pair 96u/4u, load 24u/2u, tail 40 uA with a 1.5 pF Miller capacitor, and a 58.8 pF integrator in the holder. The band now gives 122 uV, of which the shaper's own devices give 80 uV.
+
+## Stage 3 slewed on falling pulses
+- Seen: at ss_cold with peaking-time code 0, an 80 fC pulse of negative polarity reached -0.96 V at OUT against +0.83 V for the positive one, with a cusp at its peak (shaper testbench, G stepped by 0.27 V). At code 5 the two were equal, because the pulse was then 1.47 us long and slower.
+- Cause: stage 3's 50 uA sink had to carry the 17 pF at OUT and the gain string's current at the full slope of a 1 us pulse.
+- Fix: stage 3's sink is 15 units (75 uA). Both polarities now peak at 0.83 V at ss_cold (code 0) and at 0.90 and -0.91 V at ff_hot (code 15, 0.30 V step).
