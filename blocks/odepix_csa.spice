@@ -44,8 +44,7 @@ xmfs out pbf vdd vdd sg13_hv_pmos w=32u l=2u ng=2               ; 40 uA
 cw_out out vss 10f                                              ; wire estimate
 
 * FEEDBACK, TEST AND POLE-ZERO CAPACITORS
-* One 100 fF cmim unit throughout: Cf 3, Ctest 2, C1 120. C1 is twice the plan's 6 pF, which
-* halves the shaper's own noise referred to the input.
+* One 100 fF cmim unit throughout: Cf 3, Ctest 2, C1 60.
 xcf1 out in cap_cmim w=8.165u l=8.165u
 xcf2 out in cap_cmim w=8.165u l=8.165u
 xcf3 out in cap_cmim w=8.165u l=8.165u
@@ -111,66 +110,6 @@ xc1_57 g pz cap_cmim w=8.165u l=8.165u
 xc1_58 g pz cap_cmim w=8.165u l=8.165u
 xc1_59 g pz cap_cmim w=8.165u l=8.165u
 xc1_60 g pz cap_cmim w=8.165u l=8.165u
-xc1_61 g pz cap_cmim w=8.165u l=8.165u
-xc1_62 g pz cap_cmim w=8.165u l=8.165u
-xc1_63 g pz cap_cmim w=8.165u l=8.165u
-xc1_64 g pz cap_cmim w=8.165u l=8.165u
-xc1_65 g pz cap_cmim w=8.165u l=8.165u
-xc1_66 g pz cap_cmim w=8.165u l=8.165u
-xc1_67 g pz cap_cmim w=8.165u l=8.165u
-xc1_68 g pz cap_cmim w=8.165u l=8.165u
-xc1_69 g pz cap_cmim w=8.165u l=8.165u
-xc1_70 g pz cap_cmim w=8.165u l=8.165u
-xc1_71 g pz cap_cmim w=8.165u l=8.165u
-xc1_72 g pz cap_cmim w=8.165u l=8.165u
-xc1_73 g pz cap_cmim w=8.165u l=8.165u
-xc1_74 g pz cap_cmim w=8.165u l=8.165u
-xc1_75 g pz cap_cmim w=8.165u l=8.165u
-xc1_76 g pz cap_cmim w=8.165u l=8.165u
-xc1_77 g pz cap_cmim w=8.165u l=8.165u
-xc1_78 g pz cap_cmim w=8.165u l=8.165u
-xc1_79 g pz cap_cmim w=8.165u l=8.165u
-xc1_80 g pz cap_cmim w=8.165u l=8.165u
-xc1_81 g pz cap_cmim w=8.165u l=8.165u
-xc1_82 g pz cap_cmim w=8.165u l=8.165u
-xc1_83 g pz cap_cmim w=8.165u l=8.165u
-xc1_84 g pz cap_cmim w=8.165u l=8.165u
-xc1_85 g pz cap_cmim w=8.165u l=8.165u
-xc1_86 g pz cap_cmim w=8.165u l=8.165u
-xc1_87 g pz cap_cmim w=8.165u l=8.165u
-xc1_88 g pz cap_cmim w=8.165u l=8.165u
-xc1_89 g pz cap_cmim w=8.165u l=8.165u
-xc1_90 g pz cap_cmim w=8.165u l=8.165u
-xc1_91 g pz cap_cmim w=8.165u l=8.165u
-xc1_92 g pz cap_cmim w=8.165u l=8.165u
-xc1_93 g pz cap_cmim w=8.165u l=8.165u
-xc1_94 g pz cap_cmim w=8.165u l=8.165u
-xc1_95 g pz cap_cmim w=8.165u l=8.165u
-xc1_96 g pz cap_cmim w=8.165u l=8.165u
-xc1_97 g pz cap_cmim w=8.165u l=8.165u
-xc1_98 g pz cap_cmim w=8.165u l=8.165u
-xc1_99 g pz cap_cmim w=8.165u l=8.165u
-xc1_100 g pz cap_cmim w=8.165u l=8.165u
-xc1_101 g pz cap_cmim w=8.165u l=8.165u
-xc1_102 g pz cap_cmim w=8.165u l=8.165u
-xc1_103 g pz cap_cmim w=8.165u l=8.165u
-xc1_104 g pz cap_cmim w=8.165u l=8.165u
-xc1_105 g pz cap_cmim w=8.165u l=8.165u
-xc1_106 g pz cap_cmim w=8.165u l=8.165u
-xc1_107 g pz cap_cmim w=8.165u l=8.165u
-xc1_108 g pz cap_cmim w=8.165u l=8.165u
-xc1_109 g pz cap_cmim w=8.165u l=8.165u
-xc1_110 g pz cap_cmim w=8.165u l=8.165u
-xc1_111 g pz cap_cmim w=8.165u l=8.165u
-xc1_112 g pz cap_cmim w=8.165u l=8.165u
-xc1_113 g pz cap_cmim w=8.165u l=8.165u
-xc1_114 g pz cap_cmim w=8.165u l=8.165u
-xc1_115 g pz cap_cmim w=8.165u l=8.165u
-xc1_116 g pz cap_cmim w=8.165u l=8.165u
-xc1_117 g pz cap_cmim w=8.165u l=8.165u
-xc1_118 g pz cap_cmim w=8.165u l=8.165u
-xc1_119 g pz cap_cmim w=8.165u l=8.165u
-xc1_120 g pz cap_cmim w=8.165u l=8.165u
 cw_in in vss 5f                                                 ; wire estimate
 
 * FEEDBACK MOS AND POLE-ZERO COPIES
@@ -195,26 +134,6 @@ xmpz17 g vgz pz pz sg13_hv_pmos w=1u l=10u
 xmpz18 g vgz pz pz sg13_hv_pmos w=1u l=10u
 xmpz19 g vgz pz pz sg13_hv_pmos w=1u l=10u
 xmpz20 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz21 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz22 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz23 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz24 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz25 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz26 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz27 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz28 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz29 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz30 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz31 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz32 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz33 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz34 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz35 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz36 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz37 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz38 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz39 g vgz pz pz sg13_hv_pmos w=1u l=10u
-xmpz40 g vgz pz pz sg13_hv_pmos w=1u l=10u
 
 * GATE REPLICAS
 * Each buffer copies its reference (IN for Mf, VREF1 for Mpz) onto the source of a diode

@@ -4,7 +4,7 @@ from .search import gain_code_search
 from .wave import MeasureError
 
 STRING_UNITS = 62      # rhigh units from OUT down to VBL in the gain string
-TAP_BASE = 32          # code k senses the node STRING_UNITS - (TAP_BASE - k) units below OUT
+TAP_BASE = 35          # code k senses the node TAP_BASE - k units above VBL
 CODES = range(8)
 
 

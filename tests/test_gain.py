@@ -7,9 +7,9 @@ from odepix_meas.wave import MeasureError
 
 
 def test_stage_gain_known_taps():
-    assert stage_gain(0) == pytest.approx(62 / 32)
-    assert stage_gain(4) == pytest.approx(62 / 28)
-    assert stage_gain(7) == pytest.approx(62 / 25)
+    assert stage_gain(0) == pytest.approx(62 / 35)
+    assert stage_gain(4) == pytest.approx(2.0)
+    assert stage_gain(7) == pytest.approx(62 / 28)
 
 
 def test_nominal_stays_at_code_four():
@@ -17,17 +17,17 @@ def test_nominal_stays_at_code_four():
 
 
 def test_low_gain_moves_up_and_high_gain_down():
-    # 9.0 at code 4 is 10.08 at code 7; 11.0 at code 4 is 9.94 at code 1
+    # 9.0 at code 4 is 9.96 at code 7; 11.0 at code 4 is 10.0 at code 1
     code, gain = choose_code(9.0, 4, 10.0)
-    assert code == 7 and gain == pytest.approx(9.0 * 28 / 25)
+    assert code == 7 and gain == pytest.approx(9.0 * 31 / 28)
     code, gain = choose_code(11.0, 4, 10.0)
-    assert code == 1 and gain == pytest.approx(11.0 * 28 / 31)
+    assert code == 1 and gain == pytest.approx(11.0 * 31 / 34)
 
 
 def test_measured_at_another_code():
     gains = predicted_gains(10.0, 6)
     assert gains[6] == pytest.approx(10.0)
-    assert gains[4] == pytest.approx(10.0 * 26 / 28)
+    assert gains[4] == pytest.approx(10.0 * 29 / 31)
 
 
 @pytest.mark.parametrize("measured, code", [(0.0, 4), (-10.0, 4), (math.nan, 4), (10.0, 8), (10.0, -1)])
