@@ -42,3 +42,43 @@ def gain_code_search(gains, target):
     """Pick the gain code nearest the target gain. Returns the code and its gain."""
     code = nearest_code(gains, target)
     return code, gains[code]
+
+
+def worst_offset(offsets):
+    """The largest offset in magnitude, with its sign, from a mapping of case to
+    offset. Returns the case and the offset. Of two equal magnitudes the
+    positive one wins, and of equal values the case that sorts first, so the
+    choice never depends on the order of the mapping."""
+    if not offsets:
+        raise MeasureError("no offsets to compare")
+    for case, value in offsets.items():
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{case}: no finite offset ({value!r})")
+    cases = sorted(offsets, key=str)
+    case = max(cases, key=lambda case: (abs(offsets[case]), offsets[case]))
+    return case, offsets[case]
+
+
+RHIGH_TC = -2300e-6    # per kelvin, the kit's typical rhigh
+
+
+def check_temperatures(resistance, reference):
+    """Relative change of a witness rhigh from the reference temperature to each
+    other temperature of a run, from a mapping of temperature (C) to
+    resistance. Each change must be within 30 % of what rhigh's coefficient
+    gives, which shows that the simulator really ran at that temperature."""
+    if reference not in resistance or len(resistance) < 2:
+        raise MeasureError(f"need the witness at {reference} C and at another temperature, have {sorted(resistance)}")
+    for temp, value in resistance.items():
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"witness at {temp} C: no positive resistance ({value!r})")
+    changes = {}
+    for temp, value in resistance.items():
+        if temp == reference:
+            continue
+        change = value / resistance[reference] - 1
+        expected = RHIGH_TC * (temp - reference)
+        if abs(change - expected) > 0.3 * abs(expected):
+            raise MeasureError(f"witness moved {change:+.2%} from {reference} to {temp} C, rhigh should move {expected:+.2%}")
+        changes[temp] = change
+    return changes

@@ -3,7 +3,14 @@ import math
 import numpy as np
 import pytest
 
-from odepix_meas.search import gain_code_search, nearest_code, trim_search, trip_point
+from odepix_meas.search import (
+    check_temperatures,
+    gain_code_search,
+    nearest_code,
+    trim_search,
+    trip_point,
+    worst_offset,
+)
 from odepix_meas.wave import MeasureError
 
 
@@ -61,3 +68,52 @@ def test_trip_point_edges():
     twice = np.where(((sweep > 1.62) & (sweep < 1.64)) | (sweep > 1.66), 1.2, 0.0)
     with pytest.raises(MeasureError):
         trip_point(sweep, twice, 0.6, 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_offset_in_both_orders(order):
+    offsets = {("p", 27): 0.4e-3, ("p", 85): 1.3e-3, ("n", -20): -1.7e-3, ("n", 27): -0.2e-3}
+    shuffled = dict(list(offsets.items())[::order])
+    assert worst_offset(shuffled) == (("n", -20), -1.7e-3)
+    offsets[("p", 85)] = 1.9e-3
+    shuffled = dict(list(offsets.items())[::order])
+    assert worst_offset(shuffled) == (("p", 85), 1.9e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_offset_tie(order):
+    offsets = dict(list({("n", 85): -1.0e-3, ("p", -20): 1.0e-3}.items())[::order])
+    assert worst_offset(offsets) == (("p", -20), 1.0e-3)
+    offsets = dict(list({("n", 85): 0.5e-3, ("p", -20): 0.5e-3}.items())[::order])
+    assert worst_offset(offsets) == (("n", 85), 0.5e-3)
+
+
+@pytest.mark.parametrize("offsets", [{}, {"a": math.nan}, {"a": None}, {"a": "1.0"}, {"a": 1e-3, "b": math.inf}, {"a": True}])
+def test_worst_offset_garbled_fails(offsets):
+    with pytest.raises(MeasureError):
+        worst_offset(offsets)
+
+
+def test_temperature_witness():
+    # rhigh of 0.5 um x 4.6 um as simulated at -20, 27 and 85 C
+    changes = check_temperatures({27: 15216.05, -20: 16931.49, 85: 13293.72}, 27)
+    assert changes[-20] == pytest.approx(0.1127, abs=1e-4)
+    assert changes[85] == pytest.approx(-0.1263, abs=1e-4)
+    assert 27 not in changes
+
+
+@pytest.mark.parametrize(
+    "resistance",
+    [
+        {27: 15216.05, -20: 15216.05, 85: 15216.05},    # temperature ignored
+        {27: 15216.05, -20: 13293.72, 85: 16931.49},    # hot and cold swapped
+        {27: 15216.05, 85: 14500.0},                    # half the coefficient
+        {-20: 16931.49, 85: 13293.72},                  # no reference
+        {27: 15216.05},
+        {27: 15216.05, 85: math.nan},
+        {27: 0.0, 85: 13293.72},
+    ],
+)
+def test_temperature_witness_fails(resistance):
+    with pytest.raises(MeasureError):
+        check_temperatures(resistance, 27)
