@@ -3,12 +3,13 @@
 * INPUT PAIR, DEGENERATED
 * The trim current is steered across rdeg, so a step is du x rdeg / 2 whatever the
 * pair's gm, raised by about a quarter because the two sources then sit at different
-* body bias.
+* body bias. rdeg is two units of rref in parallel.
 xm1 d1 in sa vss sg13_hv_nmos w=10u l=1u       ; 10 um2 for a few mV of raw offset
 xm2 o1 vth sb vss sg13_hv_nmos w=10u l=1u
-xrdeg sa sb vss rhigh w=0.5u l=4.6u            ; the unit of rref
-xta sa nb vss vss sg13_hv_nmos w=2u l=2u       ; 5 uA each side
-xtb sb nb vss vss sg13_hv_nmos w=2u l=2u
+xrdeg1 sa sb vss rhigh w=0.5u l=4.6u
+xrdeg2 sa sb vss rhigh w=0.5u l=4.6u
+xta sa nb vss vss sg13_hv_nmos w=4u l=8u       ; 2.5 uA each side, long for matching
+xtb sb nb vss vss sg13_hv_nmos w=4u l=8u
 
 * MIRROR LOAD
 xl1 d1 d1 vdd vdd sg13_hv_pmos w=4u l=1u
@@ -16,7 +17,7 @@ xl2 o1 d1 vdd vdd sg13_hv_pmos w=4u l=1u
 cw_o1 o1 vss 5f                                ; wire estimate
 
 * SECOND STAGE
-xp2 o2 o1 vdd vdd sg13_hv_pmos w=2.4u l=1u     ; load width x 5 / 8.4 uA, no systematic offset
+xp2 o2 o1 vdd vdd sg13_hv_pmos w=0.8u l=0.5u   ; short for a light o1, width set for no systematic offset
 xn2 o2 nb vss vss sg13_hv_nmos w=2u l=2u       ; 5 uA sink
 cw_o2 o2 vss 5f                                ; wire estimate
 
@@ -25,9 +26,9 @@ xpo out o2 vddd vddd sg13_hv_pmos w=2u l=0.4u
 xno out o2 vss vss sg13_hv_nmos w=1u l=0.45u
 
 * TRIM REFERENCE
-* The unit current is vr / rref / 12 with rref = 43 units of rdeg, so a step
-* scales with vr x rdeg / rref, 2.0 mV at 3.3 V, and follows neither the sheet
-* resistance nor the temperature.
+* The unit current is vr / rref / 6 with rref = 43 units, so a step scales with
+* vr x rdeg / rref, 2.0 mV at 3.3 V, and follows neither the sheet resistance nor
+* the temperature.
 xra vdd vr vss rhigh w=0.5u l=400u             ; vr = vdd / 2, about 1.3 uA
 xrb vr vss vss rhigh w=0.5u l=400u
 xoa oa vr ot vss sg13_hv_nmos w=4u l=2u
@@ -39,7 +40,7 @@ cc og vss cap_cmim w=10u l=10u                 ; 150 fF dominant pole
 xpass pd og fb vss sg13_hv_nmos w=4u l=1u
 xpd pd pd vdd vdd sg13_hv_pmos w=4u l=2u
 xpm nd pd vdd vdd sg13_hv_pmos w=4u l=2u
-xnd nd nd vss vss sg13_hv_nmos w=12u ng=12 l=5u ; 12 units of the dac
+xnd nd nd vss vss sg13_hv_nmos w=6u ng=6 l=5u  ; 6 units of the dac
 cw_fb fb vss 5f                                ; wire estimate
 xrr1 fb rr1 vss rhigh w=0.5u l=4.6u
 xrr2 rr1 rr2 vss rhigh w=0.5u l=4.6u
