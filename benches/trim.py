@@ -97,8 +97,11 @@ def read_offsets(run, temp, level):
     witness = None
     for code in CODES:
         coarse = read_wrdata(run.path(f"trim_{name}_{code}.dat"))
+        resistance = float(-1 / coarse["i(vwitness)"][0])
         if witness is None:
-            witness = float(-1 / coarse["i(vwitness)"][0])
+            witness = resistance
+        elif abs(resistance / witness - 1) > 1e-6:
+            raise MeasureError(f"witness moved from {witness:.2f} to {resistance:.2f} Ohm at {temp} C, code {code}")
         for polarity, side in POLARITIES:
             fine = read_wrdata(run.path(f"trim{side}_{name}_{code}.dat"))
             trip = trip_point(fine.time, fine[f"v(disc{side})"], level, polarity)

@@ -12,12 +12,12 @@ xta sa nb vss vss sg13_hv_nmos w=4u l=8u       ; 2.5 uA each side, long for matc
 xtb sb nb vss vss sg13_hv_nmos w=4u l=8u
 
 * MIRROR LOAD
-xl1 d1 d1 vdd vdd sg13_hv_pmos w=4u l=1u
-xl2 o1 d1 vdd vdd sg13_hv_pmos w=4u l=1u
+xl1 d1 d1 vdd vdd sg13_hv_pmos w=4u l=4u
+xl2 o1 d1 vdd vdd sg13_hv_pmos w=4u l=4u
 cw_o1 o1 vss 5f                                ; wire estimate
 
 * SECOND STAGE
-xp2 o2 o1 vdd vdd sg13_hv_pmos w=0.8u l=0.5u   ; short for a light o1, width set for no systematic offset
+xp2 o2 o1 vdd vdd sg13_hv_pmos w=0.4u l=1u     ; small for a light o1, width set for no systematic offset
 xn2 o2 nb vss vss sg13_hv_nmos w=2u l=2u       ; 5 uA sink
 cw_o2 o2 vss 5f                                ; wire estimate
 
@@ -26,21 +26,21 @@ xpo out o2 vddd vddd sg13_hv_pmos w=2u l=0.4u
 xno out o2 vss vss sg13_hv_nmos w=1u l=0.45u
 
 * TRIM REFERENCE
-* The unit current is vr / rref / 6 with rref = 43 units, so a step scales with
+* The unit current is vr / rref / 6 with rref = 44 units, so a step scales with
 * vr x rdeg / rref, 2.0 mV at 3.3 V, and follows neither the sheet resistance nor
 * the temperature.
 xra vdd vr vss rhigh w=0.5u l=400u             ; vr = vdd / 2, about 1.3 uA
 xrb vr vss vss rhigh w=0.5u l=400u
 xoa oa vr ot vss sg13_hv_nmos w=4u l=2u
 xob og fb ot vss sg13_hv_nmos w=4u l=2u
-xot ot nb vss vss sg13_hv_nmos w=2u l=8u       ; about 1.2 uA tail
+xot ot nb vss vss sg13_hv_nmos w=2u l=8u       ; a quarter of the nb diode's W/L
 xola oa oa vdd vdd sg13_hv_pmos w=2u l=4u
 xolb og oa vdd vdd sg13_hv_pmos w=2u l=4u
 cc og vss cap_cmim w=10u l=10u                 ; 150 fF dominant pole
 xpass pd og fb vss sg13_hv_nmos w=4u l=1u
 xpd pd pd vdd vdd sg13_hv_pmos w=4u l=2u
 xpm nd pd vdd vdd sg13_hv_pmos w=4u l=2u
-xnd nd nd vss vss sg13_hv_nmos w=6u ng=6 l=5u  ; 6 units of the dac
+xnd nd nd vss vss sg13_hv_nmos w=6u ng=6 l=20u  ; 6 units of the DAC
 cw_fb fb vss 5f                                ; wire estimate
 xrr1 fb rr1 vss rhigh w=0.5u l=4.6u
 xrr2 rr1 rr2 vss rhigh w=0.5u l=4.6u
@@ -84,20 +84,21 @@ xrr39 rr38 rr39 vss rhigh w=0.5u l=4.6u
 xrr40 rr39 rr40 vss rhigh w=0.5u l=4.6u
 xrr41 rr40 rr41 vss rhigh w=0.5u l=4.6u
 xrr42 rr41 rr42 vss rhigh w=0.5u l=4.6u
-xrr43 rr42 vss vss rhigh w=0.5u l=4.6u
+xrr43 rr42 rr43 vss rhigh w=0.5u l=4.6u
+xrr44 rr43 vss vss rhigh w=0.5u l=4.6u
 
 * TRIM DAC
 * Every weight is built of 1 um fingers of the same unit, so the major carry
 * at code 16 is as wide as the other steps.
-xfix sa nd vss vss sg13_hv_nmos w=16u ng=16 l=5u ; mid-code current on the in side
+xfix sa nd vss vss sg13_hv_nmos w=16u ng=16 l=20u ; mid-code current on the in side
 xs0 sb trim0 t0 vss sg13_hv_nmos w=1u l=0.45u
 xs1 sb trim1 t1 vss sg13_hv_nmos w=1u l=0.45u
 xs2 sb trim2 t2 vss sg13_hv_nmos w=2u l=0.45u
 xs3 sb trim3 t3 vss sg13_hv_nmos w=4u l=0.45u
 xs4 sb trim4 t4 vss sg13_hv_nmos w=8u l=0.45u
-xu0 t0 nd vss vss sg13_hv_nmos w=1u ng=1 l=5u
-xu1 t1 nd vss vss sg13_hv_nmos w=2u ng=2 l=5u
-xu2 t2 nd vss vss sg13_hv_nmos w=4u ng=4 l=5u
-xu3 t3 nd vss vss sg13_hv_nmos w=8u ng=8 l=5u
-xu4 t4 nd vss vss sg13_hv_nmos w=16u ng=16 l=5u
+xu0 t0 nd vss vss sg13_hv_nmos w=1u ng=1 l=20u
+xu1 t1 nd vss vss sg13_hv_nmos w=2u ng=2 l=20u
+xu2 t2 nd vss vss sg13_hv_nmos w=4u ng=4 l=20u
+xu3 t3 nd vss vss sg13_hv_nmos w=8u ng=8 l=20u
+xu4 t4 nd vss vss sg13_hv_nmos w=16u ng=16 l=20u
 .ends odepix_disc

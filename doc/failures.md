@@ -96,3 +96,33 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: the enc bench printed 52 e at 85 C.
 - Cause: the operating point at 85 C did not converge, so the run started from a transient state and OUT drifted by 37 mV before the test pulse.
 - Fix: the ENC post now refuses a run whose OUT moves by more than 1 mV before the pulse. The 85 C operating point is open.
+
+## Trim step followed rhigh
+- Seen: without mismatch the trim step was 2.0 mV at tt, 2.6 mV at ss_cold and 1.4 mV at ff_hot, so a code found at 27 C no longer fits at -20 or 85 C. The trim bench searched a fresh code at each corner and could not show it.
+- Cause: the unit current was a plain copy of the bias current, so the step was that current times the absolute value of rdeg.
+- Fix: a small amplifier forces vdd/2 across 44 units of the rdeg resistor, and the DAC units copy that current, so the step is a resistor ratio times vdd/2. The trim bench now searches each code at 27 C and reads it at -20, 27 and 85 C in the same run and mismatch draw.
+
+## Temperature lost at reset
+- Seen: a lone rhigh kept 15.22 kOhm after `option temp=85` and `reset` in a .control block, and ngspice reported its analysis at 27 C.
+- Cause: reset reloads the deck, whose .temp line sets the temperature again.
+- Fix: the trim bench never resets. It alters the sources for each code, sets the temperature before each operating point, and checks a witness rhigh against -2300 ppm/K in every sweep.
+
+## Trim step a quarter above its design value
+- Seen: with the unit current from 34 units the step was 2.52 mV, where unit current times rdeg over 2 gives 2.02 mV.
+- Cause: the pair's sources sit apart by the voltage across rdeg, so body effect adds to it. At code 0 the trip point moved 31.9 mV for 25.7 mV across rdeg.
+- Fix: rref of 44 units, which gives 2.02 mV at 27 C once the DAC units had been lengthened (see below).
+
+## Systematic offset drifting with temperature
+- Seen: without mismatch the trim bench read 1.2 mV at 27 C, 1.0 mV at -20 C and 1.5 mV at 85 C at the searched code.
+- Cause: the second-stage PMOS was a copy of the load device, which carries 8.4 uA at mid code, against a 5 uA sink.
+- Fix: the second-stage device was resized for no offset at 27 C. Without mismatch the offset is now -0.11 mV at 27 C, -0.27 mV at -20 C and 0.17 mV at 85 C.
+
+## Discriminator too slow
+- Seen: 74 ns from the input's crossing of the trip point to out, for a step from 15 mV below to 5 mV above, against 50 ns.
+- Cause: o1 starts near 1.1 V and must reach the second stage's threshold, driven by the small difference current of a 5 mV overdrive into the load's drain and the second stage's 2.4 um by 1 um gate.
+- Fix: rdeg of two units in parallel with twice the unit current, which raises the pair's effective transconductance, and a 0.4 um by 1 um second-stage device. The disc_delay bench now reads 37.2 ns at tt and at most 41.0 ns (ss_cold) over the corners. A 600 kOhm resistor across the load was tried first. It was as fast, but the low first-stage gain let the second stage's temperature drift through, and the seeds moved by up to 2.4 mV between 27 and 85 C.
+
+## Trim residuals drifting with temperature
+- Seen: with the tracking step, seeds still moved by about 1 mV between 27 C and -20 or 85 C, and one DISCN seed showed a 2.7 mV step at the major carry.
+- Cause: current mismatch in the tails, the load and the DAC units, which rdeg and the pair's 1/gm turn into offset, and which changes with temperature. The DAC units were 1 um by 5 um.
+- Fix: tails of 4 um by 8 um, a load of 4 um by 4 um, and DAC units of 1 um by 20 um. Over 20 seeds the residuals now lie within -1.13 and 1.09 mV at all three temperatures.
