@@ -6,7 +6,7 @@
 * body bias. rdeg is two units of rref in parallel.
 xm1 d1 in sa vss sg13_hv_nmos w=10u l=1u       ; 10 um2 for a few mV of raw offset
 xm2 o1 vth sb vss sg13_hv_nmos w=10u l=1u
-xrdeg1 sa sb vss rhigh w=0.5u l=4.6u
+xrdeg sa sb vss rhigh w=0.5u l=4.6u
 xrdeg2 sa sb vss rhigh w=0.5u l=4.6u
 xta sa nb vss vss sg13_hv_nmos w=4u l=8u       ; 2.5 uA each side, long for matching
 xtb sb nb vss vss sg13_hv_nmos w=4u l=8u
