@@ -16,7 +16,10 @@ vstrobe strobe_source 0 pwl(0 0 9.4u 0 9.401u {vddd} 9.5u {vddd} 9.501u 0
 + 17.4u 0 17.401u {vddd} 17.5u {vddd} 17.501u 0)
 
 .control
-save v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
+* A failed operating point can fall back to a latched state with IN near ground. The run is
+* stopped there instead of simulated to its end, and its post finds no events.
+stop when v(in) < 1.5
+save v(tp_source) i(vsense) v(in) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
 + v(strobe) v(rst_n) i(vdd) i(vddin) i(vddd) v(vdd) v(vddin) v(vddd)
 tran 10n 17.8u
 set wr_singlescale

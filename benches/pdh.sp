@@ -12,7 +12,10 @@ vrstn rstn_source 0 pwl(0 0 1u 0 1.001u {vddd})
 vstrobe strobe_source 0 0
 
 .control
-save v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
+* A failed operating point can fall back to a latched state with IN near ground. The run is
+* stopped there instead of simulated to its end, and its post finds no events.
+stop when v(in) < 1.5
+save v(tp_source) i(vsense) v(in) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
 + v(strobe) v(rst_n) i(vdd) i(vddin) i(vddd) v(vdd) v(vddin) v(vddd)
 tran 10n 8.6u
 set wr_singlescale
