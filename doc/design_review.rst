@@ -1,0 +1,243 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, once more from the specification and the
+plan alone, and then the first whole channel was reviewed from its netlists, benches and
+waveforms. Every case that held is listed here with the run or row that covers it. A figure
+names the command that made it (``sim BENCH`` is ``signoff sim signoff/odepix.toml BENCH``)
+and comes from the schematic unless said otherwise. Open items are in signoff/pending with
+their reasons.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - DR1
+     - critical
+     - The PMOS input puts IN and the CSA output near VDD - Vsg, so Mf and Mpz would carry DC
+       and the pole-zero cancellation fails.
+     - Leakage compensation holds Mf's Vds near zero. A follower inside the loop carries Cf and
+       Mf, G drives C1 and Mpz, and S1 references VREF1, a replica of G's DC level.
+     - csa_stb prints ``mf_vds_mv``, ``mf_vds_max_mv`` and ``mpz_vds_mv``. At tt: 0.07 mV,
+       at most 0.23 mV from 20 pA to 6 nA of leakage, and 0.72 mV (``sim csa_stb --corner tt``,
+       with the real first shaper stage). The other corners are in the csa_stb runs of the
+       sign-off.
+   * - DR2
+     - critical
+     - In hold, a free one-way device lets the follower recharge Ch, and pkf can fire.
+     - The one-way gate goes to its rail in hold and pkf is held low. Ch is 2 pF.
+     - Rows hold_error and flag_delay (pdh at 2, 10 and 80 fC) and pd_pm in phase 2. Pending
+       at the corners where the channel's operating point is not found.
+   * - DR3
+     - critical
+     - Four inversions would give a negative pulse for a collected event.
+     - S3 is non-inverting.
+     - Row function_tt: the collected pulse lands on PDP and FLAGP only (``sim chain --corner tt``).
+   * - DR4
+     - major
+     - The flag can come close to 500 ns at the slow corners.
+     - pkf from a mirror of the one-way current, and a 40 MHz sequencer.
+     - Row flag_delay at 2 fC, ss_hot and ss_cold. Pending, since the slow corners' operating
+       point is not found.
+   * - DR5
+     - minor
+     - The gain formula lacked the stage gains and the peak factor.
+     - Gain = (1/Cf)(C1/C2) G2 G3 x the peak factor.
+     - The gain bench measures the shaper peak at code 4 and prints it with the code it
+       chooses. Row gain.
+   * - DR6
+     - critical
+     - After power-up only the LC loop brings IN to its level, and a sequencer armed on a
+       moving baseline takes a false peak.
+     - RST_N holds both detectors in reset, now inside the level shifters, until the baseline
+       has settled. ``make powerup`` records the settling.
+     - Chain prints ``baseline_drift_mv`` and ``false_flags``. The power-up time is in the
+       datasheet where the run finished, else in signoff/pending.
+   * - DR7
+     - major
+     - With the CSA output near 3 V, +80 fC at ff drives the load into triode.
+     - Cf 300 fF and the follower.
+     - Row hold_error at 80 fC, ff_hot and ff_cold.
+   * - DR8
+     - major
+     - The one-way device's gate swing couples a pedestal onto Ch.
+     - A fixed-gate cascode between the device and Ch.
+     - Row hold_error at 2 and 10 fC, both polarities.
+   * - DR9
+     - major
+     - A 5 nA LC ceiling and a current-dependent LC gain leave no margin.
+     - LC range of 8 nA and a degenerated output device.
+     - Row lc_pm (worse of 1 and 5 nA): 76.6 deg at tt. ``mf_vds_max_mv`` over 20 pA to 6 nA.
+   * - DR10
+     - major
+     - Thresholds on absolute pins miss the 45 mV negative lobe of a 20 fC bipolar transient.
+     - The baseline holder servoes OUT to VBL = vdd/2. The threshold sources sit at vdd/2
+       plus or minus the threshold and read no node of the channel.
+     - Chain prints ``baseline_minus_vbl_mv``; row blh_pm.
+   * - DR11
+     - critical
+     - S1 alone is only a CR, so the shaper was CR-RC^2.
+     - A T network at S2's input gives the fourth pole.
+     - shaper_stb prints the fitted poles and the peaking time; row peaking_time.
+   * - DR12
+     - major
+     - S1 at VDD - Vsg clips for the negative polarity at 80 fC.
+     - S1 works at G's level near mid-supply.
+     - Row hold_error at 80 fC, pol -1, ss_hot and ss_cold. Pending with the slow corners.
+   * - DR13
+     - minor
+     - The noise budget missed the LC source's shot noise and R2.
+     - Budget recomputed. The enc bench adds the leakage's shot noise as a generator and prints
+       the five largest device contributions.
+     - Row enc: 226 e at tt and 85 C, with the LC source (70 e) and the leakage (69 e) the two
+       largest (``sim enc --corner tt --at temp=85``).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - R2.1
+     - major
+     - A detector re-armed while the next pulse is still above threshold holds a point of its
+       falling edge.
+     - rst stays asserted until disc has been low for four clocks, and QUALIFIED is entered
+       only on a disc rise seen in ARMED.
+     - tests/test_seq.py (directed Icarus sequence). The self-checking bench is pending.
+   * - R2.2
+     - major
+     - INL is judged in one polarity, and offsets change the Mf to Mpz ratio.
+     - Fit the model in both polarities and report the worse INL; a transistor sweep with
+       5 mV offsets.
+     - Model bench, pending.
+   * - R2.3
+     - major
+     - A 10 ms VREF1 filter follows an 80 fC pulse and shifts OUT for hundreds of microseconds.
+     - VREF1 is now a replica of G's DC level taken from IN, which carries no pulse.
+     - Row afterpulse_shift at tt.
+   * - R2.4
+     - major
+     - Track-phase margin measured with no current in the one-way device looks safe while the
+       loop rings during a pulse.
+     - pd_stb draws currents from Ch in phase 1 and reports the worst margin.
+     - Row pd_pm.
+   * - R2.5
+     - major
+     - STROBE is not synchronised and its active edge is undefined.
+     - One two-flop synchroniser, and the rising edge acts for both polarities.
+     - tests/test_seq.py. The self-checking bench is pending.
+
+Review of the first channel
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - CR1
+     - critical
+     - ENC 380 to 430 e at tt and 27 C. The CSA sink's gate filter and the bias lines dominate
+       the band, the baseline holder and the shaper amplifiers' flicker noise lie below it,
+       and S3 and its loads above it.
+     - The CSA's sink, load and cascode biases come from lines filtered to a few kHz, with
+       the filter's noise below the band. The shaper amplifiers have larger devices, and S3
+       closes its loop near 1.8 MHz into 15 pF at OUT, so its own noise and its loads' are
+       shaped.
+     - Row enc at tt, ss_hot and ff_hot, 85 C. 226 e at tt: 122 e below 30 kHz, 180 e from
+       30 kHz to 1 MHz and 64 e above (``sim enc --corner tt --at temp=85``). The slow and
+       fast corners are pending with their operating point.
+   * - CR2
+     - critical
+     - VREF1's amplifier had a picoampere tail, and the 85 C operating point did not converge
+       from the 27 C nodesets.
+     - VREF1 is a 20 uA replica of the follower, closed around by a two-stage amplifier that
+       puts its source at IN, then filtered. The 85 C point at tt now converges.
+     - Every bench at tt, 27 and 85 C. The slow corners still miss their operating point from
+       the nodesets taken at tt; this is pending.
+   * - CR3
+     - major
+     - csa_stb replaced S1's virtual ground with an ideal source.
+     - csa_stb now loads G with the first shaper stage as built (C1 into S1, R2 and C2, and
+       the T network's input).
+     - Rows csa_pm and lc_pm at 0.5, 1.5 and 3 pF: 118 to 141 deg and 76.6 deg at tt
+       (``sim csa_stb --corner tt``).
+   * - CR4
+     - major
+     - The track loop's margin at the 2 to 6 nA where the peak is found was not measured, and
+       pd_stb used ideal paths for the switches.
+     - pd_stb adds 2, 6 and 20 nA with the real switches in the loop.
+     - Row pd_pm, both detectors and phases.
+   * - CR5
+     - major
+     - IN follows VDD through the input device's source, so a 0.7 mV VDD step reaches the
+       threshold.
+     - The input device has its own supply pin, VDDIN. Its noise limit is in the datasheet.
+     - Project row supply_step: OUT's disturbance for a 10 mV VDD step with 100 ns edges
+       through 1 ohm, at most 7.5 mV.
+   * - CR6
+     - major
+     - The trim step followed rhigh's absolute value and temperature, and the trim bench
+       searched a new code at each corner.
+     - The DAC unit current is vdd/2 across matched rhigh, so the step is a resistor ratio.
+       The bench searches each seed's code at 27 C and reads it at -20, 27 and 85 C.
+     - Row trim_offset, 20 seeds: worst -1.13 mV over the three temperatures and both
+       discriminators (``sim trim --corner tt``). Project row disc_delay.
+   * - CR7
+     - major
+     - A detector's reset kicked OUT by 16 mV, and by 75 mV after 80 fC.
+     - S3 now drives 15 pF at OUT, which takes the charge that the detectors' input nodes
+       carry back.
+     - Project rows reset_kick and reset_false_flags.
+   * - CR8
+     - minor
+     - The rigs put ideal parts between the IP's blocks.
+     - Thresholds come from sources at vdd/2 plus or minus the threshold through 1 kOhm. RST_N
+       forces the reset level shifters' outputs, and the XSPICE gates are gone from the rig.
+     - chain and pdh.
+   * - CR9
+     - minor
+     - The table gave DR10, DR11 and DR13 copies of DR1's status, under another file name.
+     - This table, with each row's own run.
+     - The table itself.
+   * - CR10
+     - major
+     - rhigh and cmim move every shaper time constant together, so the peak falls between
+       0.6 and 1.5 us.
+     - A 4-bit peaking-time code switches matched parts of R2, the T capacitor, C4 and C3
+       together. shaper_stb picks the code nearest 1.0 us at each corner, as a calibration
+       at test would.
+     - Project row peaking_time. The channel's own pins for the code are pending, so the
+       channel benches run at the nominal code.
+   * - CR11
+     - major
+     - CI took 83 minutes.
+     - The gain code comes from one run at code 4 and is confirmed by the held run at the chosen
+       code. A chain or pdh run whose operating point fell back to a latched CSA is stopped at
+       once. The channel's filter resistors are MOS in triode, because rhigh at zero current
+       tripled the Newton iterations a timestep.
+     - The .ci/run time in the README.
+   * - CR12
+     - minor
+     - The pdh post's gain figure was off by 10^6.
+     - Scale corrected, and each post's printed figures get a known-answer test.
+     - tests/test_posts.py.
