@@ -1,4 +1,4 @@
-* Peak detector loop gain, Tian injection
+* Peak detector loop gain, Tian injection with the switches in the loop
 
 .param vbl={vdd/2}
 
@@ -30,80 +30,103 @@ cout out 0 2p                                  ; hold output load
 cpkf pkf 0 10f                                 ; sequencer input
 
 * LOOP BREAK
-* The loop switch is held open by forcing its gate, and an ideal path carrying the Tian sources
-* takes its place: amplifier output to diode node in track, out to the inverting input in hold.
+* A pair of opposite currents at the two ends of the block's series gate resistor equals a
+* voltage source in series with it, and one current alone is Tian's current injection. The
+* break sits at an amplifier input, so every switch of the phase stays in the loop.
 .if (phase == 1)
-vopen xdut.pgswitch 0 {(1+pol)*vdd/2}
-vinj xdut.pg xdut.ao dc 0 ac 0
-iinj 0 xdut.pg dc 0 ac 0
+ibreaka 0 xdut.hold dc 0 ac 0
+ibreakb 0 xdut.holdgate dc 0 ac 0
 .else
-vopen xdut.feedgate 0 {(1+pol)*vdd/2}
-vinj xdut.fb out dc 0 ac 0
-iinj 0 xdut.fb dc 0 ac 0
+ibreaka 0 xdut.fb dc 0 ac 0
+ibreakb 0 xdut.fbgate dc 0 ac 0
 .endif
 
 * HOLD NODE
 * In track a bench current out of Ch (into Ch for PDN) sets the one-way device current.
-* In hold Ch floats, so 10 GOhm to a level 0.1 V beyond VBL fixes its DC and nothing else.
+* In hold Ch floats, so 10 GOhm to the held level fixes its DC and nothing else.
+* At a few nA Newton can lose the track loop from the default guess (seen at ss_hot), so the
+* diode node starts near its level at the end of tracking.
 .if (phase == 1)
 iload xdut.hold 0 dc {pol*50n}
+.nodeset v(xdut.hold)={vbl} v(xdut.pg)={(1+pol)*vdd/2-pol*0.47} v(xdut.ao)={(1+pol)*vdd/2-pol*0.47}
 .else
 rhold xdut.hold holdlevel 10G
-vhold holdlevel 0 {vbl+pol*0.1}
+vhold holdlevel 0 {vbl+pol*0.02}
 .endif
 
 .control
 op
+set opplot = $curplot
 let polarity = v(polarity)
 let phase = v(phasenum)
 set polarity = "$&polarity"
 set phase = "$&phase"
 if $phase = 1
-  set node = xdut.pg
-  set loads = ( 50e-9 500e-9 3e-6 )
+  set drive = xdut.hold
+  set gate = xdut.holdgate
+  set points = ( 2e-9 6e-9 20e-9 50e-9 500e-9 2e-6 )
 else
-  set node = xdut.fb
-  set loads = ( 0 )
+  set drive = xdut.fb
+  set gate = xdut.fbgate
+  set points = ( 0.02 0.2 0.8 )
 end
 set worst = 360
 
-* TIAN BREAK
-* Voltage injection, then current injection, at each load. pm_deg is the worst margin.
-foreach load $loads
+* Phase 1 steps the one-way device current, phase 2 the held level.
+foreach point $points
   if $phase = 1
-    let iset = $polarity*$load
+    let iset = $polarity*$point
     alter iload dc = $&iset
+  else
+    let vset = {$opplot}.v(in) + $polarity*$point
+    alter vhold dc = $&vset
   end
-  alter vinj ac = 1
-  alter iinj ac = 0
+
+  alter @ibreaka[acmag] = -1
+  alter @ibreakb[acmag] = 1
   ac dec 40 10 2g
   set voltplot = $curplot
-  alter vinj ac = 0
-  alter iinj ac = 1
+  alter @ibreaka[acmag] = 1
+  alter @ibreakb[acmag] = 0
   ac dec 40 10 2g
-  let vra = {$voltplot}.v($node)
-  let ia = -{$voltplot}.i(vinj)
-  let vrb = v($node)
-  let ib = -i(vinj)
-  let loopgain = -(ib + vra)*vra/(vra*vra + ia*vrb)
+  alter @ibreaka[acmag] = 0
+
+  * Gate current is nil at 10 Hz, so the drop across the resistor there is its value.
+  let rbreak = real({$voltplot}.v($gate)[0] - {$voltplot}.v($drive)[0])
+  let tv = -{$voltplot}.v($drive)/({$voltplot}.v($drive) + rbreak)
+  let ix = (v($drive) - v($gate))/rbreak
+  let ti = -(ix - 1)/ix
+  let loopgain = (tv*ti - 1)/(tv + ti + 2)
   let gain = mag(loopgain)
   let phs = 180/pi*cph(loopgain)
   let dcgain = 20*log10(gain[0])
+
+  * Worst margin over every unity crossing downwards
   let n = length(gain)
   let m = 0
-  let pm = -360
+  let pm = 360
   let fc = 0
+  let crossings = 0
   while m < n - 1
     if gain[m] >= 1
       if gain[m+1] < 1
-        let pm = 180 + phs[m+1]
-        let fc = frequency[m+1]
-        let m = n
+        let share = log(gain[m])/(log(gain[m]) - log(gain[m+1]))
+        let pmhere = 180 + phs[m] + share*(phs[m+1] - phs[m])
+        let crossings = crossings + 1
+        if pmhere < pm
+          let pm = pmhere
+          let fc = real(frequency[m])*(real(frequency[m+1])/real(frequency[m]))^share
+        end
       end
     end
     let m = m + 1
   end
-  echo load $load A: gain $&dcgain dB at 10 Hz, unity at $&fc Hz, margin $&pm deg
+  if crossings = 0
+    echo point $point: no unity crossing, gain $&dcgain dB at 10 Hz
+    quit 1
+  end
+  let rk = rbreak/1000
+  echo point $point: gain $&dcgain dB at 10 Hz, unity at $&fc Hz, margin $&pm deg, break $&rk kOhm
   let w = $worst
   if pm < w
     set worst = "$&pm"

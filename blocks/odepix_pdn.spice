@@ -4,53 +4,63 @@
 xch hold vss cap_cmim w=36.5u l=36.5u                  ; 2.0 pF
 
 * INPUT SWITCHES
-xswin fb ph2b in vss sg13_hv_nmos w=1u l=0.45u         ; track, in stays 1.4 V or more below vdd
+* In reset fb is left on Ch, which the clamp brings near in, and not on in. Closing fb onto in
+* at its held level would dump the input gate charge onto the shared shaper output. The input
+* switch closes only in track, and the feedback switch only once the input switch is open.
+* The input switch's gate rises over about 100 ns, so its channel charge reaches in slowly.
+xswin fb ingate in vss sg13_hv_nmos w=1u l=0.45u       ; track, in stays 1.4 V or more below vdd
 xswfb fb feedgate out vss sg13_hv_nmos w=1u l=0.45u    ; hold, out back to the inverting input
+xswrst fb rst hold vss sg13_hv_nmos w=1u l=0.45u       ; reset, fb follows Ch
 cw_in in vss 10f                                       ; wire estimate
 cw_out out vss 10f                                     ; wire estimate
 
 * INPUT PAIR
-xinp fx hold tail vdd sg13_hv_pmos w=80u l=2u ng=16    ; gm near 50 uS
-xinn fy fb tail vdd sg13_hv_pmos w=80u l=2u ng=16
-xtail tail pb vdd vdd sg13_hv_pmos w=8u l=2u           ; 10 uA
+* The series gate resistors are the loop-break points of the pd_stb testbench.
+xrhold hold holdgate vss rhigh w=0.5u l=1u
+xrfb fb fbgate vss rhigh w=0.5u l=1u
+xinp fx holdgate tail vdd sg13_hv_pmos w=32u l=1u ng=8 ; track loop crosses near 2.1 MHz at 50 nA
+xinn fy fbgate tail vdd sg13_hv_pmos w=32u l=1u ng=8
+xtail tail pb vdd vdd sg13_hv_pmos w=16u l=2u          ; 20 uA
 
 * FOLDED CASCODE
 * Wide bottom sinks and cascodes keep the gain down to about 0.4 V, where the diode rests
-* when the one-way device carries a few nA at the end of tracking.
-xbotx fx nt vss vss sg13_hv_nmos w=40u l=2u ng=8       ; 10 uA
-xboty fy nt vss vss sg13_hv_nmos w=40u l=2u ng=8
+* when the one-way device carries a few nA at the end of tracking. The sinks carry 15 uA against
+* the 20 uA tail, so the output swings 15 uA either way and the cascodes keep 5 uA.
+xbotx fx nt vss vss sg13_hv_nmos w=60u l=2u ng=12      ; 15 uA
+xboty fy nt vss vss sg13_hv_nmos w=60u l=2u ng=12
 xcasx pl nb fx vss sg13_hv_nmos w=10u l=1u ng=2        ; nb leaves the sinks about 0.25 V
 xcasy ao nb fy vss sg13_hv_nmos w=10u l=1u ng=2
-xpcasl pl pc sl vdd sg13_hv_pmos w=8u l=2u ng=2
-xpcasr ao pc sr vdd sg13_hv_pmos w=8u l=2u ng=2
+xpcasl pl pc sl vdd sg13_hv_pmos w=2u l=1u
+xpcasr ao pc sr vdd sg13_hv_pmos w=2u l=1u
 xtopl sl pl vdd vdd sg13_hv_pmos w=4u l=2u             ; 5 uA
 xtopr sr pl vdd vdd sg13_hv_pmos w=4u l=2u
 
 * LOCAL BIAS
-xntd nt nt vss vss sg13_hv_nmos w=20u l=2u ng=4        ; half the sink W/L at 5 uA
+xntd nt nt vss vss sg13_hv_nmos w=20u l=2u ng=4        ; a third of the sink W/L at 5 uA
 xnts nt pb vdd vdd sg13_hv_pmos w=4u l=2u
 xpcd pc pc vdd vdd sg13_hv_pmos w=1u l=2u              ; pc about vdd - 1.5 V
 xpcs pc nb vss vss sg13_hv_nmos w=2u l=2u
-xcgd cg cg vss vss sg13_hv_nmos w=0.5u l=3u            ; cg about 1.4 V
-xcgs cg pb vdd vdd sg13_hv_pmos w=4u l=2u
 
 * ONE-WAY DEVICE
-* The amplifier sources current into a diode that the one-way device mirrors at one half, so the
-* track loop has one integrator (Ch) whatever the current. The cascode gate cg is high enough for
-* 5 uA and low enough that Ch never drives md at the bottom of an 800 mV lobe.
+* The amplifier sources current into a diode that the one-way device mirrors, so the track loop
+* has one integrator (Ch) whatever the current. The diode is ten fingers of the one-way device
+* and pg carries little gate, so the pole of pg stays clear of the crossover down to 2 nA. The
+* source resistor raises the mirror ratio at microamperes, which the steep edge of an 80 fC
+* lobe needs, and does nothing at nanoamperes. No cascode is used, because pg rests within
+* about 0.5 V of vss at the end of tracking and its step to the rail barely moves Ch.
 xswpg pg pgswitch ao vss sg13_hv_nmos w=0.5u l=0.45u
 xpgdown pg outgate vss vss sg13_hv_nmos w=0.5u l=0.45u ; gate to its rail in hold
-xdiode pg pg vss vss sg13_hv_nmos w=1u l=4u ng=2       ; twice the one-way device
-xoneway md pg vss vss sg13_hv_nmos w=0.5u l=4u
-xcascode hold cg md vss sg13_hv_nmos w=2u l=0.5u
+xdiode pg pg dsource vss sg13_hv_nmos w=5u l=0.5u ng=10
+xrdiode dsource vss vss rhigh w=0.5u l=8u              ; 26 kOhm
+xoneway hold pg vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * PEAK FLAG
-* The same chain as in odepix_pdp with the device types swapped, so the flag trips near 5 nA.
+* The same chain as in odepix_pdp with the device types swapped and a 0.6 uA threshold.
 xlimit sense nb vss vss sg13_hv_nmos w=2u l=2u         ; clips the sense branch at 5 uA
-xsense fsense pg sense vss sg13_hv_nmos w=1u l=0.5u
+xsense fsense pg sense vss sg13_hv_nmos w=1u l=0.5u ng=2
 xfdiode fsense fsense vdd vdd sg13_hv_pmos w=0.5u l=4u
 xfmirror fcompare fsense vdd vdd sg13_hv_pmos w=1u l=0.5u
-xthreshold fcompare nb vss vss sg13_hv_nmos w=0.5u l=2u  ; 1.25 uA
+xthreshold fcompare nb vss vss sg13_hv_nmos w=0.5u l=4u  ; 0.6 uA
 xcmpp stopped fcompare vdd vdd sg13_hv_pmos w=2u l=0.4u  ; high trip point
 xcmpn stopped fcompare vss vss sg13_hv_nmos w=0.5u l=1u
 xchgp charging stopped vdd vdd sg13_hv_pmos w=1u l=0.4u
@@ -75,8 +85,17 @@ xphp ph2b ph2 vdd vdd sg13_hv_pmos w=1u l=0.4u
 xphn ph2b ph2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 xogp outgate ph2b vdd vdd sg13_hv_pmos w=1u l=0.4u
 xogn outgate ph2b vss vss sg13_hv_nmos w=0.5u l=0.45u
-xfgp feedgate ph2b vdd vdd sg13_hv_pmos w=1u l=0.4u
-xfgn feedgate ph2b vss vss sg13_hv_nmos w=0.5u l=0.45u
+xigp ingate trackgate vdd vdd sg13_hv_pmos w=0.5u l=4u
+xign ingate trackgate vss vss sg13_hv_nmos w=1u l=0.45u
+xcig ingate vss cap_cmim w=8u l=8u                     ; 96 fF
+xiop inopen ingate vdd vdd sg13_hv_pmos w=1u l=0.4u
+xion inopen ingate vss vss sg13_hv_nmos w=0.5u l=0.45u
+xfnp1 feednand ph2 vdd vdd sg13_hv_pmos w=1u l=0.4u
+xfnp2 feednand inopen vdd vdd sg13_hv_pmos w=1u l=0.4u
+xfnn1 feednand ph2 feedmid vss sg13_hv_nmos w=1u l=0.45u
+xfnn2 feedmid inopen vss vss sg13_hv_nmos w=1u l=0.45u
+xfgp feedgate feednand vdd vdd sg13_hv_pmos w=1u l=0.4u
+xfgn feedgate feednand vss vss sg13_hv_nmos w=0.5u l=0.45u
 xrbp rstb rst vdd vdd sg13_hv_pmos w=1u l=0.4u
 xrbn rstb rst vss vss sg13_hv_nmos w=0.5u l=0.45u
 
@@ -84,14 +103,18 @@ xrbn rstb rst vss vss sg13_hv_nmos w=0.5u l=0.45u
 xswout out outgate ao vss sg13_hv_nmos w=1u l=0.45u
 
 * RESET CLAMP
-* During rst the one-way device keeps 125 nA flowing out of Ch and the clamp supplies it, so Ch
-* settles some tens of mV above in and the track loop starts from a defined state when rst falls.
+* During rst the diode carries 1.25 uA, so the one-way device keeps a few hundred nA flowing out
+* of Ch and the clamp supplies it. Ch settles some tens of mV above in and the track loop starts
+* from a defined state when rst falls.
 xclamp vdd gate hold vss sg13_hv_nmos w=2u l=0.5u
-xreplica gate gate in vss sg13_hv_nmos w=2u l=0.5u
-xrstsw gate rstb rstsource vdd sg13_hv_pmos w=1u l=0.4u
-xrstsource rstsource pb vdd vdd sg13_hv_pmos w=2u l=5u ; 1 uA into in during rst
-xrstdown gate rstb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xreplica gate gate in vss sg13_hv_nmos w=1u l=0.5u     ; half the clamp, which carries a quarter
+* The switches sit behind the current devices, so their gate edges do not reach the replica
+* gate and through it in.
+xrstsource gate pb rstsw vdd sg13_hv_pmos w=2u l=5u     ; 1 uA into in during rst
+xrstsw rstsw rstb vdd vdd sg13_hv_pmos w=1u l=0.4u
+xrstlim gate nb rstdown vss sg13_hv_nmos w=2u l=2u      ; 5 uA pull-down
+xrstdown rstdown rstb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xpgsw pg rstb pgsource vdd sg13_hv_pmos w=1u l=0.4u
-xpgsource pgsource pb vdd vdd sg13_hv_pmos w=0.5u l=5u ; 250 nA through the diode
+xpgsource pgsource pb vdd vdd sg13_hv_pmos w=1u l=2u   ; 1.25 uA through the diode
 
 .ends odepix_pdn

@@ -4,21 +4,30 @@
 xch hold vss cap_cmim w=36.5u l=36.5u                  ; 2.0 pF
 
 * INPUT SWITCHES
-xswin fb ph2 in vdd sg13_hv_pmos w=1u l=0.4u           ; track, in sits 1.4 V or more above vss
+* In reset fb is left on Ch, which the clamp brings near in, and not on in. Closing fb onto in
+* at its held level would dump the input gate charge onto the shared shaper output. The input
+* switch closes only in track, and the feedback switch only once the input switch is open.
+* The input switch's gate falls over about 100 ns, so its channel charge reaches in slowly.
+xswin fb ingate in vdd sg13_hv_pmos w=1u l=0.4u        ; track, in sits 1.4 V or more above vss
 xswfb fb feedgate out vdd sg13_hv_pmos w=1u l=0.4u     ; hold, out back to the inverting input
+xswrst fb rstb hold vdd sg13_hv_pmos w=1u l=0.4u       ; reset, fb follows Ch
 cw_in in vss 10f                                       ; wire estimate
 cw_out out vss 10f                                     ; wire estimate
 
 * INPUT PAIR
-xinp fx hold tail vss sg13_hv_nmos w=40u l=2u ng=8     ; gm near 60 uS, track loop crosses near 3 MHz
-xinn fy fb tail vss sg13_hv_nmos w=40u l=2u ng=8
-xtail tail nb vss vss sg13_hv_nmos w=4u l=2u           ; 10 uA
+* The series gate resistors are the loop-break points of the pd_stb testbench.
+xrhold hold holdgate vss rhigh w=0.5u l=1u
+xrfb fb fbgate vss rhigh w=0.5u l=1u
+xinp fx holdgate tail vss sg13_hv_nmos w=40u l=1u ng=8 ; track loop crosses near 2.7 MHz at 50 nA
+xinn fy fbgate tail vss sg13_hv_nmos w=40u l=1u ng=8
+xtail tail nb vss vss sg13_hv_nmos w=8u l=2u           ; 20 uA
 
 * FOLDED CASCODE
 * Wide top sources and cascodes keep the gain up to about vdd - 0.4 V, where the diode rests
-* when the one-way device carries a few nA at the end of tracking.
-xtopx fx pt vdd vdd sg13_hv_pmos w=40u l=1u ng=8       ; 10 uA
-xtopy fy pt vdd vdd sg13_hv_pmos w=40u l=1u ng=8
+* when the one-way device carries a few nA at the end of tracking. The tops carry 15 uA against
+* the 20 uA tail, so the output swings 15 uA either way and the cascodes keep 5 uA.
+xtopx fx pt vdd vdd sg13_hv_pmos w=60u l=1u ng=12      ; 15 uA
+xtopy fy pt vdd vdd sg13_hv_pmos w=60u l=1u ng=12
 xcasx nl pc fx vdd sg13_hv_pmos w=10u l=1u ng=2
 xcasy ao pc fy vdd sg13_hv_pmos w=10u l=1u ng=2
 xncasl nl nc sl vss sg13_hv_nmos w=2u l=1u
@@ -27,34 +36,35 @@ xbotl sl nl vss vss sg13_hv_nmos w=2u l=2u             ; 5 uA
 xbotr sr nl vss vss sg13_hv_nmos w=2u l=2u
 
 * LOCAL BIAS
-xptd pt pt vdd vdd sg13_hv_pmos w=20u l=1u ng=4        ; half the top W/L at 5 uA
+xptd pt pt vdd vdd sg13_hv_pmos w=20u l=1u ng=4        ; a third of the top W/L at 5 uA
 xpts pt nb vss vss sg13_hv_nmos w=2u l=2u
 xpcd pc pc vdd vdd sg13_hv_pmos w=2.4u l=1u            ; pc about vdd - 1.0 V leaves the tops 0.17 V
 xpcs pc nb vss vss sg13_hv_nmos w=2u l=2u
 xncd nc nc vss vss sg13_hv_nmos w=1u l=4u              ; nc about 1.25 V
 xncs nc pb vdd vdd sg13_hv_pmos w=4u l=2u
-xcgd cg cg vdd vdd sg13_hv_pmos w=1u l=2u              ; cg about vdd - 1.5 V
-xcgs cg nb vss vss sg13_hv_nmos w=2u l=2u
 
 * ONE-WAY DEVICE
-* The amplifier sinks current from a diode that the one-way device mirrors at one half, so the
-* track loop has one integrator (Ch) whatever the current. The cascode gate cg is low enough for
-* 5 uA and high enough that Ch never drives md at the top of an 800 mV lobe.
+* The amplifier sinks current from a diode that the one-way device mirrors, so the track loop
+* has one integrator (Ch) whatever the current. The diode is six fingers of the one-way device
+* and pg carries little gate, so the pole of pg stays clear of the crossover down to 2 nA. The
+* source resistor raises the mirror ratio at microamperes, which the steep edge of an 80 fC
+* lobe needs, and does nothing at nanoamperes. No cascode is used, because pg rests within
+* about 0.5 V of vdd at the end of tracking and its step to the rail barely moves Ch.
 xswpg pg pgswitch ao vdd sg13_hv_pmos w=0.5u l=0.4u
 xpgup pg outgate vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; gate to its rail in hold
-xdiode pg pg vdd vdd sg13_hv_pmos w=2u l=2u ng=4      ; twice the one-way device
-xoneway md pg vdd vdd sg13_hv_pmos w=1u l=2u ng=2
-xcascode hold cg md vdd sg13_hv_pmos w=2u l=0.5u
+xdiode pg pg dsource vdd sg13_hv_pmos w=3u l=0.5u ng=6
+xrdiode vdd dsource vss rhigh w=0.5u l=3.6u            ; 12 kOhm
+xoneway hold pg vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 
 * PEAK FLAG
-* The sense device carries about 6 times the one-way current and its NMOS mirror about 18 times
-* that, against 0.6 uA, so the flag trips near 6 nA. The loop lag puts that crossing just after
-* the true peak.
+* The sense device carries twice the one-way current and its NMOS mirror about 18 times that,
+* against 0.2 uA, so the flag trips near 6 nA. The loop lag puts that crossing just after the
+* true peak.
 xlimit sense pb vdd vdd sg13_hv_pmos w=4u l=2u         ; clips the sense branch at 5 uA
 xsense fsense pg sense vdd sg13_hv_pmos w=1u l=0.5u ng=2
 xfdiode fsense fsense vss vss sg13_hv_nmos w=0.5u l=4u
 xfmirror fcompare fsense vss vss sg13_hv_nmos w=1u l=0.5u
-xthreshold fcompare pb vdd vdd sg13_hv_pmos w=0.5u l=2u  ; 0.6 uA
+xthreshold fcompare pb vdd vdd sg13_hv_pmos w=0.5u l=6u  ; 0.2 uA
 xcmpp charging fcompare vdd vdd sg13_hv_pmos w=0.5u l=1u  ; low trip point
 xcmpn charging fcompare vss vss sg13_hv_nmos w=1u l=0.45u
 
@@ -75,21 +85,32 @@ xpsp pgswitch track vdd vdd sg13_hv_pmos w=1u l=0.4u
 xpsn pgswitch track vss vss sg13_hv_nmos w=0.5u l=0.45u
 xogp outgate ph2 vdd vdd sg13_hv_pmos w=1u l=0.4u
 xogn outgate ph2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xfgp feedgate ph2 vdd vdd sg13_hv_pmos w=1u l=0.4u
-xfgn feedgate ph2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xigp ingate track vdd vdd sg13_hv_pmos w=1u l=0.4u
+xign ingate track vss vss sg13_hv_nmos w=0.5u l=8u
+xcig ingate vss cap_cmim w=8u l=8u                     ; 96 fF
+xfgp1 feedgate ph2 vdd vdd sg13_hv_pmos w=1u l=0.4u
+xfgp2 feedgate ingate vdd vdd sg13_hv_pmos w=1u l=0.4u
+xfgn1 feedgate ph2 feedmid vss sg13_hv_nmos w=1u l=0.45u
+xfgn2 feedmid ingate vss vss sg13_hv_nmos w=1u l=0.45u
+xrbp rstb rst vdd vdd sg13_hv_pmos w=1u l=0.4u
+xrbn rstb rst vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * HOLD OUTPUT
 xswout out outgate ao vdd sg13_hv_pmos w=1u l=0.4u
 
 * RESET CLAMP
-* During rst the one-way device keeps 125 nA flowing into Ch and the clamp takes it, so Ch settles
-* about 60 mV below in and the track loop starts from a defined state when rst falls.
+* During rst the diode carries 1 uA, so the one-way device keeps a few hundred nA flowing into Ch
+* and the clamp takes it. Ch settles some tens of mV below in and the track loop starts from a
+* defined state when rst falls.
 xclamp vss gate hold vdd sg13_hv_pmos w=4u l=0.5u
-xreplica gate gate in vdd sg13_hv_pmos w=4u l=0.5u
-xrstsw gate rst rstsink vss sg13_hv_nmos w=1u l=0.45u
-xrstsink rstsink nb vss vss sg13_hv_nmos w=1u l=5u     ; 1 uA out of in during rst
-xrstup gate rst vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xreplica gate gate in vdd sg13_hv_pmos w=2u l=0.5u     ; half the clamp, which carries a quarter
+* The switches sit behind the current devices, so their gate edges do not reach the replica
+* gate and through it in.
+xrstsink gate nb rstsw vss sg13_hv_nmos w=1u l=5u       ; 1 uA out of in during rst
+xrstsw rstsw rst vss vss sg13_hv_nmos w=1u l=0.45u
+xrstlim gate pb rstup vdd sg13_hv_pmos w=4u l=2u        ; 5 uA pull-up
+xrstup rstup rst vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 xpgsw pg rst pgsink vss sg13_hv_nmos w=1u l=0.45u
-xpgsink pgsink nb vss vss sg13_hv_nmos w=0.5u l=10u    ; 250 nA through the diode
+xpgsink pgsink nb vss vss sg13_hv_nmos w=0.5u l=2.5u   ; 1 uA through the diode
 
 .ends odepix_pdp

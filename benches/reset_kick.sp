@@ -1,0 +1,23 @@
+odepix reset_kick: strobe of a detector holding 80 fC while the other is armed
+
+.param qfc=80 ctest_nominal=200f tp_rest={vdd/2}
+.param dv={pol*qfc*1e-15/ctest_nominal}
+.param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
+.include benches/channel_rig.inc
+
+* SCHEDULE
+* The strobe comes 8 us after the event, when the shaper's own tail at OUT is below 10 uV.
+vtp tp_source 0 pwl(0 {tp_rest} 2u {tp_rest} 2.005u {tp_rest-dv})
+vrstn rstn_source 0 pwl(0 0 1u 0 1.001u {vddd})
+vstrobe strobe_source 0 pwl(0 0 10u 0 10.001u {vddd} 10.1u {vddd} 10.101u 0)
+
+.control
+save v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
++ v(strobe) v(rst_n) v(vddd) v(discp) v(discn) v(rstp) v(rstn) v(ph2p) v(ph2n)
+tran 10n 11.6u
+set wr_singlescale
+set wr_vecnames
+wrdata reset_kick.dat v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
++ v(strobe) v(rst_n) v(vddd) v(discp) v(discn) v(rstp) v(rstn) v(ph2p) v(ph2n)
+.endc
+.end

@@ -96,3 +96,23 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: the enc bench printed 52 e at 85 C.
 - Cause: the operating point at 85 C did not converge, so the run started from a transient state and OUT drifted by 37 mV before the test pulse.
 - Fix: the ENC post now refuses a run whose OUT moves by more than 1 mV before the pulse. The 85 C operating point is open.
+
+## Track-phase margin at the peak
+- Seen: with 2, 6 and 20 nA drawn from Ch and the switches in the loop, pd_stb gave 25, 39 and 57 degrees (PDP) and 26, 39 and 58 degrees (PDN) at tt in phase 1.
+- Cause: the pole of the diode node falls with the one-way current, to under 1 MHz at 2 nA against a 1.2 to 2.4 MHz crossover. The diode and the one-way device had 6 um2 of gate between them, and the cascode added a second pole at its source.
+- Fix: the cascode is gone, and the diode is 6 (PDP) or 10 (PDN) fingers of the one-way device's 0.5 um by 0.5 um. The amplifier runs at 20 uA to keep the crossover. A source resistor on the diode raises the mirror ratio at microamperes, where the held accuracy of large lobes is decided, and leaves it alone at nanoamperes. The worst phase-1 margin over the corners is now 58 degrees (PDN, ff_cold).
+
+## Mirror ratio too small for large lobes
+- Seen: with a plain 1:4 mirror the 800 mV lobe in pd_tran was held 17 to 40 mV low.
+- Cause: the one-way current was capped at a quarter of the amplifier's output, below the 2.8 uA that the steepest part of an 80 fC lobe needs on 2 pF.
+- Fix: the diode's source resistor (12 kOhm PDP, 26 kOhm PDN) lifts the ratio at large currents. The error is now -2.8 mV (PDP) and +4.7 mV (PDN) at tt.
+
+## Reset kick on the shaper output
+- Seen: in the chain at tt, a strobe that reset PDP holding 204 mV moved OUT by +16 mV, and with 80 fC held by +75 mV and then -11.4 mV while PDN was armed.
+- Cause: in reset the input switch joined fb, still at the held level, to OUT. A first fix that kept fb on Ch still left 7.9 mV (PDP) and 11.3 mV (PDN) at tt in reset_kick, and a version with the input switch on a local gate left 18 mV and 28 mV. Sub-nanosecond gate edges at the switches and at the reset replica put their charge onto OUT faster than the shaper output stage could answer, and a clamp made too small left Ch above in when tracking resumed.
+- Fix: fb is joined to Ch in reset, the input switch closes only in track with its gate ramped over about 100 ns, the reset switches sit behind their current devices, and the clamp is back at full size. reset_kick now gives -2.7 mV (PDP) and +2.4 mV (PDN) at tt, with no false flag.
+
+## Track-loop operating point at ss_hot
+- Seen: pd_stb at ss_hot found no unity crossing for PDN at 6 nA.
+- Cause: Newton failed from the default guess and ngspice fell back to a transient operating point with the loop open.
+- Fix: the testbench sets nodesets on Ch and the diode node in phase 1.
