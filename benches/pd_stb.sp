@@ -45,7 +45,8 @@ ibreakb 0 xdut.fbgate dc 0 ac 0
 * In track a bench current out of Ch (into Ch for PDN) sets the one-way device current.
 * In hold Ch floats, so 10 GOhm to the held level fixes its DC and nothing else.
 * At a few nA Newton can lose the track loop from the default guess (seen at ss_hot), so the
-* diode node starts near its level at the end of tracking.
+* diode node starts near its level at the end of tracking, and 1 TOhm from every node to ground
+* (1.5 pA on Ch against the 2 nA point, set in the control block) lets gmin stepping finish.
 .if (phase == 1)
 iload xdut.hold 0 dc {pol*50n}
 .nodeset v(xdut.hold)={vbl} v(xdut.pg)={(1+pol)*vdd/2-pol*0.47} v(xdut.ao)={(1+pol)*vdd/2-pol*0.47}
@@ -62,6 +63,7 @@ let phase = v(phasenum)
 set polarity = "$&polarity"
 set phase = "$&phase"
 if $phase = 1
+  option rshunt=1e12
   set drive = xdut.hold
   set gate = xdut.holdgate
   set points = ( 2e-9 6e-9 20e-9 50e-9 500e-9 2e-6 )
