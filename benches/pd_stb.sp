@@ -66,7 +66,7 @@ if $phase = 1
   option rshunt=1e12
   set drive = xdut.hold
   set gate = xdut.holdgate
-  set points = ( 2e-9 6e-9 20e-9 50e-9 500e-9 2e-6 )
+  set points = ( 2e-9 6e-9 20e-9 50e-9 500e-9 3e-6 )
 else
   set drive = xdut.fb
   set gate = xdut.fbgate

@@ -115,4 +115,4 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 ## Track-loop operating point at ss_hot
 - Seen: pd_stb at ss_hot found no unity crossing for PDN at 6 nA.
 - Cause: Newton failed from the default guess and ngspice fell back to a transient operating point with the loop open.
-- Fix: the testbench sets nodesets on Ch and the diode node in phase 1.
+- Fix: in phase 1 the testbench sets nodesets on Ch and the diode node and shunts every node by 1 TOhm.
