@@ -110,8 +110,8 @@ xclamp vdd gate hold vss sg13_hv_nmos w=2u l=0.5u
 xreplica gate gate in vss sg13_hv_nmos w=1u l=0.5u     ; half the clamp, which carries a quarter
 * The switches sit behind the current devices, so their gate edges do not reach the replica
 * gate and through it in.
-xrstsource gate pb rstsw vdd sg13_hv_pmos w=2u l=5u     ; 1 uA into in during rst
-xrstsw rstsw rstb vdd vdd sg13_hv_pmos w=1u l=0.4u
+xrstsource gate pb rstsource vdd sg13_hv_pmos w=2u l=5u     ; 1 uA into in during rst
+xrstsw rstsource rstb vdd vdd sg13_hv_pmos w=1u l=0.4u
 xrstlim gate nb rstdown vss sg13_hv_nmos w=2u l=2u      ; 5 uA pull-down
 xrstdown rstdown rstb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xpgsw pg rstb pgsource vdd sg13_hv_pmos w=1u l=0.4u

@@ -106,8 +106,8 @@ xclamp vss gate hold vdd sg13_hv_pmos w=4u l=0.5u
 xreplica gate gate in vdd sg13_hv_pmos w=2u l=0.5u     ; half the clamp, which carries a quarter
 * The switches sit behind the current devices, so their gate edges do not reach the replica
 * gate and through it in.
-xrstsink gate nb rstsw vss sg13_hv_nmos w=1u l=5u       ; 1 uA out of in during rst
-xrstsw rstsw rst vss vss sg13_hv_nmos w=1u l=0.45u
+xrstsink gate nb rstsink vss sg13_hv_nmos w=1u l=5u       ; 1 uA out of in during rst
+xrstsw rstsink rst vss vss sg13_hv_nmos w=1u l=0.45u
 xrstlim gate pb rstup vdd sg13_hv_pmos w=4u l=2u        ; 5 uA pull-up
 xrstup rstup rst vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 xpgsw pg rst pgsink vss sg13_hv_nmos w=1u l=0.45u
