@@ -116,3 +116,8 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: pd_stb at ss_hot found no unity crossing for PDN at 6 nA.
 - Cause: Newton failed from the default guess and ngspice fell back to a transient operating point with the loop open.
 - Fix: in phase 1 the testbench sets nodesets on Ch and the diode node and shunts every node by 1 TOhm.
+
+## PDN short on a 100 mV lobe at ss_hot
+- Seen: pd_tran at ss_hot holds the 100 mV lobe 1.38 mV short in PDN, against a 1 mV allowance. The detectors before the margin fix gave -0.29 mV there.
+- Cause: PDN's track loop crosses near 1.5 MHz at ss_hot, and the well-damped loop now reaches the peak late instead of overshooting onto it.
+- Fix: not found yet. An 8-finger diode gave 0.90 mV but 52 degrees at ff_cold, and a 39 kOhm source resistor gave 1.05 mV with 58 degrees at 3 uA. The hold_error row stays in the pending list with this figure.
