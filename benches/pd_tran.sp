@@ -42,9 +42,9 @@ vholdn holdnlogic 0 pwl(0 0 {hn0} 0 {hn0+2n} {vddd} {period-50n} {vddd} {period-
 rrst rstlogic rsta 1k
 rholdp holdplogic ph2pa 1k
 rholdn holdnlogic ph2na 1k
-xlsrst vdd vddd 0 rsta rst rstb odepix_ls
-xlsp vdd vddd 0 ph2pa ph2p ph2pb odepix_ls
-xlsn vdd vddd 0 ph2na ph2n ph2nb odepix_ls
+xlsrst vdd vddd 0 rsta vddd rst rstb odepix_ls
+xlsp vdd vddd 0 ph2pa vddd ph2p ph2pb odepix_ls
+xlsn vdd vddd 0 ph2na vddd ph2n ph2nb odepix_ls
 
 * DETECTORS
 xpdp vdd vddd 0 inp outp ph2p rst pkfp nb pb odepix_pdp

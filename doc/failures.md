@@ -141,3 +141,28 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: with the tracking step, seeds still moved by about 1 mV between 27 C and -20 or 85 C, and one DISCN seed showed a 2.7 mV step at the major carry.
 - Cause: current mismatch in the tails, the load and the DAC units, which rdeg and the pair's 1/gm turn into offset, and which changes with temperature. The DAC units were 1 um by 5 um.
 - Fix: tails of 4 um by 8 um, a load of 4 um by 4 um, and DAC units of 1 um by 20 um. Over 20 seeds the residuals now lie within -1.13 and 1.09 mV at all three temperatures.
+
+## Track-phase margin at the peak
+- Seen: with 2, 6 and 20 nA drawn from Ch and the switches in the loop, pd_stb gave 25, 39 and 57 degrees (PDP) and 26, 39 and 58 degrees (PDN) at tt in phase 1.
+- Cause: the pole of the diode node falls with the one-way current, to under 1 MHz at 2 nA against a 1.2 to 2.4 MHz crossover. The diode and the one-way device had 6 um2 of gate between them, and the cascode added a second pole at its source.
+- Fix: the cascode is gone, and the diode is 6 (PDP) or 10 (PDN) fingers of the one-way device's 0.5 um by 0.5 um. The amplifier runs at 20 uA to keep the crossover. A source resistor on the diode raises the mirror ratio at microamperes, where the held accuracy of large lobes is decided, and leaves it alone at nanoamperes. The worst phase-1 margin over the corners is now 58 degrees (PDN, ff_cold).
+
+## Mirror ratio too small for large lobes
+- Seen: with a plain 1:4 mirror the 800 mV lobe in pd_tran was held 17 to 40 mV low.
+- Cause: the one-way current was capped at a quarter of the amplifier's output, below the 2.8 uA that the steepest part of an 80 fC lobe needs on 2 pF.
+- Fix: the diode's source resistor (12 kOhm PDP, 26 kOhm PDN) lifts the ratio at large currents. The error is now -2.8 mV (PDP) and +4.7 mV (PDN) at tt.
+
+## Reset kick on the shaper output
+- Seen: in the chain at tt, a strobe that reset PDP holding 204 mV moved OUT by +16 mV, and with 80 fC held by +75 mV and then -11.4 mV while PDN was armed.
+- Cause: in reset the input switch joined fb, still at the held level, to OUT. A first fix that kept fb on Ch still left 7.9 mV (PDP) and 11.3 mV (PDN) at tt in reset_kick, and a version with the input switch on a local gate left 18 mV and 28 mV. Sub-nanosecond gate edges at the switches and at the reset replica put their charge onto OUT faster than the shaper output stage could answer, and a clamp made too small left Ch above in when tracking resumed.
+- Fix: fb is joined to Ch in reset, the input switch closes only in track with its gate ramped over about 100 ns, the reset switches sit behind their current devices, and the clamp is back at full size. reset_kick now gives -2.7 mV (PDP) and +2.4 mV (PDN) at tt, with no false flag.
+
+## Track-loop operating point at ss_hot
+- Seen: pd_stb at ss_hot found no unity crossing for PDN at 6 nA.
+- Cause: Newton failed from the default guess and ngspice fell back to a transient operating point with the loop open.
+- Fix: in phase 1 the testbench sets nodesets on Ch and the diode node and shunts every node by 1 TOhm.
+
+## PDN short on a 100 mV lobe at ss_hot
+- Seen: pd_tran at ss_hot holds the 100 mV lobe 1.38 mV short in PDN, against a 1 mV allowance. The detectors before the margin fix gave -0.29 mV there.
+- Cause: PDN's track loop crosses near 1.5 MHz at ss_hot, and the well-damped loop now reaches the peak late instead of overshooting onto it.
+- Fix: not found yet. An 8-finger diode gave 0.90 mV but 52 degrees at ff_cold, and a 39 kOhm source resistor gave 1.05 mV with 58 degrees at 3 uA. The hold_error row stays in the pending list with this figure.
