@@ -2,7 +2,7 @@
 
 CONFIG  := signoff/odepix.toml
 CORNER  ?= tt
-BENCHES := chain pdh gain enc trim csa_stb pd_stb shaper_stb overload afterpulse powerup pd_tran
+BENCHES := chain pdh gain enc trim csa_stb pd_stb shaper_stb overload afterpulse supply reset_kick disc_delay powerup pd_tran
 PYTHON  ?= python3
 
 .PHONY: all setup main check rtl signoff $(BENCHES) clean

@@ -20,34 +20,35 @@ and a small SystemVerilog sequencer holds each lobe and raises its flag until a 
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet). Each names the command that
-made it; `sim BENCH` is `signoff sim signoff/odepix.toml BENCH`, and "all" means every corner
-of the specification. Rows not met, and rows not yet measured at every corner, are in
-signoff/pending with their reasons.
+All figures are from the schematic: the CSA core is not drawn yet, so none comes from an
+extracted layout. Each names the command that made it; `sim BENCH` is
+`signoff sim signoff/odepix.toml BENCH`. Rows not met, and rows not yet met at every corner,
+are in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt | 3 lobes | 3 lobes: 20.3 fC collected held at 204.35 mV against a 204.13 mV peak; bipolar 20.3 fC lobes +100.85 / -52.43 mV held against +101.24 / -51.78 mV; no false flag | `sim chain --corner tt` |
-| flag delay in the chain | 0 to 500 ns | 143.7, 141.5 and 169.3 ns | `sim chain --corner tt` |
-| power | 3.3 mW | 2.544 mW | `sim chain --corner tt` |
-| hold_error, pdh | max(1 mV, 1 %) | 0.20 to 0.73 of the allowance at 2, 10 and 80 fC, both polarities (80 fC: 768.60 mV held at 767.08; -825.03 at -822.08) | `signoff run`, pdh at tt |
-| flag_delay, pdh | 0 to 500 ns | 98 to 169 ns | `signoff run`, pdh at tt |
-| gain (shaper peak, code 4) | 9 to 11 mV/fC | 10.07 mV/fC (204.13 mV for 20.27 fC) | `sim chain --corner tt` |
-| csa_pm | 55 deg | 84.1 to 87.7 deg over 0.5 to 3 pF | `sim csa_stb --corner tt` |
-| lc_pm | 55 deg | 76.6 deg (worse of 1 and 5 nA) | `sim csa_stb --corner tt` |
-| pd_pm | 55 deg | 67.0 to 85.3 deg, both detectors and phases | `sim pd_stb`, all |
-| shaper_pm | 55 deg | 61.0 to 131.3 deg | `sim shaper_stb`, all |
-| blh_pm | 55 deg | 89.6 to 89.7 deg | `sim shaper_stb`, all |
-| trim_offset | +-2 mV | -1.30 to +1.10 mV after trim (raw -7.3 to +11.7 mV), 20 seeds | `sim trim` |
-| afterpulse_shift (project row) | +-2 mV | -0.23 mV; VREF1 moved 3 uV | `sim afterpulse --corner tt` |
-| enc | 250 e | not measured: the 85 C operating point does not converge | `sim enc` |
-| gain (held, code search) | 9 to 11 mV/fC | not measured: the code sweep's operating point fails | `sim gain --corner tt` |
+| enc | 250 e at 85 C | 226.6 e at tt: 121.7 e below 30 kHz, 179.7 e from 30 kHz to 1 MHz, 65.1 e above; 1.669 uV per electron | `sim enc --corner tt --at temp=85` |
+| function_tt | 3 lobes | missed, 2 lobes: the bipolar transient's positive lobe is held 1.64 mV under its 106.46 mV peak (1.54 of the allowance); the collected 20 fC pulse and the negative lobe are held within 0.38 and 0.37 of it, flags 174 to 203 ns after the peaks, no false flag | `sim chain --corner tt` |
+| power | 3.3 mW | 2.998 mW from VDD, VDDIN and VDDD | `sim chain --corner tt` |
+| gain | 9 to 11 mV/fC | 9.77 (pol -1) and 9.81 mV/fC (pol 1) held at 10 fC, code 3 chosen from 10.47 mV/fC at code 4 | `sim gain --corner tt` |
+| hold_error | 1.0 x allowance | 0.13 to 0.63 of the allowance at 2, 10 and 80 fC, both polarities | `sim pdh --corner tt` |
+| flag_delay | 0 to 500 ns | 157 to 202 ns | `sim pdh --corner tt` |
+| csa_pm | 55 deg | 117 to 141 deg over 0.5 to 3 pF at tt, ss_hot and ff_cold; no operating point at ss_cold and ff_hot | `sim csa_stb` |
+| lc_pm | 55 deg | 76.6 deg at tt, 73.8 at ss_hot, 78.4 at ff_cold | `sim csa_stb` |
+| pd_pm | 55 deg | 58.2 deg worst (PDN at 2 nA, ff_cold), every corner, both detectors and phases | `sim pd_stb` |
+| shaper_pm, blh_pm | 55 deg | at least 71.1 and 89.8 deg, every corner | `sim shaper_stb` |
+| trim_offset | +-2 mV | -1.13 to +1.09 mV over 20 seeds, code searched at 27 C and read at -20, 27 and 85 C | `sim trim --corner tt` |
+| peaking_time (project) | 900 to 1100 ns | 983 to 1038 ns after the code search, every corner | `sim shaper_stb` |
+| disc_delay (project) | 50 ns | 32.9 to 41.0 ns at 5 mV overdrive, every corner | `sim disc_delay` |
+| supply_step (project) | +-7.5 mV | -5.4 mV at tt for a 10 mV VDD step | `sim supply --corner tt` |
+| reset_kick (project) | +-7.5 mV | -2.7 and +2.4 mV at tt, -2.6 and +2.3 mV at ff_cold, no false flag | `sim reset_kick` |
+| afterpulse_shift (project) | +-2 mV | -0.17 mV 300 us after 80 fC; VREF1 moved 3 uV | `sim afterpulse --corner tt` |
 | inl, model_agreement | | model not built | |
 | logic and flow rows | | not built | |
 
-Shaper at tt (`sim shaper_stb --corner tt`): fitted poles 318.8, 325.6, 324.4 and 325.1 ns,
-peak at 1010 ns, 3.07 V at OUT per volt of step at G. CSA at tt (`sim csa_stb --corner tt`):
-332 uA, Mf's Vds 0.07 mV at 1 nA and at most 0.23 mV from 20 pA to 6 nA, Mpz's Vds 1.08 mV.
+CSA at tt (`sim csa_stb --corner tt`): 362 uA, Mf's Vds 0.07 mV at 1 nA and at most 0.23 mV
+from 20 pA to 6 nA, Mpz's Vds 0.72 mV. The slow corners' channel operating point is not found
+yet, so the rows judged there are open.
 
 ## Use
 

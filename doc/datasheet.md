@@ -3,9 +3,9 @@
 Odepix reads one anode of a pixelated CZT detector. A collected event (electrons into IN) gives
 a positive CR-RC^3 pulse at the shaper output, peaking 1 us after the charge arrives, and is
 held by PDP; the negative lobe of a non-collecting transient is held by PDN. The channel is
-built from sg13_hv MOS, rhigh and cap_cmim of IHP SG13G2, and its figures so far come from the
-schematic at the typical corner. The results table, with the run behind each figure, is in
-the README.
+built from sg13_hv MOS, rhigh and cap_cmim of IHP SG13G2. Every figure here comes from the
+schematic; the CSA core is not drawn yet, so no figure comes from an extracted layout. The
+README's results table gives each row with the run behind it.
 
 ![Chain bench at tt](plots/chain_tt.png)
 
@@ -17,27 +17,32 @@ doc/plot_chain.py.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply |
+| vddin | supply | vdd's level, filtered | source of the CSA input device only, about 250 uA |
 | vddd | supply | 1.08 to 1.32 V | sequencer and logic outputs |
-| in | input | vdd - 0.66 V at tt | detector anode, 0.5 to 3 pF, 0 to 6 nA of leakage drawn out |
+| in | input | vddin - 0.66 V at tt | detector anode, 0.5 to 3 pF, 0 to 6 nA of leakage drawn out |
 | tp | input | any DC | test pulse through 200 fF |
 | iref | input | about 0.92 V | 10 uA bias current into the pin |
 | vbl | output | vdd / 2 | baseline reference; OUT rests here |
-| vthp, vthn | input | VBL + and - the threshold | discriminator thresholds, high impedance |
-| trimp<4:0>, trimn<4:0> | input | 0 or vdd | threshold trim, (code - 16) x 2 mV |
-| gtrim<2:0> | input | 0 or vdd | gain trim, code 4 nominal, steps of 3 to 4 % |
+| vthp, vthn | input | vdd/2 + and - the threshold | discriminator thresholds, high impedance |
+| trimp<4:0>, trimn<4:0> | input | 0 or vdd | threshold trim, (code - 16) x 2 mV x vdd / 3.3 V |
+| gtrim<2:0> | input | 0 or vdd | gain trim, code 4 nominal, G3 = 62 / (35 - code) |
 | holdp, holdn | output | OUT's range | held peaks, valid while the flag is high, 2 pF load |
+| rst_n | input | 0 or vddd | low holds both detectors in reset, whatever rstp and rstn do |
 | ph2p, rstp, ph2n, rstn | input | 0 or vddd | from the sequencer, shifted to vdd inside |
 | discp, discn, pkfp, pkfn | output | 0 or vddd | to the sequencer |
 
 The sequencer (rtl/odepix_seq.sv) runs from a 40 MHz CLK with RST_N and STROBE, and drives
-FLAGP and FLAGN.
+FLAGP and FLAGN. The shaper also has a 4-bit peaking-time code (odepix_shaper_trim, pins
+ptrim<3:0>); the channel does not bring it out yet and holds code 5.
 
 ## Operation
 
-- RST_N must stay low after power-up until the baseline has settled, which takes milliseconds
-  because the leakage compensation charges IN.
-- Thresholds are set from VBL. A detector is armed only after its discriminator has been low
-  for four clocks, so a pulse still above threshold at the end of a reset is not held.
+- RST_N must stay low after power-up until the baseline has settled. At tt, IN settles in
+  0.1 ms and VREF1 in 1 ms (`make powerup`), but the baseline holder needs far longer from its
+  start-up state, so no power-up time is given yet.
+- Thresholds are set at vdd/2 plus or minus the threshold, and OUT rests within 1 mV of vdd/2.
+  A detector is armed only after its discriminator has been low for four clocks, so a pulse
+  still above threshold at the end of a reset is not held.
 - A lobe is held when its discriminator has fired and the detector's peak flag rises. The held
   value is read from HOLDP or HOLDN while the flag is high.
 - STROBE is synchronised inside the sequencer, and its rising edge releases both polarities on
@@ -45,8 +50,49 @@ FLAGP and FLAGN.
   high does not clear an event that is held later.
 - A detector that qualifies but finds no peak within 5 us is re-armed.
 
+## Calibration
+
+- Gain: measure the shaper peak for 10 fC at GTRIM code 4 and pick the code whose gain
+  62 / (35 - code) lands nearest 10 mV/fC. At tt the peak at code 4 is 10.47 mV/fC, code 3 is
+  chosen and the held gain is 9.77 and 9.81 mV/fC for the two polarities (`sim gain --corner tt`).
+- Thresholds: search each discriminator's trim code at 27 C. The step is a ratio of matched
+  rhigh times vdd/2, so the code holds from -20 to 85 C: the worst residual over 20 mismatch
+  seeds and the three temperatures is -1.13 mV (`sim trim --corner tt`).
+- Peaking time: shaper_stb picks the code nearest 1.0 us at each corner; after the search the
+  peak lies between 983 and 1038 ns at every corner (`sim shaper_stb`).
+
+## Noise
+
+ENC at tt, 85 C, 1 us peaking, 1.5 pF and 1 nA is 226.6 e rms (limit 250 e), from .noise at
+OUT integrated from 10 Hz to 1 GHz with both detectors' input switches closed, over the peak
+of a 1 fC transient of the same netlist (`sim enc --corner tt --at temp=85`). The band shares
+are 121.7 e below 30 kHz, 179.7 e from 30 kHz to 1 MHz and 65.1 e above. The largest device
+contributions are the LC output device (69.8 e) and the detector leakage's shot noise
+(69.1 e), both 1 nA shot noise, then the first shaper stage's feedback resistor (57.4 e), the
+bias block's pb sink (54.6 e, below 1 kHz) and the second stage's T network (52.8 e). ngspice
+has no periodic noise analysis, so this is the noise of the channel with its switches held in
+the state in which an event arrives.
+
+![Output noise at tt and 85 C](plots/enc_tt85.png)
+
+The plot is drawn by doc/plot_enc.py from that run (schematic). The noise below 1 kHz comes
+through the bias lines and VREF1 and is not shaped by the CR.
+
+The figure assumes a quiet VDDIN. VDDIN drives the input device's source, so its noise adds
+one for one to the input device's own series noise (about 1.5 nV/rtHz at 3.3 mS). This is an
+estimate from the circuit, not a simulation. VDD itself is rejected: a 10 mV step on VDD with
+100 ns edges through 1 ohm moves OUT by -5.4 mV at tt (`sim supply --corner tt`), against
+half of a 15 mV threshold.
+
 ## Power
 
-The analog channel draws 2.54 mW at tt, 3.3 V and 27 C, idle (`sim chain --corner tt`,
-schematic). The sequencer's own supply current is not included, because d_cosim draws none; it
-will come from the flow's power report.
+The analog channel draws 2.998 mW at tt, 3.3 V and 27 C, idle, from VDD, VDDIN and VDDD
+(`sim chain --corner tt`, schematic). The sequencer's own supply current is not included,
+because d_cosim draws none; it will come from the flow's power report.
+
+## Not run yet
+
+- The slow corners and ff_hot for the whole channel: their operating point is not found from
+  the nodesets taken at tt (signoff/pending, operating_point).
+- The behavioural model, INL and model agreement, the sequencer's self-checking bench, reset
+  test and flow, the CSA layout and the planted faults.

@@ -166,3 +166,48 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: pd_tran at ss_hot holds the 100 mV lobe 1.38 mV short in PDN, against a 1 mV allowance. The detectors before the margin fix gave -0.29 mV there.
 - Cause: PDN's track loop crosses near 1.5 MHz at ss_hot, and the well-damped loop now reaches the peak late instead of overshooting onto it.
 - Fix: not found yet. An 8-finger diode gave 0.90 mV but 52 degrees at ff_cold, and a 39 kOhm source resistor gave 1.05 mV with 58 degrees at 3 uA. The hold_error row stays in the pending list with this figure.
+
+## Replica loop for VREF1 oscillated
+- Seen: in the first enc transient at tt and 85 C, the replica's gate node swung by 0.3 to 0.44 V and OUT drifted by 100 mV in 20 us.
+- Cause: the second stage of the replica amplifier runs at 5 uA, so the Miller capacitor's right-half-plane zero sat near 10 MHz, below the 23 MHz crossover.
+- Fix: a 1 pF Miller capacitor with about 60 kOhm in series, which moves the zero into the left half-plane. A 1 mV step on IN now settles with a small overshoot in under 100 ns, and OUT stays within 0.1 uV for 6 us.
+
+## Channel transients slowed by zero-current rhigh
+- Seen: after the bias-line filters went in, 2 us of the channel took 50 s and about 20 Newton iterations a timepoint, against 9 s with ideal resistors.
+- Cause: the kit's rhigh model needs many iterations when it carries no current, which is the state of every filter resistor. Cutting it into segments made it worse.
+- Fix: the filter resistors and the replica's zero resistor are long MOS devices in triode. The same 2 us now take 10 s.
+
+## Shot-noise generator disturbed the transient
+- Seen: OUT moved by 3 to 9 mV in steps before the enc bench's test pulse, at 27 and 85 C, so the post refused the figure.
+- Cause: the generator was a diode behind a 1 F capacitor whose current a CCCS copied into IN. In the transient the integration error on that capacitor became nanoamperes at IN.
+- Fix: a resistor of 2kT/(qI) with tc1 = 1/Tnom, shorted by a 0 V source whose current is copied into IN. It makes the same 2qI in .noise and no current in the transient.
+
+## Per-device noise totals out by orders of magnitude
+- Seen: the baseline holder's mirror devices came out at 1.6 million electrons each in a 10 to 300 Hz band.
+- Cause: ngspice integrates each source's density over the band with a power-law fit, which fails where a source falls as 1/f.
+- Fix: the enc post integrates each device's density from the noise1 plot itself, which adds up to the total spectrum exactly.
+
+## Operating point check broke the sequencer
+- Seen: with an op command before the transient in pdh, both detectors stayed in reset for the whole run and no flag rose.
+- Cause: the op ran the co-simulated sequencer once already, and the transient that followed did not restart it.
+- Fix: the chain, pdh and reset_kick benches stop their transient when IN falls below 1.5 V instead, which is the state a failed operating point leaves.
+
+## Baseline holder too slow to start
+- Seen: in the power-up run at tt, IN settled in 0.1 ms and VREF1 in 1 ms, but OUT sat at 64 mV for all 20 ms.
+- Cause: at power-up the holder's integrator starts 0.4 V from where it belongs, and it slews at about 4 V/s on its 100 pA currents.
+- Fix: not made yet. The holder needs a start-up path that acts only beyond the largest pulse (OUT more than about 1 V from VBL). The power-up time stays in signoff/pending.
+
+## CSA bias lines in the noise band
+- Seen: the enc bench at tt and 85 C gave 504 uV rms at OUT from 30 kHz to 1 MHz, a third of it from the 440 kOhm resistor that filtered the sink's gate and a fifth from the bias block's devices.
+- Cause: the sink and the cascode load put their gate voltage noise onto the signal path with their full gm, and the filter's corner sat at 80 kHz, inside the band.
+- Fix: nb and pb are filtered inside the CSA by long triode MOS into 20 pF and 10 pF, with corners of a few kHz, and every current source of the CSA takes the filtered lines. The band now gives about 290 uV, and ENC at tt and 85 C is 226 e.
+
+## VREF1 noise from a small replica
+- Seen: with a 5 uA replica of the follower, VREF1 added about 12 % of the noise below 30 kHz.
+- Cause: the small replica device's flicker noise reaches S1's reference unshaped, because VREF1 enters behind the CR.
+- Fix: the replica runs at 20 uA in a device half the follower's width, and VREF1 is filtered into 20 pF.
+
+## Narrow lobe held low after the detector loop was damped
+- Seen: in the chain at tt, the positive lobe of the 20 fC bipolar transient (106.46 mV, about 300 ns wide) was held 1.64 mV low, 1.54 of the allowance, so function_tt counted 2 lobes. Before the detectors' change it was held 0.55 mV low.
+- Cause: the track loop was slowed and damped to give 58 deg at 2 nA, where it gave 25 deg before, and the slower loop reaches the top of a short lobe late.
+- Fix: not found yet. The row stays in signoff/pending with the attempts made on the same cause.
