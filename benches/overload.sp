@@ -16,7 +16,10 @@ vrstn rstn 0 {vddd}
 vrst_n rst_n 0 {vddd}
 
 .control
-save v(tp_source) i(vsense) v(xchan.out) v(vbl)
+* A failed operating point can fall back to a latched state with IN near ground. The run is
+* stopped there instead of simulated to its end, and its post finds no data.
+stop when v(in) < 1.5
+save v(tp_source) i(vsense) v(in) v(xchan.out) v(vbl)
 tran 20n 46u
 set wr_singlescale
 set wr_vecnames
