@@ -19,12 +19,12 @@ cw_g g vss 10f                                                  ; wire estimate
 * The filter resistors carry no DC current. They are long MOS devices in deep triode rather
 * than rhigh, because the rhigh model needs three times the Newton iterations a timestep
 * when it carries no current, which made every channel transient several times slower.
-xrnbf nb vdd nbf vss sg13_hv_nmos w=0.5u l=200u                 ; about 1.5 MOhm in triode
+xrnbf nb vdd nbf vss sg13_hv_nmos w=0.5u l=200u                 ; 2.3 MOhm in triode at tt, corner 3.5 kHz
 xcnbf1 nbf vss cap_cmim w=57.7u l=57.7u                         ; four of these, 20 pF
 xcnbf2 nbf vss cap_cmim w=57.7u l=57.7u
 xcnbf3 nbf vss cap_cmim w=57.7u l=57.7u
 xcnbf4 nbf vss cap_cmim w=57.7u l=57.7u
-xrpbf pb vss pbf vdd sg13_hv_pmos w=0.5u l=200u                 ; about 4 MOhm in triode
+xrpbf pb vss pbf vdd sg13_hv_pmos w=0.5u l=200u                 ; 9.4 MOhm in triode at tt, corner 1.7 kHz
 xcpbf1 vdd pbf cap_cmim w=57.7u l=57.7u                         ; two of these, 10 pF
 xcpbf2 vdd pbf cap_cmim w=57.7u l=57.7u
 cw_nbf nbf vss 20f                                              ; wire estimate
@@ -190,10 +190,11 @@ xmrlb rb ra vdd vdd sg13_hv_pmos w=4u l=4u
 xmr2 rgate rb vdd vdd sg13_hv_pmos w=8u l=4u                    ; second stage, about 5 uA
 xmr2s rgate nbf vss vss sg13_hv_nmos w=2u l=2u
 * The second stage runs at 5 uA, so the Miller capacitor's right-half-plane zero would sit
-* below the crossover. The series resistor of about 2/gm2 moves it into the left half-plane.
-xrrz rb vss rzc vdd sg13_hv_pmos w=0.5u l=2.5u                 ; about 60 kOhm in triode
+* below the crossover. The series resistor, several times 1/gm2, moves it into the left
+* half-plane.
+xrrz rb vss rzc vdd sg13_hv_pmos w=0.5u l=2.5u                 ; 117 kOhm in triode at tt
 xcrc rzc rgate cap_cmim w=25.8u l=25.8u                         ; 1 pF Miller capacitor
-xrrefn rgate vdd vref1 vss sg13_hv_nmos w=0.5u l=200u           ; both in triode, a few MOhm
+xrrefn rgate vdd vref1 vss sg13_hv_nmos w=0.5u l=200u           ; together 6.5 MOhm at tt, corner 1.2 kHz
 xrrefp rgate vss vref1 vdd sg13_hv_pmos w=0.5u l=200u
 xcref1 vref1 vss cap_cmim w=57.7u l=57.7u                       ; four of these, 20 pF
 xcref2 vref1 vss cap_cmim w=57.7u l=57.7u
