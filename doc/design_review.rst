@@ -34,13 +34,16 @@ First review of the plan
      - critical
      - In hold, a free one-way device lets the follower recharge Ch, and pkf can fire.
      - The one-way gate goes to its rail in hold and pkf is held low. Ch is 2 pF.
-     - Rows hold_error and flag_delay (pdh at 2, 10 and 80 fC) and pd_pm in phase 2. Pending
-       at the corners where the channel's operating point is not found.
+     - Rows hold_error and flag_delay (pdh at 2, 10 and 80 fC) and pd_pm in phase 2. At tt
+       0.13 to 0.63 of the allowance and 157 to 202 ns (``sim pdh --corner tt``). Open at the
+       corners where the channel's operating point is not found.
    * - DR3
      - critical
      - Four inversions would give a negative pulse for a collected event.
      - S3 is non-inverting.
      - Row function_tt: the collected pulse lands on PDP and FLAGP only (``sim chain --corner tt``).
+       The row itself is open, because the bipolar transient's positive lobe is held 1.64 mV
+       low (see CR4).
    * - DR4
      - major
      - The flag can come close to 500 ns at the slow corners.
@@ -52,15 +55,17 @@ First review of the plan
      - The gain formula lacked the stage gains and the peak factor.
      - Gain = (1/Cf)(C1/C2) G2 G3 x the peak factor.
      - The gain bench measures the shaper peak at code 4 and prints it with the code it
-       chooses. Row gain.
+       chooses. Row gain: 10.47 mV/fC at code 4, code 3 chosen, 9.77 and 9.81 mV/fC held
+       (``sim gain --corner tt``).
    * - DR6
      - critical
      - After power-up only the LC loop brings IN to its level, and a sequencer armed on a
        moving baseline takes a false peak.
      - RST_N holds both detectors in reset, now inside the level shifters, until the baseline
        has settled. ``make powerup`` records the settling.
-     - Chain prints ``baseline_drift_mv`` and ``false_flags``. The power-up time is in the
-       datasheet where the run finished, else in signoff/pending.
+     - Chain prints ``baseline_drift_mv`` (0.22 mV at tt) and ``false_flags`` (none).
+       ``make powerup`` at tt: IN settles in 0.1 ms and VREF1 in 1 ms, but the baseline holder
+       had not brought OUT up after 20 ms, so a start-up path is open (signoff/pending).
    * - DR7
      - major
      - With the CSA output near 3 V, +80 fC at ff drives the load into triode.
@@ -81,12 +86,13 @@ First review of the plan
      - Thresholds on absolute pins miss the 45 mV negative lobe of a 20 fC bipolar transient.
      - The baseline holder servoes OUT to VBL = vdd/2. The threshold sources sit at vdd/2
        plus or minus the threshold and read no node of the channel.
-     - Chain prints ``baseline_minus_vbl_mv``; row blh_pm.
+     - Chain prints ``baseline_minus_vbl_mv``: 0.67 mV at tt. Row blh_pm: at least 89.8 deg.
    * - DR11
      - critical
      - S1 alone is only a CR, so the shaper was CR-RC^2.
      - A T network at S2's input gives the fourth pole.
-     - shaper_stb prints the fitted poles and the peaking time; row peaking_time.
+     - shaper_stb prints the fitted poles and the peaking time; row peaking_time, 983 to
+       1038 ns after the code search at every corner (``sim shaper_stb``).
    * - DR12
      - major
      - S1 at VDD - Vsg clips for the negative polarity at 80 fC.
@@ -129,7 +135,8 @@ Second review of the plan
      - major
      - A 10 ms VREF1 filter follows an 80 fC pulse and shifts OUT for hundreds of microseconds.
      - VREF1 is now a replica of G's DC level taken from IN, which carries no pulse.
-     - Row afterpulse_shift at tt.
+     - Row afterpulse_shift: -0.17 mV 300 us after 80 fC at tt, VREF1 moved 3 uV
+       (``sim afterpulse --corner tt``).
    * - R2.4
      - major
      - Track-phase margin measured with no current in the one-way device looks safe while the
@@ -185,15 +192,19 @@ Review of the first channel
      - major
      - The track loop's margin at the 2 to 6 nA where the peak is found was not measured, and
        pd_stb used ideal paths for the switches.
-     - pd_stb adds 2, 6 and 20 nA with the real switches in the loop.
-     - Row pd_pm, both detectors and phases.
+     - pd_stb adds 2, 6 and 20 nA with the real switches in the loop, broken at a series
+       resistor in each detector. The diode became several fingers with a source resistor,
+       and the amplifier runs at 20 uA.
+     - Row pd_pm: 58.2 deg worst (PDN at 2 nA, ff_cold), every corner, both detectors and
+       phases (``sim pd_stb``). The slower loop holds the 300 ns positive lobe of the
+       bipolar transient 1.64 mV low at tt, so function_tt is open (signoff/pending).
    * - CR5
      - major
      - IN follows VDD through the input device's source, so a 0.7 mV VDD step reaches the
        threshold.
      - The input device has its own supply pin, VDDIN. Its noise limit is in the datasheet.
      - Project row supply_step: OUT's disturbance for a 10 mV VDD step with 100 ns edges
-       through 1 ohm, at most 7.5 mV.
+       through 1 ohm, at most 7.5 mV. -5.4 mV at tt (``sim supply --corner tt``).
    * - CR6
      - major
      - The trim step followed rhigh's absolute value and temperature, and the trim bench
@@ -205,9 +216,12 @@ Review of the first channel
    * - CR7
      - major
      - A detector's reset kicked OUT by 16 mV, and by 75 mV after 80 fC.
-     - S3 now drives 15 pF at OUT, which takes the charge that the detectors' input nodes
-       carry back.
-     - Project rows reset_kick and reset_false_flags.
+     - In reset a detector's feedback node is joined to Ch instead of OUT, its input switch
+       closes only in track with a gate that ramps over about 100 ns, and the feedback switch
+       closes only after the input switch has opened. S3 also drives 15 pF at OUT.
+     - Project rows reset_kick and reset_kick_flags: -2.7 and +2.4 mV at tt, -2.6 and +2.3 mV
+       at ff_cold, no false flag (``sim reset_kick``). The slow corners wait for their
+       operating point.
    * - CR8
      - minor
      - The rigs put ideal parts between the IP's blocks.

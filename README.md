@@ -60,7 +60,8 @@ make check    # installs the Python packages, runs the project's tests
 ```
 
 `make main` prints the held amplitudes, peak-found times, flag delays and false flags of the
-chain bench (a collected 20 fC pulse, then a 20 fC bipolar transient). `make BENCH CORNER=c`
+chain bench (a collected 20 fC pulse, then a 20 fC bipolar transient). It exits non-zero
+while a row that the chain judges is missed, as function_tt is now (signoff/pending). `make BENCH CORNER=c`
 runs any other bench at one corner, `make signoff` runs the whole sign-off, and
 `make powerup` is the long power-up run.
 
