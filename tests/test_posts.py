@@ -227,3 +227,41 @@ def test_powerup_post_known_settling(tmp_path):
     figures = run_post("powerup_post.py", tmp_path)
     assert figures["powerup_ms"] == pytest.approx(np.log(0.5 / 2e-3), abs=0.01)
     assert figures["in_final_v"] == pytest.approx(2.6)
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_reset_kick_post_known_kick(tmp_path, polarity):
+    from test_kick import rig as kick_rig
+
+    wave = kick_rig(polarity, kick=-5e-3)
+    write_wrdata(tmp_path / "reset_kick.dat", wave.time, wave.signals)
+    figures = run_post("reset_kick_post.py", tmp_path, SIGNOFF_POL=str(polarity))
+    assert figures["kick_mv"] == pytest.approx(-5.0, abs=0.05)
+    assert figures["kick_ns"] == pytest.approx(60.0, abs=3.0)
+    assert figures["false_flags"] == 0
+    assert polarity * figures["held_mv"] > 700
+
+
+def test_reset_kick_post_missing_file_fails(tmp_path):
+    assert run_post("reset_kick_post.py", tmp_path, SIGNOFF_POL="1") is None
+
+
+def supply_run(step=10e-3, dip=-5e-3):
+    time = np.arange(0, 35e-6, 10e-9)
+    vdd = 3.3 + step * np.clip((time - 15e-6) / 100e-9, 0, 1)
+    out = VBL + dip * np.clip((time - 15e-6) / 2e-6, 0, 1)
+    return time, {"v(xchan.out)": out, "v(vdd)": vdd, "v(vbl)": VBL + vdd / 2 - 1.65, "v(vthp)": 0 * time + 1.665, "v(vthn)": 0 * time + 1.635}
+
+
+@pytest.mark.parametrize("dip", [-5e-3, 3e-3])
+def test_supply_post_known_disturbance(tmp_path, dip):
+    write_wrdata(tmp_path / "supply.dat", *supply_run(dip=dip))
+    figures = run_post("supply_post.py", tmp_path)
+    assert figures["step_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["out_disturbance_mv"] == pytest.approx(dip * 1e3, abs=0.01)
+    assert figures["out_disturbance_us"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_supply_post_without_a_step_fails(tmp_path):
+    write_wrdata(tmp_path / "supply.dat", *supply_run(step=0.0))
+    assert run_post("supply_post.py", tmp_path) is None
