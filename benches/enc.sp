@@ -23,6 +23,9 @@ vshot shot 0 0
 fshot 0 in vshot 1
 
 .control
+* Newton from the nodesets alone. Where it fails, gmin and source stepping and the
+* transient fallback would spend many minutes to leave a latched state, so the run ends.
+optran 1 0 0 1n 2n 0
 * OPERATING POINT GUARD
 * A failed operating point becomes a transient one that can leave the CSA latched. Such a
 * run is stopped here, before the long transient, and its post finds no data.

@@ -35,6 +35,9 @@ vrst_n rst_n 0 {{vddd}}
 
 CONTROL = f"""
 .control
+* Newton from the nodesets alone. Where it fails, gmin and source stepping and the
+* transient fallback would spend many minutes to leave a latched state, so the run ends.
+optran 1 0 0 1n 2n 0
 set wr_singlescale
 set wr_vecnames
 save v(xchan.out) i(vsense)

@@ -16,6 +16,9 @@ vrstn rstn 0 {vddd}
 vrst_n rst_n 0 {vddd}
 
 .control
+* Newton from the nodesets alone. Where it fails, gmin and source stepping and the
+* transient fallback would spend many minutes to leave a latched state, so the run ends.
+optran 1 0 0 1n 2n 0
 * A failed operating point can fall back to a latched state with IN near ground. The run is
 * stopped there instead of simulated to its end, and its post finds no data.
 stop when v(in) < 1.5

@@ -12,6 +12,9 @@ vrstn rstn_source 0 pwl(0 0 1u 0 1.001u {vddd})
 vstrobe strobe_source 0 pwl(0 0 10u 0 10.001u {vddd} 10.1u {vddd} 10.101u 0)
 
 .control
+* Newton from the nodesets alone. Where it fails, gmin and source stepping and the
+* transient fallback would spend many minutes to leave a latched state, so the run ends.
+optran 1 0 0 1n 2n 0
 * A failed operating point can fall back to a latched state with IN near ground. The run is
 * stopped there instead of simulated to its end, and its post finds no events.
 stop when v(in) < 1.5

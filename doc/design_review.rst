@@ -246,8 +246,10 @@ Review of the first channel
      - major
      - CI took 83 minutes.
      - The gain code comes from one run at code 4 and is confirmed by the held run at the chosen
-       code. A chain or pdh run whose operating point fell back to a latched CSA is stopped at
-       once. The channel's filter resistors are MOS in triode, because rhigh at zero current
+       code. Each channel bench takes its operating point by Newton from the nodesets alone, so a
+       corner where that fails ends in seconds instead of spending 30 minutes in gmin and
+       source stepping and a transient fallback; a run that still starts latched is stopped
+       when IN falls below 1.5 V. The channel's filter resistors are MOS in triode, because rhigh at zero current
        tripled the Newton iterations a timestep.
      - The .ci/run time in the README.
    * - CR12

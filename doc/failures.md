@@ -211,3 +211,8 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: in the chain at tt, the positive lobe of the 20 fC bipolar transient (106.46 mV, about 300 ns wide) was held 1.64 mV low, 1.54 of the allowance, so function_tt counted 2 lobes. Before the detectors' change it was held 0.55 mV low.
 - Cause: the track loop was slowed and damped to give 58 deg at 2 nA, where it gave 25 deg before, and the slower loop reaches the top of a short lobe late.
 - Fix: not found yet. The row stays in signoff/pending with the attempts made on the same cause.
+
+## Failing corners held the sign-off for half an hour each
+- Seen: in a clean .ci/run, pdh at ss_hot sat in its operating point for over 8 minutes a run and the ss_hot chain for 18 minutes, on the way to their 30 and 40 minute limits.
+- Cause: where Newton from the nodesets fails, ngspice tries gmin stepping, source stepping and a transient fallback, and the co-simulated sequencer makes it repeat them.
+- Fix: every channel bench sets optran to Newton alone with a 2 ns fallback, so such a run ends with "DC solution failed" in seconds. At tt the operating point and the figures are unchanged (pdh at 2 fC, pol 1: the same 0.134 mV and 157.1 ns).
