@@ -186,8 +186,9 @@ Review of the first channel
      - csa_stb replaced S1's virtual ground with an ideal source.
      - csa_stb now loads G with the first shaper stage as built (C1 into S1, R2 and C2, and
        the T network's input).
-     - Rows csa_pm and lc_pm at 0.5, 1.5 and 3 pF: 118 to 141 deg and 76.6 deg at tt
-       (``sim csa_stb --corner tt``).
+     - Rows csa_pm and lc_pm at 0.5, 1.5 and 3 pF: 119.7 to 123.9 deg and 76.6 deg at tt,
+       at least 117.0 and 73.8 deg at ss_hot and ff_cold (``sim csa_stb``). No operating point
+       at ss_cold and ff_hot yet.
    * - CR4
      - major
      - The track loop's margin at the 2 to 6 nA where the peak is found was not measured, and

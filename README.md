@@ -27,13 +27,13 @@ are in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| enc | 250 e at 85 C | 226.6 e at tt: 121.7 e below 30 kHz, 179.7 e from 30 kHz to 1 MHz, 65.1 e above; 1.669 uV per electron | `sim enc --corner tt --at temp=85` |
+| enc | 250 e at 85 C | 226.6 e at tt: 121.7 e below 30 kHz, 179.7 e from 30 kHz to 1 MHz, 65.1 e above; 1.669 uV per electron. 214.4 e at ff_hot; no operating point at ss_hot yet | `sim enc` |
 | function_tt | 3 lobes | missed, 2 lobes: the bipolar transient's positive lobe is held 1.64 mV under its 106.46 mV peak (1.54 of the allowance); the collected 20 fC pulse and the negative lobe are held within 0.38 and 0.37 of it, flags 174 to 203 ns after the peaks, no false flag | `sim chain --corner tt` |
 | power | 3.3 mW | 2.998 mW from VDD, VDDIN and VDDD | `sim chain --corner tt` |
-| gain | 9 to 11 mV/fC | 9.77 (pol -1) and 9.81 mV/fC (pol 1) held at 10 fC, code 3 chosen from 10.47 mV/fC at code 4 | `sim gain --corner tt` |
+| gain | 9 to 11 mV/fC | 9.77 (pol -1) and 9.81 mV/fC (pol 1) held at 10 fC at tt, code 3 chosen from 10.47 mV/fC at code 4; 9.96 to 10.04 mV/fC at ff_hot and ff_cold | `sim gain` |
 | hold_error | 1.0 x allowance | 0.13 to 0.63 of the allowance at 2, 10 and 80 fC, both polarities | `sim pdh --corner tt` |
 | flag_delay | 0 to 500 ns | 157 to 202 ns | `sim pdh --corner tt` |
-| csa_pm | 55 deg | 117 to 141 deg over 0.5 to 3 pF at tt, ss_hot and ff_cold; no operating point at ss_cold and ff_hot | `sim csa_stb` |
+| csa_pm | 55 deg | 117.0 to 126.2 deg over 0.5 to 3 pF at tt, ss_hot and ff_cold (119.7 to 123.9 at tt); no operating point at ss_cold and ff_hot | `sim csa_stb` |
 | lc_pm | 55 deg | 76.6 deg at tt, 73.8 at ss_hot, 78.4 at ff_cold | `sim csa_stb` |
 | pd_pm | 55 deg | 58.2 deg worst (PDN at 2 nA, ff_cold), every corner, both detectors and phases | `sim pd_stb` |
 | shaper_pm, blh_pm | 55 deg | at least 71.1 and 89.8 deg, every corner | `sim shaper_stb` |
@@ -70,9 +70,10 @@ the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 item is listed in signoff/pending with its reason. ngspice 45 with Icarus Verilog for d_cosim,
 Python 3 with numpy and scipy, and GNU make are used as well.
 
-The whole sign-off is long: the first `.ci/run` on a clean clone (8 cores) had passed the
-tests and the lock check and was still simulating pdh after 42 minutes, chiefly because the
-slow-corner chain and pdh runs start from operating points that are not yet reliable.
+The whole `.ci/run` on a clean clone with an empty HOME took 29.6 minutes on 8 cores (1773 s,
+commit 9a2b3b1), and ended SIGNOFF OPEN with every open item in signoff/pending. The runs at
+the slow corners end within seconds, because their operating point is not found yet; once it
+is, they will add to that time.
 
 ## Layout of the repository
 

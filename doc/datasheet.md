@@ -63,7 +63,8 @@ ptrim<3:0>); the channel does not bring it out yet and holds code 5.
 
 ## Noise
 
-ENC at tt, 85 C, 1 us peaking, 1.5 pF and 1 nA is 226.6 e rms (limit 250 e), from .noise at
+ENC at tt, 85 C, 1 us peaking, 1.5 pF and 1 nA is 226.6 e rms (limit 250 e; 214.4 e at ff_hot, and
+not found yet at ss_hot), from .noise at
 OUT integrated from 10 Hz to 1 GHz with both detectors' input switches closed, over the peak
 of a 1 fC transient of the same netlist (`sim enc --corner tt --at temp=85`). The band shares
 are 121.7 e below 30 kHz, 179.7 e from 30 kHz to 1 MHz and 65.1 e above. The largest device
