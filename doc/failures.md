@@ -189,7 +189,7 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 
 ## Operating point check broke the sequencer
 - Seen: with an op command before the transient in pdh, both detectors stayed in reset for the whole run and no flag rose.
-- Cause: the op ran the co-simulated sequencer once already, and the transient that followed did not restart it.
+- Cause: most likely the op ran the co-simulated sequencer once already and the transient that followed did not restart it; this was inferred from the waveforms, not traced in ngspice.
 - Fix: the chain, pdh and reset_kick benches stop their transient when IN falls below 1.5 V instead, which is the state a failed operating point leaves.
 
 ## Baseline holder too slow to start
