@@ -19,10 +19,10 @@ FIRST_CODE = 4
 EVENT = 1e-6
 
 # Detectors held in reset and discriminators idle, so the shaper sees its
-# real loads while the codes are stepped without the sequencer.
-SWEEP = """
+# real loads without the sequencer.
+FIRST_RUN = """
 .param ctest_nominal=200f tp_rest={{vdd/2}} dv={{pol*qfc*1e-15/ctest_nominal}}
-.param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
+.param trimp_code=16 trimn_code=16 gtrim_code={code} vth_offset=15m
 {analog}
 vtp tp_source 0 pwl(0 {{tp_rest}} {event} {{tp_rest}} {edge} {{tp_rest-dv}})
 vph2p ph2p 0 0
@@ -70,7 +70,7 @@ def main():
     run = Run()
     header = f".param qfc={CHARGE_FC} pol={polarity}\n"
     analog = resolved(run.root, "channel_analog.inc")
-    body = SWEEP.format(analog=analog, event=EVENT, edge=EVENT + 5e-9).replace("gtrim_code=4", f"gtrim_code={FIRST_CODE}")
+    body = FIRST_RUN.format(analog=analog, event=EVENT, edge=EVENT + 5e-9, code=FIRST_CODE)
     run.simulate("gain_first", header + body + CONTROL)
 
     wave = read_wrdata(run.path(f"gain_{FIRST_CODE}.dat"))

@@ -40,7 +40,6 @@ def enc(mean_square, per_electron):
     return float(np.sqrt(mean_square) / per_electron)
 
 
-
 def band_power(frequency, density, low, high):
     """Mean-square noise (V^2) of a density (V/rtHz) between two frequencies, by the
     trapezoid rule on the squared density, with the ends interpolated."""
