@@ -5,7 +5,7 @@ CORNER  ?= tt
 BENCHES := chain pdh gain enc trim csa_stb pd_stb shaper_stb overload afterpulse supply reset_kick disc_delay powerup pd_tran
 PYTHON  ?= python3
 
-.PHONY: all setup main check rtl signoff $(BENCHES) clean
+.PHONY: all setup main check rtl signoff nodesets $(BENCHES) clean
 
 all: rtl
 
@@ -26,6 +26,12 @@ rtl: build/rtl/odepix_seq_cosim.vvp
 build/rtl/odepix_seq_cosim.vvp: rtl/odepix_seq.sv benches/odepix_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s odepix_seq_cosim $^
+
+# Operating-point tables of the channel and csa_stb rigs at every process and temperature,
+# found by continuation; rerun and commit after any change to a circuit
+nodesets:
+	$(PYTHON) benches/operating_point.py channel
+	$(PYTHON) benches/operating_point.py csa
 
 # One bench at one corner, for example: make chain CORNER=ss_hot
 $(BENCHES): rtl

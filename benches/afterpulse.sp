@@ -8,12 +8,15 @@ odepix afterpulse: 10 fC event 300 us after an 80 fC one
 vtp tp_source 0 pwl(0 {tp_rest} 2u {tp_rest} 2.005u {tp_rest-dv_large}
 + 302u {tp_rest-dv_large} 302.005u {tp_rest-dv_large-dv_small})
 vph2p ph2p 0 0
-vrstp rstp 0 {vddd}
+vrstp rstp 0 0
 vph2n ph2n 0 0
-vrstn rstn 0 {vddd}
-vrst_n rst_n 0 {vddd}
+vrstn rstn 0 0
+vrst_n rst_n 0 0                               ; RST_N low holds both detectors in reset
 
 .control
+* The operating-point table takes the run's temperature from optemp.
+alterparam optemp = $temp
+reset
 * Newton from the nodesets alone. Where it fails, gmin and source stepping and the
 * transient fallback would spend many minutes to leave a latched state, so the run ends.
 optran 1 0 0 1n 2n 0

@@ -16,6 +16,9 @@ vstrobe strobe_source 0 pwl(0 0 9.4u 0 9.401u {vddd} 9.5u {vddd} 9.501u 0
 + 17.4u 0 17.401u {vddd} 17.5u {vddd} 17.501u 0)
 
 .control
+* The operating-point table takes the run's temperature from optemp.
+alterparam optemp = $temp
+reset
 * Newton from the nodesets alone. Where it fails, gmin and source stepping and the
 * transient fallback would spend many minutes to leave a latched state, so the run ends.
 optran 1 0 0 1n 2n 0

@@ -20,8 +20,10 @@ aadc [clk rst_n strobe discp discn pkfp pkfn] [d_clk d_rstn d_strobe d_discp d_d
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
 aseq [d_clk d_rstn d_strobe d_discp d_discn d_pkfp d_pkfn] [d_ph2p d_rstp d_ph2n d_rstn_out d_flagp d_flagn] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/odepix_seq_cosim.vvp"]
+* The sequencer's outputs are low at the operating point, before its first clock, and RST_N
+* holds both detectors in reset. The analog-only benches start from the same state.
 adac [d_ph2p d_rstp d_ph2n d_rstn_out d_flagp d_flagn] [ph2p rstp ph2n rstn flagp flagn] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=300p t_fall=300p)
+.model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=300p t_fall=300p)
 
 cflagp flagp 0 50f
 cflagn flagn 0 50f

@@ -35,16 +35,15 @@ icsa_b 0 xcsa.fg dc 0 ac 0
 ilc_a 0 xcsa.ctl dc 0 ac 0
 ilc_b 0 xcsa.ctlg dc 0 ac 0
 
-* The high-gain leakage loop needs more Newton iterations and a start near its solution.
+* The high-gain leakage loop needs more Newton iterations and a start near its solution,
+* taken at this corner's process and temperature by benches/operating_point.py.
 .option itl1=1000
-.nodeset v(in)={vdd-0.66} v(xcsa.out)={vdd-0.66} v(xcsa.g)={vdd-1.42} v(xcsa.fg)={vdd-1.42} v(vref1)={vdd-1.42}
-.nodeset v(xcsa.srcf)={vdd-0.66} v(xcsa.vgf)={vdd-1.13} v(xcsa.srcz)={vdd-1.42} v(xcsa.vgz)={vdd-1.89}
-.nodeset v(xcsa.ctl)={vdd-0.6} v(xcsa.ctlg)={vdd-0.6} v(xcsa.lcs)={vdd-0.033} v(xcsa.lcm)={vdd-0.54}
-.nodeset v(xcsa.nbf)=0.93 v(xcsa.lcd)={vdd-0.45} v(xcsa.lctail)={vdd-1.47} v(xcsa.lcn)=0.53
-.nodeset v(xcsa.pbf)={vdd/2+0.573} v(xcsa.rgate)={vdd-1.42} v(xcsa.rsrc)={vdd-0.66} v(xcsa.rtail)={vdd/2-0.03}
-.nodeset v(xcsa.ra)={vdd-1.095} v(xcsa.rb)={vdd-1.095} v(pz)={vdd-1.42} v(s1out)={vdd-1.42} v(tee)={vdd-1.42}
+.include benches/csa_nodeset.inc
 
 .control
+* The operating-point table takes the run's temperature from optemp.
+alterparam optemp = $temp
+reset
 
 * OPERATING POINT AT 1 NA
 op

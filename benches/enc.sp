@@ -9,10 +9,10 @@ odepix enc: output noise of the channel and a 1 fC transient
 * because a tracking detector with no pulse has no DC state: Ch then rests on leakage.
 vtp tp_source 0 pwl(0 {tp_rest} 20u {tp_rest} 20.005u {tp_rest-dv}) ac 1
 vph2p ph2p 0 0
-vrstp rstp 0 {vddd}
+vrstp rstp 0 0
 vph2n ph2n 0 0
-vrstn rstn 0 {vddd}
-vrst_n rst_n 0 {vddd}
+vrstn rstn 0 0
+vrst_n rst_n 0 0                               ; RST_N low holds both detectors in reset
 
 * DETECTOR LEAKAGE SHOT NOISE
 * The 1 nA leakage source is silent in .noise. A resistor of 2kT/(qI) has the current noise
@@ -23,16 +23,22 @@ vshot shot 0 0
 fshot 0 in vshot 1
 
 .control
+* The operating-point table takes the run's temperature from optemp.
+alterparam optemp = $temp
+reset
 * Newton from the nodesets alone. Where it fails, gmin and source stepping and the
 * transient fallback would spend many minutes to leave a latched state, so the run ends.
 optran 1 0 0 1n 2n 0
 * OPERATING POINT GUARD
 * A failed operating point becomes a transient one that can leave the CSA latched. Such a
-* run is stopped here, before the long transient, and its post finds no data.
+* run is stopped here, before the long transient, and its post finds no data. The test
+* passes only on levels in range, so a level left undefined by a failed solve stops it too.
 op
 let op_in_margin = v(vddin)-v(in)
 let op_out_offset = abs(v(xchan.out)-v(vbl))
-if (op_in_margin > 1.2) | (op_in_margin < 0.3) | (op_out_offset > 0.05)
+if (op_in_margin <= 1.2) & (op_in_margin >= 0.3) & (op_out_offset <= 0.05)
+  echo "operating point in range"
+else
   echo "operating point out of range: vddin - in = $&op_in_margin V, out - vbl = $&op_out_offset V"
   quit
 end

@@ -26,15 +26,18 @@ FIRST_RUN = """
 {analog}
 vtp tp_source 0 pwl(0 {{tp_rest}} {event} {{tp_rest}} {edge} {{tp_rest-dv}})
 vph2p ph2p 0 0
-vrstp rstp 0 {{vddd}}
+vrstp rstp 0 0
 vph2n ph2n 0 0
-vrstn rstn 0 {{vddd}}
-vrst_n rst_n 0 {{vddd}}
+vrstn rstn 0 0
+vrst_n rst_n 0 0
 """
 
 
 CONTROL = f"""
 .control
+* The operating-point table takes the run's temperature from optemp.
+alterparam optemp = $temp
+reset
 * Newton from the nodesets alone. Where it fails, gmin and source stepping and the
 * transient fallback would spend many minutes to leave a latched state, so the run ends.
 optran 1 0 0 1n 2n 0

@@ -12,6 +12,9 @@ vrstn rstn_source 0 pwl(0 0 1u 0 1.001u {vddd})
 vstrobe strobe_source 0 0
 
 .control
+* The operating-point table takes the run's temperature from optemp.
+alterparam optemp = $temp
+reset
 * Newton from the nodesets alone. Where it fails, gmin and source stepping and the
 * transient fallback would spend many minutes to leave a latched state, so the run ends.
 optran 1 0 0 1n 2n 0

@@ -36,7 +36,7 @@ xob og fb ot vss sg13_hv_nmos w=4u l=2u
 xot ot nb vss vss sg13_hv_nmos w=2u l=8u       ; a quarter of the nb diode's W/L
 xola oa oa vdd vdd sg13_hv_pmos w=2u l=4u
 xolb og oa vdd vdd sg13_hv_pmos w=2u l=4u
-cc og vss cap_cmim w=10u l=10u                 ; 150 fF dominant pole
+xcc og vss cap_cmim w=10u l=10u                 ; 150 fF dominant pole
 xpass pd og fb vss sg13_hv_nmos w=4u l=1u
 xpd pd pd vdd vdd sg13_hv_pmos w=4u l=2u
 xpm nd pd vdd vdd sg13_hv_pmos w=4u l=2u

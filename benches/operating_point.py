@@ -1,0 +1,305 @@
+"""Operating points of a rig at each process and temperature, found by continuation from
+the typical one, and the .nodeset table that its benches include:
+
+    python3 benches/operating_point.py channel|csa [--jobs N]
+
+At each process the rig is first solved at 3.3 V and 27 C from the typical point, the
+supply is then swept to the process's corner voltage and the temperature to -20, 27 and
+85 C, and the end of each sweep is solved by Newton alone. The table picks the process
+from vdd and interpolates in temperature, so every bench starts from its own corner's
+point. Rerun it after any change to a circuit."""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.getcwd())
+
+from odepix_meas.ngspice import OSDI  # noqa: E402
+from odepix_meas.wave import MeasureError, read_raw  # noqa: E402
+
+ROOT = os.getcwd()
+MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+TEMPERATURES = (-20, 27, 85)
+START_VDD = 3.3
+
+# process: MOS and diode corner, passive corner, supply, logic supply
+PROCESSES = {
+    "tt": ("tt", "typ", 3.3, 1.2),
+    "ss": ("ss", "wcs", 3.0, 1.08),
+    "ff": ("ff", "bcs", 3.6, 1.32),
+}
+
+# RIGS
+# Each rig is one bench's deck. The supply sweep moves the named source; the edits make
+# the other supplies and the thresholds follow it, so nothing crosses a trip point on
+# the way.
+RIGS = {
+    "channel": {
+        "deck": "enc.sp",
+        "table": "channel_nodeset.inc",
+        "supply": "vdd",
+        "prefixes": ("xchan.",),
+        "nodes": {"in", "vbl", "holdp", "holdn", "iref", "tp", "vthp", "vthn", "discp", "discn", "pkfp", "pkfn"},
+        "params": {},
+        "edits": [
+            (r"(?m)^vddin vddin_source 0 .*$", "evddin vddin_source 0 vdd_source 0 1"),
+            (r"(?m)^vthp_set vthp_set 0 .*$", "bvthp_set vthp_set 0 v=v(vdd_source)/2+{vth_offset}"),
+            (r"(?m)^vthn_set vthn_set 0 .*$", "bvthn_set vthn_set 0 v=v(vdd_source)/2-{vth_offset}"),
+        ],
+    },
+    "csa": {
+        "deck": "csa_stb.sp",
+        "table": "csa_nodeset.inc",
+        "supply": "vsup",
+        "prefixes": ("xcsa.", "xs1."),
+        "nodes": {"in", "vref1", "pz", "s1out", "tee", "nb", "pb"},
+        "params": {"cdet_pf": 1.5},
+        "edits": [(r"(?m)^vcsa vddcsa 0 .*$", "evcsa vddcsa 0 vdd 0 1")],
+    },
+}
+
+
+def cells():
+    with open(os.path.join(ROOT, "signoff", "odepix.toml"), "rb") as handle:
+        library = tomllib.load(handle)["library"]
+    return [os.path.join(ROOT, library["schematic"].format(cell=cell)) for cell in library["cells"]]
+
+
+def resolved(name):
+    """A bench deck with its includes inlined, its nodesets and control section removed."""
+    with open(os.path.join(ROOT, "benches", name)) as handle:
+        text = handle.read()
+    for included in re.findall(r"(?m)^\.include benches/(\S+)", text):
+        inner = "" if included.endswith("nodeset.inc") else resolved(included)
+        text = text.replace(f".include benches/{included}", inner)
+    text = re.sub(r"(?m)^\.include blocks/", f".include {ROOT}/blocks/", text)
+    text = re.sub(r"(?ms)^\.control.*?^\.endc\s*$", "", text)
+    text = re.sub(r"(?m)^\.nodeset.*\n(\+.*\n)*", "", text)
+    return re.sub(r"(?m)^\.end\s*$", "", text)
+
+
+def rig_body(rig):
+    text = resolved(rig["deck"]).split("\n", 1)[1]
+    for pattern, replacement in rig["edits"]:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            raise MeasureError(f"{rig['deck']}: {count} lines match {pattern!r}")
+    return text
+
+
+def header(process, temperature, vdd):
+    mos, passive, _, vddd = PROCESSES[process]
+    models = os.path.join(MODELS, "models")
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{mos}",
+        f".lib {models}/cornerMOShv.lib mos_{mos}",
+        f".lib {models}/cornerRES.lib res_{passive}",
+        f".lib {models}/cornerCAP.lib cap_{passive}",
+        f".lib {models}/cornerHBT.lib hbt_{passive}",
+        f".lib {models}/cornerDIO.lib dio_{mos}",
+        ".option seed=1 method=gear reltol=1e-4",
+        f".temp {temperature}",
+        f".param vdd={vdd} vddd={vddd}",
+    ]
+    return "\n".join(lines + [f".include {path}" for path in cells()]) + "\n"
+
+
+# Inner nodes of the kit's capacitor and resistor subcircuits. They are left out because
+# a drawn block's extracted devices carry other names, and a nodeset on a missing node
+# inside a {} expression stops ngspice.
+KIT_INNER = ("1", "dt")
+
+
+def kept(rig, node):
+    if "#" in node or node.rsplit(".", 1)[-1] in KIT_INNER:
+        return False
+    return node.startswith(rig["prefixes"]) or node in rig["nodes"]
+
+
+def nodeset_lines(rig, values):
+    entries = [f"v({node})={value:.6f}" for node, value in sorted(values.items()) if kept(rig, node)]
+    return "".join(".nodeset " + " ".join(entries[start : start + 4]) + "\n" for start in range(0, len(entries), 4))
+
+
+def simulate(folder, name, deck):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\n")
+        for model in OSDI:
+            handle.write(f"osdi {os.path.join(MODELS, 'osdi', model)}\n")
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, f"{name}.log")) as handle:
+        problems = [line for line in handle if line.lower().startswith(("error", "fatal"))]
+    if status.returncode != 0 or problems:
+        raise MeasureError(f"{folder}/{name}: ngspice failed ({status.returncode}): {problems[:2]}")
+
+
+def last_point(path):
+    wave = read_raw(path)
+    return {name[2:-1]: float(value[-1]) for name, value in wave.signals.items() if name.startswith("v(")}
+
+
+def dump_values(path):
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^(\S+) = (\S+)$", line.strip())
+            if match and not match.group(1).startswith(("v(", "i(")) and "#" not in match.group(1):
+                values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise MeasureError(f"{path}: no node voltages")
+    return values
+
+
+def solve(rig, folder, name, top, body, guess, analysis, ladder=False):
+    """Newton alone from the guess, then the analysis; returns the last point's node voltages.
+    With the ladder a failed Newton is followed by gmin and source stepping, and then by a
+    pseudo-transient whose end is solved by Newton again."""
+    params = "".join(f".param {key}={value}\n" for key, value in rig["params"].items())
+    if analysis:
+        finish = [analysis, f"write {name}.raw"]
+    else:
+        finish = ["op", f"print all > {name}.txt"]
+    attempts = [("", "optran 1 0 0 1n 2n 0")]
+    if ladder:
+        attempts += [("_stepping", "optran 1 1 1 1n 2n 0"), ("_transient", "optran 0 0 0 10n 100u 0")]
+    for suffix, optran in attempts:
+        deck = f"* {name}{suffix}\n" + top + params + body + nodeset_lines(rig, guess)
+        deck += "\n".join([".control", optran] + [line.replace(name, name + suffix) for line in finish] + [".endc", ".end"]) + "\n"
+        try:
+            simulate(folder, name + suffix, deck)
+        except MeasureError:
+            if suffix == attempts[-1][0]:
+                raise
+            continue
+        if analysis:
+            return last_point(os.path.join(folder, f"{name}{suffix}.raw"))
+        values = dump_values(os.path.join(folder, f"{name}{suffix}.txt"))
+        if suffix == "_transient":
+            return solve(rig, folder, name + "_newton", top, body, values, None)
+        return values
+
+
+def shifted(values, vdd):
+    """The typical point moved to another supply: each node keeps its distance from the
+    nearest of vss, vdd/2 and vdd."""
+    moved = {}
+    for node, value in values.items():
+        reference = min((0.0, 0.5, 1.0), key=lambda share: abs(value - share * START_VDD))
+        moved[node] = value + reference * (vdd - START_VDD)
+    return moved
+
+
+def process_points(rig, process, start, body, base):
+    """The three temperatures at one process. Newton is tried first at the process's own
+    supply from the typical point moved to it, then at 3.3 V with a supply sweep, and last
+    with the fallbacks of the ladder."""
+    _, _, vdd, _ = PROCESSES[process]
+    folder = os.path.join(base, process)
+    top = header(process, 27, vdd)
+    try:
+        room = solve(rig, folder, "t27", top, body, shifted(start, vdd), None)
+    except MeasureError:
+        guess = solve(rig, folder, "start", header(process, 27, START_VDD), body, start, None, ladder=True)
+        step = 0.02 if vdd > START_VDD else -0.02
+        guess = solve(rig, folder, "supply", top, body, guess, f"dc {rig['supply']} {START_VDD} {vdd} {step}")
+        room = solve(rig, folder, "t27_swept", top, body, guess, None)
+    points = {27: room}
+    for temperature in (85, -20):
+        step = 3 if temperature > 27 else -3
+        swept = solve(rig, folder, f"sweep{temperature}", top, body, room, f"dc temp 27 {temperature} {step}")
+        points[temperature] = solve(rig, folder, f"t{temperature}", header(process, temperature, vdd), body, swept, None)
+    return process, points
+
+
+def interpolated(values):
+    """A value of temper from its three points, linear on each side of 27 C."""
+    cold, room, hot = (values[temperature] for temperature in TEMPERATURES)
+    below = f"{room:.6f}+({(room - cold) / 47:.8f})*(optemp-27)"
+    above = f"{room:.6f}+({(hot - room) / 58:.8f})*(optemp-27)"
+    return f"(optemp<27 ? {below} : {above})"
+
+
+def write_table(rig, points, path):
+    nodes = sorted(set.intersection(*(set(points[p][t]) for p in PROCESSES for t in TEMPERATURES)))
+    nodes = [node for node in nodes if kept(rig, node)]
+    with open(path.replace(".inc", ".csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["node"] + [f"{p}_{t}" for p in PROCESSES for t in TEMPERATURES])
+        for node in nodes:
+            writer.writerow([node] + [f"{points[p][t][node]:.6f}" for p in PROCESSES for t in TEMPERATURES])
+    write_include(rig, path)
+
+
+def write_include(rig, path):
+    """The .nodeset table from the operating points in the .csv beside it."""
+    columns = [f"{p}_{t}" for p in PROCESSES for t in TEMPERATURES]
+    try:
+        with open(path.replace(".inc", ".csv")) as handle:
+            rows = list(csv.DictReader(handle))
+        for row in rows:
+            for column in columns:
+                float(row[column])
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{path.replace('.inc', '.csv')}: no full table of operating points ({error!r})") from None
+    if not rows:
+        raise MeasureError(f"{path.replace('.inc', '.csv')}: no nodes")
+    name = os.path.basename(path)
+    with open(path, "w") as handle:
+        handle.write(f"* Generated by benches/operating_point.py from {name.replace('.inc', '.csv')}, the converged\n")
+        handle.write("* operating points at tt 3.3 V, ss 3.0 V and ff 3.6 V, each at -20, 27 and 85 C.\n")
+        handle.write("* Every bench sets optemp to its own temperature before its first analysis\n")
+        handle.write("* (alterparam optemp = $temp, then reset), since .nodeset cannot read temper.\n")
+        handle.write(".param optemp=27\n")
+        for row in (row for row in rows if kept(rig, row["node"])):
+            tt, ss, ff = (interpolated({t: float(row[f"{p}_{t}"]) for t in TEMPERATURES}) for p in ("tt", "ss", "ff"))
+            handle.write(f".nodeset v({row['node']})={{vdd<3.15 ? {ss} : (vdd>3.45 ? {ff} : {tt})}}\n")
+
+
+def typical_start(table):
+    """The typical point at 27 C from the last table, the start of every continuation."""
+    path = table.replace(".inc", ".csv")
+    if not os.path.exists(path):
+        raise MeasureError(f"{path} is missing: no typical point to start from")
+    with open(path) as handle:
+        return {row["node"]: float(row["tt_27"]) for row in csv.DictReader(handle)}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("rig", choices=sorted(RIGS))
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--table-only", action="store_true", help="rewrite the .inc from its .csv")
+    arguments = parser.parse_args()
+    rig = RIGS[arguments.rig]
+    table = os.path.join(ROOT, "benches", rig["table"])
+    if arguments.table_only:
+        write_include(rig, table)
+        return
+    base = os.path.join(ROOT, "build", "operating_point", arguments.rig)
+    body = rig_body(rig)
+    start = typical_start(table)
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        points = dict(pool.map(lambda process: process_points(rig, process, start, body, base), PROCESSES))
+    write_table(rig, points, table)
+    for process in PROCESSES:
+        for temperature in TEMPERATURES:
+            value = points[process][temperature]
+            print(f"{process} {temperature:>3} C: in = {value.get('in', float('nan')):.4f} V")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"operating_point: {error}")
