@@ -8,8 +8,6 @@ xmsink fold nbf vss vss sg13_hv_nmos w=116u l=2u ng=8           ; 58 nb units, 2
 xmcn g vcn fold vss sg13_hv_nmos w=20u l=0.5u ng=2              ; 40 uA, wide for a high fold-node pole
 xmcp g vcp loadp vdd sg13_hv_pmos w=16u l=0.5u ng=2
 xmload loadp pbf vdd vdd sg13_hv_pmos w=32u l=2u ng=2           ; 8 pb units, 40 uA
-cw_fold fold vss 10f                                            ; wire estimate
-cw_g g vss 10f                                                  ; wire estimate
 
 * QUIET BIAS LINES
 * The sink and the cascode load put their gate noise straight onto the signal path, and the
@@ -27,8 +25,6 @@ xcnbf4 nbf vss cap_cmim w=57.7u l=57.7u
 xrpbf pb vss pbf vdd sg13_hv_pmos w=0.5u l=200u                 ; 9.4 MOhm in triode at tt, corner 1.7 kHz
 xcpbf1 vdd pbf cap_cmim w=57.7u l=57.7u                         ; two of these, 10 pF
 xcpbf2 vdd pbf cap_cmim w=57.7u l=57.7u
-cw_nbf nbf vss 20f                                              ; wire estimate
-cw_pbf pbf vss 20f                                              ; wire estimate
 
 * cascode gate bias
 xmbp vcn pbf vdd vdd sg13_hv_pmos w=4u l=2u
@@ -41,7 +37,6 @@ xmbn2 vcp nbf vss vss sg13_hv_nmos w=2u l=2u
 xrg g fg vss rhigh w=0.5u l=1u
 xmfo vss fg out out sg13_hv_pmos w=40u l=0.5u ng=4              ; low Vsg keeps G above the cascode at ss_cold
 xmfs out pbf vdd vdd sg13_hv_pmos w=32u l=2u ng=2               ; 40 uA
-cw_out out vss 10f                                              ; wire estimate
 
 * FEEDBACK, TEST AND POLE-ZERO CAPACITORS
 * One 100 fF cmim unit throughout: Cf 3, Ctest 2, C1 60.
@@ -110,7 +105,6 @@ xc1_57 g pz cap_cmim w=8.165u l=8.165u
 xc1_58 g pz cap_cmim w=8.165u l=8.165u
 xc1_59 g pz cap_cmim w=8.165u l=8.165u
 xc1_60 g pz cap_cmim w=8.165u l=8.165u
-cw_in in vss 5f                                                 ; wire estimate
 
 * FEEDBACK MOS AND POLE-ZERO COPIES
 xmf out vgf in in sg13_hv_pmos w=1u l=10u                       ; weak inversion, about 55 pA forward current
@@ -200,6 +194,5 @@ xcref1 vref1 vss cap_cmim w=57.7u l=57.7u                       ; four of these,
 xcref2 vref1 vss cap_cmim w=57.7u l=57.7u
 xcref3 vref1 vss cap_cmim w=57.7u l=57.7u
 xcref4 vref1 vss cap_cmim w=57.7u l=57.7u
-cw_vref1 vref1 vss 10f                                          ; wire estimate
 
 .ends
