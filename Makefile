@@ -4,8 +4,9 @@ CONFIG  := signoff/odepix.toml
 CORNER  ?= tt
 BENCHES := chain pdh gain enc trim csa_stb pd_stb shaper_stb overload afterpulse supply reset_kick disc_delay powerup pd_tran
 PYTHON  ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup main check rtl signoff $(BENCHES) clean
+.PHONY: all setup main check rtl layout layout-plot signoff signoff-csa $(BENCHES) clean
 
 all: rtl
 
@@ -27,12 +28,26 @@ build/rtl/odepix_seq_cosim.vvp: rtl/odepix_seq.sv benches/odepix_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s odepix_seq_cosim $^
 
+# Charge amplifier core, drawn with the kit's PCells
+layout: build/gds/odepix_csa.gds
+
+build/gds/odepix_csa.gds: layout/odepix_csa.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -r $<
+
+# Picture of the core for the documents, committed as doc/plots/odepix_csa_layout.png
+layout-plot: layout
+	$(KLAYOUT) -r layout/render.py
+
 # One bench at one corner, for example: make chain CORNER=ss_hot
 $(BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+
+signoff-csa: layout
+	signoff run signoff/odepix_csa.toml
 
 clean:
 	rm -rf build spec
