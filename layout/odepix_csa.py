@@ -8,6 +8,8 @@ LAYERS = {
 }
 OUTPUT = "build/gds/odepix_csa.gds"
 PORTS = ["vdd", "vddin", "vss", "in", "tp", "pz", "vref1", "nb", "pb"]
+# Channel tracks from the top: each signal net between quiet ones where the nets allow
+TRACKS = ["vdd", "in", "vss", "out", "vddin", "g", "nbf", "fg", "pbf", "pz", "vref1", "tp", "ctl", "nn", "nb", "pb"]
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -173,7 +175,6 @@ def row(entries, x, y):
 
 # CAPACITORS
 UNIT = 8.165
-BUSES = ["g", "pz", "in", "out", "tp"]
 
 
 def top_tab(x, y, plate_right, via_x):
@@ -184,38 +185,43 @@ def top_tab(x, y, plate_right, via_x):
 
 
 def unit_array(x0, y0):
-    """65 units of 100 fF in common centroid with a dummy ring, 7 rows of 15. Each column's
-    units reach vertical Metal4 buses in the gap to their right."""
-    kinds = {(row, col): ("g", "pz") for row in range(1, 6) for col in range(1, 14)}
-    kinds.update({(3, 6): ("out", "in"), (3, 7): ("out", "in"), (3, 8): ("out", "in")})
-    kinds.update({(2, 7): ("tp", "in"), (4, 7): ("tp", "in")})
-    pitch_x, pitch_y = UNIT + 6.8, UNIT + 2.2
-    buses = {}
+    """65 units of 100 fF in common centroid inside a ring of dummies, 7 rows of 15. Like plates
+    join their neighbours on Metal5 (bottom) and TopMetal1 (top), and each net leaves once, on
+    a Metal4 strap in the gap to the right of one unit, so that no two of in, out and tp run
+    side by side."""
+    nets = {(row, col): ("g", "pz") for row in range(1, 6) for col in range(1, 14)}
+    nets.update({(3, 6): ("out", "in"), (3, 7): ("out", "in"), (3, 8): ("out", "in")})
+    nets.update({(2, 7): ("tp", "in"), (4, 7): ("tp", "in")})
+    top_exits = {(1, 13): "g", (3, 8): "out", (2, 7): "tp", (4, 7): "tp"}
+    bottom_exits = {(0, 0): "vss", (1, 1): "pz", (3, 6): "in"}
+    pitch_x, pitch_y = UNIT + 4.4, UNIT + 2.2
     for row in range(7):
         for col in range(15):
             x, y = x0 + col * pitch_x, y0 + row * pitch_y
             top.insert(pya.DCellInstArray(kit_cell("cmim", w=f"{UNIT}u", l=f"{UNIT}u").cell_index(), pya.DTrans(x, y)))
-            edge = x + UNIT + 0.6
-            bus = {net: edge + 0.8 + 0.8 * k for k, net in enumerate(BUSES)}
-            if (row, col) not in kinds:
-                rect("Metal5", edge - 0.1, y + 5.0, bus["g"], y + 6.95)
-                top_tab(x, y, x + UNIT - 0.3, bus["g"])
-                if row in (0, 6) and col < 14:
-                    rect("Metal5", edge - 0.1, y + 2.0, edge + 5.7, y + 4.0)
-                if col in (0, 14) and row < 6:
-                    rect("Metal5", x + 2.0, y + UNIT + 0.5, x + 4.0, y + pitch_y - 0.5)
-                continue
-            plate, bottom = kinds[row, col]
-            rect("Metal5", edge - 0.1, y + 1.0, bus[bottom] + 0.3, y + 1.6)
-            cut("Via4", bus[bottom], y + 1.3, 0.19)
-            top_tab(x, y, x + UNIT - 0.3, bus[plate])
-            cut("Via4", bus[plate], y + 5.35, 0.19)
-            for net, height in ((bottom, y + 1.3), (plate, y + 5.35)):
-                buses[bus[net], net] = max(buses.get((bus[net], net), height), height)
-    straps["Metal4"] += [(x, height, net) for (x, net), height in buses.items()]
-    vss = x0 + UNIT + 1.4
-    cut("Via4", vss, y0 + 3.0, 0.19)
-    straps["Metal4"].append((vss, y0 + 3.0, "vss"))
+            edge, exit_x = x + UNIT + 0.6, x + UNIT + 2.2
+            plate, bottom = nets.get((row, col), ("vss", "vss"))
+            right = nets.get((row, col + 1), ("vss", "vss")) if col < 14 else (None, None)
+            above = nets.get((row + 1, col), ("vss", "vss")) if row < 6 else (None, None)
+            if right[1] == bottom:
+                rect("Metal5", edge - 0.1, y + 1.0, edge + 3.3, y + 3.0)
+            if above[1] == bottom:
+                rect("Metal5", x + 1.0, y + UNIT + 0.5, x + 3.0, y + pitch_y - 0.5)
+            if plate == "vss":
+                rect("Metal5", edge - 0.1, y + 5.0, edge + 0.8, y + 6.95)
+                top_tab(x, y, x + UNIT - 0.3, edge + 0.8)
+            else:
+                if right[0] == plate:
+                    rect("TopMetal1", x + UNIT - 0.8, y + 4.0, x + pitch_x + 0.8, y + 6.0)
+                if above[0] == plate:
+                    rect("TopMetal1", x + 5.0, y + UNIT - 0.8, x + 7.0, y + pitch_y + 0.8)
+            if (row, col) in top_exits:
+                top_tab(x, y, x + UNIT - 0.3, exit_x)
+                cut("Via4", exit_x, y + 5.35, 0.19)
+                straps["Metal4"].append((exit_x, y + 5.35, top_exits[row, col]))
+            if (row, col) in bottom_exits:
+                cut("Via4", exit_x, y + 2.0, 0.19)
+                straps["Metal4"].append((exit_x, y + 2.0, bottom_exits[row, col]))
     return x0 + 15 * pitch_x
 
 
@@ -235,7 +241,7 @@ def capacitor(x, y, size, plate, bottom, taps):
 # CHANNEL
 def channel(y):
     """One Metal3 track per net; every strap drops to its own net's track."""
-    nets = PORTS + sorted({net for layer in straps.values() for _, _, net in layer} - set(PORTS))
+    nets = TRACKS + sorted({net for layer in straps.values() for _, _, net in layer} - set(TRACKS))
     track = {net: y - 0.6 - 1.2 * k for k, net in enumerate(nets)}
     for layer, via in (("Metal2", "Via2"), ("Metal4", "Via3")):
         for x, end, net in straps[layer]:
@@ -296,7 +302,7 @@ row_top = top.dbbox().top
 # Cf, Ctest and C1 above the input device; the filter caps in two rows of six to their right.
 cap_y = row_top + 8.0
 inputs = [x for x, _, net in straps["Metal2"] if net == "in"]
-x = unit_array(round(sum(inputs) / len(inputs) - 7.5 * (UNIT + 6.8), 1), cap_y) + 4.0
+x = unit_array(round(sum(inputs) / len(inputs) - 7.5 * (UNIT + 4.4), 1), cap_y) + 4.0
 capacitor(x, cap_y, 25.8, "rzc", "rgate", (3.0, 8.0))
 x += 25.8 + 4.0
 filters = [("nbf", "vss")] * 4 + [("vdd", "pbf")] * 2 + [("ctl", "vdd")] * 2 + [("vref1", "vss")] * 4
