@@ -20,8 +20,8 @@ and a small SystemVerilog sequencer holds each lobe and raises its flag until a 
 
 ## Results
 
-All figures are from the schematic: the CSA core is not drawn yet, so none comes from an
-extracted layout. Each names the command that made it; `sim BENCH` is
+All figures in this table are from the schematic, because the channel configuration does not
+simulate the drawn CSA core yet (see CSA core layout below). Each names the command that made it; `sim BENCH` is
 `signoff sim signoff/odepix.toml BENCH`. Rows not met, and rows not yet met at every corner,
 are in signoff/pending with their reasons.
 
@@ -49,6 +49,39 @@ are in signoff/pending with their reasons.
 CSA at tt (`sim csa_stb --corner tt`): 362 uA, Mf's Vds 0.07 mV at 1 nA and at most 0.23 mV
 from 20 pA to 6 nA, Mpz's Vds 0.72 mV. The slow corners' channel operating point is not found
 yet, so the rows judged there are open.
+
+## CSA core layout
+
+The charge amplifier core is drawn by layout/odepix_csa.py from the kit's PCells, and
+`make layout` writes build/gds/odepix_csa.gds. The devices stand in one row above a channel of
+Metal3 tracks, one track a net, and every terminal drops to its net's track on a Metal2 strap.
+Each group of devices on one body is closed by its own tap ring, and every PMOS group sits in
+an NWell of its own, tied to its body net. Mf and the 20 Mpz copies are side by side, each group with a dummy at both ends.
+
+Cf, Ctest and C1 form one common-centroid array of 65 cmim units of 100 fF inside a ring of 40
+dummies. Cf takes the three middle units of the centre row and Ctest the units above and below
+it. Like plates are joined on Metal5 and TopMetal1, and each net leaves the array once on a
+Metal4 strap, so that in, out and tp never run side by side (in to out is 4.6 fF of wiring,
+1.5 % of Cf). The filter capacitors sit to the right of the array, each with two Metal4 straps.
+
+![CSA core layout](doc/plots/odepix_csa_layout.png)
+
+The picture is rendered from the GDS by layout/render.py (`make layout-plot`).
+`make signoff-csa` runs the core's own configuration, signoff/odepix_csa.toml, where csa_stb
+simulates the extracted core with the first shaper stage's schematic:
+
+| Check | Result |
+|---|---|
+| drc | no violation of the kit's KLayout deck |
+| lvs | matches blocks/odepix_csa.spice |
+| pex | 2585 fF of wiring capacitance |
+| area | 172,635 um2 (782 by 221 um) |
+| csa_pm at tt | 107.8, 119.0 and 121.6 deg at 0.5, 1.5 and 3 pF |
+| csa_pm, other corners | 104.0 to 122.9 deg at ss_hot, ss_cold and ff_cold; no operating point at ff_hot |
+| faults | tests/faults/csa_layout_short.patch is caught by lvs |
+
+The row csa_pm still counts as not measured, because odepix_samp has no layout yet
+(signoff/pending).
 
 ## Use
 
@@ -81,6 +114,7 @@ is, they will add to that time.
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block; odepix.spice is the channel |
 | rtl/ | the sequencer |
+| layout/ | the CSA core's layout script and the script that renders its picture |
 | benches/ | ngspice decks, the shared rig and the Python post scripts |
 | odepix_meas/ | measurements: waveform reading, held-amplitude error, chain judgement, ENC, trim and gain-code searches |
 | tests/ | pytest tests of the measurements and directed sequencer cases; inputs in tests/cases/ |

@@ -4,7 +4,7 @@ Odepix reads one anode of a pixelated CZT detector. A collected event (electrons
 a positive CR-RC^3 pulse at the shaper output, peaking 1 us after the charge arrives, and is
 held by PDP; the negative lobe of a non-collecting transient is held by PDN. The channel is
 built from sg13_hv MOS, rhigh and cap_cmim of IHP SG13G2. Every figure here comes from the
-schematic; the CSA core is not drawn yet, so no figure comes from an extracted layout. The
+schematic, because the channel is not yet simulated on the drawn CSA core. The
 README's results table gives each row with the run behind it.
 
 ![Chain bench at tt](plots/chain_tt.png)
@@ -96,4 +96,5 @@ because d_cosim draws none; it will come from the flow's power report.
 - The slow corners and ff_hot for the whole channel: their operating point is not found from
   the nodesets taken at tt (signoff/pending, operating_point).
 - The behavioural model, INL and model agreement, the sequencer's self-checking bench, reset
-  test and flow, the CSA layout and the planted faults.
+  test and flow, and the planted circuit and logic faults.
+- The channel on the extracted CSA core.
