@@ -7,7 +7,6 @@ LAYERS = {
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 OUTPUT = "build/gds/odepix_csa.gds"
-PORTS = ["vdd", "vddin", "vss", "in", "tp", "pz", "vref1", "nb", "pb"]
 # Channel tracks from the top: each signal net between quiet ones where the nets allow
 TRACKS = ["vdd", "in", "vss", "out", "vddin", "g", "nbf", "fg", "pbf", "pz", "vref1", "tp", "ctl", "nn", "nb", "pb"]
 
@@ -31,8 +30,8 @@ def kit_cell(name, **params):
     return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
 
 
-def free(x, layer="Metal2"):
-    return all(abs(x - other) >= 0.6 for other, _, _ in straps[layer])
+def free(x):
+    return all(abs(x - other) >= 0.6 for other, _, _ in straps["Metal2"])
 
 
 # DEVICES
@@ -295,8 +294,7 @@ output_side = [
                    Mos("xmladder", "nn", "pbf", "vdd", 0.5, 20)], "stack")],
 ]
 
-middle = row(input_side, 0.0, 0.0)
-end = row(output_side, middle, 0.0)
+row(output_side, row(input_side, 0.0, 0.0), 0.0)
 row_top = top.dbbox().top
 
 # Cf, Ctest and C1 above the input device; the filter caps in two rows of six to their right.
