@@ -56,7 +56,8 @@ The charge amplifier core is drawn by layout/odepix_csa.py from the kit's PCells
 `make layout` writes build/gds/odepix_csa.gds. The devices stand in one row above a channel of
 Metal3 tracks, one track a net, and every terminal drops to its net's track on a Metal2 strap.
 Each group of devices on one body is closed by its own tap ring, and every PMOS group sits in
-an NWell of its own, tied to its body net. Mf and the 20 Mpz copies are side by side, each group with a dummy at both ends.
+an NWell of its own, tied to its body net. Mf and the 20 Mpz copies are side by side, each
+group with a dummy at both ends.
 
 Cf, Ctest and C1 form one common-centroid array of 65 cmim units of 100 fF inside a ring of 40
 dummies. Cf takes the three middle units of the centre row and Ctest the units above and below
