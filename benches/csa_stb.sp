@@ -17,6 +17,7 @@ rtp tpsource tp 50
 * FIRST SHAPER STAGE
 * G sees C1 into the first stage's virtual ground, which holds only up to that amplifier's
 * bandwidth, so the stage is here as in odepix_shaper. Its load is the next stage's input.
+.include blocks/odepix_samp.spice
 xs1 vdd 0 vref1 pz s1out nb pb odepix_samp
 xr2 s1out pz 0 rhigh w=0.5u l=51.48u
 xc2 s1out pz cap_cmim w=36.5u l=36.5u
