@@ -216,3 +216,32 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: in a clean .ci/run, pdh at ss_hot sat in its operating point for over 8 minutes a run and the ss_hot chain for 18 minutes, on the way to their 30 and 40 minute limits.
 - Cause: where Newton from the nodesets fails, ngspice tries gmin stepping, source stepping and a transient fallback, and the co-simulated sequencer makes it repeat them.
 - Fix: every channel bench sets optran to Newton alone with a 2 ns fallback, so such a run ends with "DC solution failed" in seconds. At tt the operating point and the figures are unchanged (pdh at 2 fC, pol 1: the same 0.134 mV and 157.1 ns).
+
+## No operating point at the slow corners and ff_hot
+- Seen: every channel bench at ss_hot and ss_cold, and csa_stb at ss_cold and ff_hot, ended with "Transient op failed" and node voltages of nan, while tt and ff_cold converged.
+- Cause: Newton started from nodesets taken at tt and 3.3 V. At 3.0 V the CSA's folded cascode and the leakage loop's 10 pF integrator were far enough from their tt levels that Newton left the region where the models behave, and gmin or source stepping never came back. A 1 ms pseudo-transient did not help, because the leakage loop's integrator slews at about 13 V/s.
+- Fix: benches/operating_point.py finds each process's point by continuation (Newton at the process's own supply from the typical point moved to it, or at 3.3 V and a supply sweep down to 3.0 V, then temperature sweeps to -20 and 85 C) and writes a nodeset table that picks the process from vdd and interpolates in temperature. Every corner now starts from a point taken at its own process and temperature.
+
+## Nodesets cannot read the temperature
+- Seen: a nodeset table written with temper in its expressions stopped every run with "Undefined parameter [temper]".
+- Cause: ngspice evaluates .nodeset values when the deck is read, where temper is not defined. The control variable temp holds the .temp value.
+- Fix: the table reads the parameter optemp, and every bench begins its control section with `alterparam optemp = $temp` and `reset`. A test checks that every bench on a table does so.
+
+## Sequencer outputs unknown at the operating point
+- Seen: with a correct table, pdh at ss_cold still found no operating point, although the same deck with the sequencer replaced by fixed sources converged.
+- Cause: the sequencer has not been clocked at the operating point, so its reset outputs come out low, not at their reset level. Both detectors are held in reset by RST_N through the level shifters, but the shifters' inputs then differ from the state of the table, and Newton from that guess fails at ss_cold.
+- Fix: every bench starts in one state. RST_N is low, the sequencer's outputs are low (the bridges give an unknown bit the low level), and the analog-only benches drive rstp and rstn low and hold RST_N low, which keeps both detectors in reset as before. The table is taken in that state.
+
+## Kit capacitors written as C lines
+- Seen: the operating-point script, which reads the blocks directly, stopped with "unknown parameter (cap_cmim)" in the bias block.
+- Cause: five capacitors in odepix_bias and one in odepix_disc were written as C elements with the kit's cap_cmim, which is a subcircuit. signoff's netlister had been turning them into instances.
+- Fix: the lines are written as instances (xcdnb and so on), as everywhere else.
+
+## CSA layout, first cut
+- A mistyped PCell name made create_cell return nothing, and the script failed later. The script now uses the kit's nmosHV and pmosHV names.
+- The capacitor array's origin was taken from the mean of the IN strap positions, off the 5 nm grid, which gave about 3,000 off-grid errors and via-size errors on the shifted cuts. The origin is rounded to 0.1 um.
+- A Via1 on the outermost source and drain column overhung its Metal1 bar by 15 nm (V1.c1). The bars run 0.12 um past the outer columns.
+- pSD drawn as one rectangle over the whole ptap ring turned the NMOS diffusion into p+ tied to the substrate. DRC stayed clean, and LVS showed vss shorted to vref1 and nb. pSD is drawn over the four ring sides only.
+- Side-by-side Metal4 buses from the array columns gave 31 fF from IN to OUT (10 % of Cf) and 252 fF from G to PZ. Like plates are joined between neighbours on Metal5 and TopMetal1 and each net leaves once, which gives 4.6 fF and 100 fF.
+- The channel's tracks in alphabetical order put OUT beside the nanoampere ladder node (19.5 fF). The track order now keeps signal nets between quiet ones.
+- In the core's own configuration csa_stb stopped on "unknown subckt odepix_samp". The bench includes the first shaper stage's schematic itself, so the core's row is judged on the extracted core alone.
