@@ -23,7 +23,7 @@ optran 1 0 0 1n 2n 0
 stop when v(in) < 1.5
 save v(tp_source) i(vsense) v(in) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
 + v(strobe) v(rst_n) i(vdd) i(vddin) i(vddd) v(vdd) v(vddin) v(vddd)
-tran 10n 8.6u
+tran 10n 9.5u
 set wr_singlescale
 set wr_vecnames
 wrdata pdh.dat v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn) v(strobe) v(rst_n) i(vdd) i(vddin) i(vddd) v(vdd) v(vddin) v(vddd)
