@@ -6,7 +6,7 @@ BENCHES := chain pdh gain enc trim csa_stb pd_stb shaper_stb overload afterpulse
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup main check rtl layout layout-plot nodesets signoff signoff-csa $(BENCHES) clean
+.PHONY: all setup main check rtl layout layout-plot nodesets signoff signoff-csa corners corner-runs $(BENCHES) clean
 
 all: rtl
 
@@ -54,6 +54,34 @@ signoff: rtl layout
 
 signoff-csa: layout
 	signoff run signoff/odepix_csa.toml
+
+# CORNER CROSSINGS
+# Every block bench once at each crossing of benches/crossings.toml, two runs at a time, then
+# the table doc/corners.md. The configuration is kept out of signoff/ because CI runs
+# signoff run on every configuration there, and signoff run fails one that has no row.
+CROSSINGS     := ss_cold_bcs ff_hot_3v0 ff_cold_wcs ss_hot_bcs ss_cold_3v6
+BLOCK_BENCHES := ls_delay disc_delay pd_stb csa_stb shaper_stb
+AT_pd_stb     := --at pol=1,-1 --at phase=1,2
+AT_csa_stb    := --at cdet_pf=0.5,1.5,3.0
+AT_shaper_stb := --at stage=1,2,3
+CORNER_RUNS   := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSINGS),build/corners/$(bench)/$(corner).txt))
+
+corners:
+	rm -rf build/corners
+	mkdir -p build/corners
+	date -u +%Y-%m-%d > build/corners/date
+	$(MAKE) -j2 corner-runs
+	$(PYTHON) benches/corners_report.py build/corners > doc/corners.md
+
+corner-runs: $(CORNER_RUNS)
+
+# A failed run is recorded with its exit status and does not stop the others.
+$(CORNER_RUNS):
+	mkdir -p $(@D)
+	bench=$(word 3,$(subst /, ,$@)); corner=$(basename $(@F)); \
+	signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 $(AT_$(word 3,$(subst /, ,$@))) \
+	  --out build/corners/$$bench/$$corner > $@.part 2>&1; echo "exit = $$?" >> $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf build spec
