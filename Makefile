@@ -56,8 +56,9 @@ signoff-csa: layout
 	signoff run signoff/odepix_csa.toml
 
 # CORNER CROSSINGS
-# Every block bench once at each crossing of benches/crossings.toml, two runs at a time, then
-# the table doc/corners.md. The configuration is kept out of signoff/ because CI runs
+# Every block bench once at each crossing of benches/crossings.toml, and csa_stb on the
+# extracted core from benches/crossings_csa.toml, two runs at a time, then the table
+# doc/corners.md. Both configurations are kept out of signoff/ because CI runs
 # signoff run on every configuration there, and signoff run fails one that has no row.
 CROSSINGS     := ss_cold_bcs ff_hot_3v0 ff_cold_wcs ss_hot_bcs ss_cold_3v6
 BLOCK_BENCHES := ls_delay disc_delay pd_stb csa_stb shaper_stb
@@ -66,14 +67,16 @@ AT_csa_stb    := --at cdet_pf=0.5,1.5,3.0
 AT_shaper_stb := --at stage=1,2,3
 CORNER_RUNS   := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSINGS),build/corners/$(bench)/$(corner).txt))
 
-corners:
+EXTRACTED_RUNS := $(foreach corner,$(CROSSINGS),build/corners/csa_stb_extracted/$(corner).txt)
+
+corners: layout
 	rm -rf build/corners
 	mkdir -p build/corners
 	date -u +%Y-%m-%d > build/corners/date
 	$(MAKE) -j2 corner-runs
 	$(PYTHON) benches/corners_report.py build/corners > doc/corners.md
 
-corner-runs: $(CORNER_RUNS)
+corner-runs: $(CORNER_RUNS) $(EXTRACTED_RUNS)
 
 # A failed run is recorded with its exit status and does not stop the others.
 $(CORNER_RUNS):
@@ -81,6 +84,13 @@ $(CORNER_RUNS):
 	bench=$(word 3,$(subst /, ,$@)); corner=$(basename $(@F)); \
 	signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 $(AT_$(word 3,$(subst /, ,$@))) \
 	  --out build/corners/$$bench/$$corner > $@.part 2>&1; echo "exit = $$?" >> $@.part
+	mv $@.part $@
+
+$(EXTRACTED_RUNS):
+	mkdir -p $(@D)
+	corner=$(basename $(@F)); \
+	signoff sim benches/crossings_csa.toml csa_stb --corner $$corner -j 1 $(AT_csa_stb) \
+	  --out build/corners/csa_stb_extracted/$$corner > $@.part 2>&1; echo "exit = $$?" >> $@.part
 	mv $@.part $@
 
 clean:

@@ -8,12 +8,14 @@ CONFIG = "benches/crossings.toml"
 LIMIT_FILES = ("signoff/odepix.limits.toml", "signoff/odepix.toml")
 
 # FIGURES SHOWN
-BENCHES = {
-    "ls_delay": ["delay_rise_ns", "delay_fall_ns", "low_pct", "high_pct", "rst_pct", "rails_ok", "rst_hold_ok"],
-    "disc_delay": ["delay_rise_ns", "delay_fall_ns"],
-    "pd_stb": ["pm_deg"],
-    "csa_stb": ["pm_deg", "csa_fc_hz", "lc_pm_deg", "mf_vds_max_mv"],
-    "shaper_stb": ["pm_deg", "blh_pm_deg", "tpeak_ns", "ptrim_code"],
+# Each table is one folder under the run's root, filled by one bench.
+TABLES = {
+    "ls_delay": ("ls_delay", ["delay_rise_ns", "delay_fall_ns", "low_pct", "high_pct", "rst_pct", "rails_ok", "rst_hold_ok"]),
+    "disc_delay": ("disc_delay", ["delay_rise_ns", "delay_fall_ns"]),
+    "pd_stb": ("pd_stb", ["pm_deg"]),
+    "csa_stb": ("csa_stb", ["pm_deg", "csa_fc_hz", "lc_pm_deg", "mf_vds_max_mv"]),
+    "csa_stb_extracted": ("csa_stb", ["pm_deg", "csa_fc_hz", "lc_pm_deg", "mf_vds_max_mv"]),
+    "shaper_stb": ("shaper_stb", ["pm_deg", "blh_pm_deg", "tpeak_ns", "ptrim_code"]),
 }
 
 # The level shifter has no row, so its bench checks the rails and the override itself.
@@ -24,7 +26,7 @@ OWN_CHECKS = {
 
 LINE = re.compile(r"^(\S+) (\S+)((?: [\w.]+=\S+)*): (.*)$")
 FIGURE = re.compile(r"^([\w.]+)=(\S+)$")
-HINT = re.compile(r"error|too small|singular|no unity|did not converge|failed|aborted|time-out|timed out", re.I)
+HINT = re.compile(r"error|too small|singular|no unity|converge|stepping failed|transient op|aborted|timed out", re.I)
 
 
 def limits():
@@ -46,14 +48,17 @@ def bound(row):
 
 
 def meets(value, row):
-    return row.get("min", value) <= value <= row.get("max", value)
+    low, high = value
+    return row.get("min", low) <= low and high <= row.get("max", high)
 
 
 def number(text):
+    """A printed figure, or the lowest and highest of one printed more than once (a..b)."""
     try:
-        return float(text)
+        ends = [float(part) for part in text.split("..")]
     except ValueError:
         return None
+    return (min(ends), max(ends)) if len(ends) in (1, 2) else None
 
 
 def read_run(path):
@@ -73,23 +78,55 @@ def read_run(path):
             parts = match.group(4).split(", ")
             pairs = [FIGURE.match(part) for part in parts]
             if all(pairs) and all(number(pair.group(2)) is not None for pair in pairs):
-                points.append((at, {pair.group(1): float(pair.group(2)) for pair in pairs}, ""))
+                points.append((at, {pair.group(1): number(pair.group(2)) for pair in pairs}, ""))
             else:
                 points.append((at, None, match.group(4)))
     return points, status
 
 
-def log_excerpt(folder, limit=6):
+def log_excerpt(folder, message, limit=8):
+    """The convergence notes and first errors of the run log that a failure names."""
+    named = re.search(r"see (\S+/run\.log)", message)
+    logs = [named.group(1)] if named else sorted(glob.glob(os.path.join(folder, "spec", "*", "*", "run.log")))
     lines = []
-    for log in sorted(glob.glob(os.path.join(folder, "spec", "*", "*", "run.log"))):
+    for log in logs:
+        if not os.path.exists(log):
+            continue
         with open(log, errors="replace") as handle:
-            hits = [line.strip() for line in handle if HINT.search(line)]
-        for hit in hits[-limit:]:
-            lines.append(f"{os.path.relpath(log, folder)}: {hit}")
-    return lines[-limit:]
+            for line in handle:
+                line = line.strip()
+                if HINT.search(line) and not line.startswith("OSDI") and line not in lines:
+                    lines.append(line)
+    return lines[:limit]
+
+
+def point_log(folder, corner, at):
+    name = "_".join([corner] + [part.replace("=", "_") for part in at.split()])
+    return os.path.join(folder, "spec", os.path.basename(os.path.dirname(folder)), name, "run.log")
+
+
+def start_note(log):
+    """How the hardest operating point of a run was found. A transient op can end away from
+    the circuit's operating point, so its figures need a look."""
+    if not os.path.exists(log):
+        return "no log"
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if "Transient op started" in text:
+        return "transient op"
+    if "stepping" in text:
+        return "stepping"
+    return "Newton"
 
 
 def fmt(value):
+    low, high = value
+    if low != high:
+        return f"{single(low)} to {single(high)}"
+    return single(low)
+
+
+def single(value):
     if value == int(value) and abs(value) < 1e6:
         return f"{int(value)}"
     if abs(value) >= 1e4 or abs(value) < 1e-2:
@@ -116,9 +153,9 @@ def main(root):
     out.append("against either device corner). These runs are not part of CI and no row judges them.")
     out.append(f"They were made on {date} by `make corners`, which calls")
     out.append("`signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1` for every bench and crossing.")
-    out.append("Every figure comes from the schematic. That includes csa_stb, because the crossings")
-    out.append("configuration has no layout for the CSA (its extracted core is judged only at the signed-off")
-    out.append("corners, by signoff/odepix_csa.toml).")
+    out.append("Every figure comes from the schematic, except in the table csa_stb_extracted. That table")
+    out.append("is the same bench on the CSA core as signoff extracts it from build/gds/odepix_csa.gds,")
+    out.append("with the first shaper stage as a schematic, from benches/crossings_csa.toml.")
     out.append("")
     out.append("## Crossings")
     out.append("")
@@ -134,9 +171,9 @@ def main(root):
     out.append("from the ff point.")
 
     failures = []
-    for bench, figures in BENCHES.items():
+    for table, (bench, figures) in TABLES.items():
         out.append("")
-        out.append(f"## {bench}")
+        out.append(f"## {table}")
         out.append("")
         judged = [name for name in figures if f"{bench}.{name}" in rows]
         if judged:
@@ -152,25 +189,26 @@ def main(root):
                 else:
                     out.append(f"- {name}: {bound(row)}{unit} ({source})")
             out.append("")
-        out.append("| Crossing | Point | " + " | ".join(figures) + " | Result |")
-        out.append("|---|---|" + "---|" * len(figures) + "---|")
+        out.append("| Crossing | Point | " + " | ".join(figures) + " | Operating point | Result |")
+        out.append("|---|---|" + "---|" * len(figures) + "---|---|")
         for corner in corners:
             name = corner["name"]
-            path = os.path.join(root, bench, f"{name}.txt")
+            folder = os.path.join(root, table, name)
+            path = folder + ".txt"
             if not os.path.exists(path):
-                out.append(f"| {name} | | " + " | " * len(figures) + "not run |")
-                failures.append((bench, name, "not run", []))
+                out.append(f"| {name} | | " + " | " * len(figures) + " | not run |")
+                failures.append((table, name, "not run", []))
                 continue
             points, status = read_run(path)
             if not points:
-                out.append(f"| {name} | | " + " | " * len(figures) + f"failed, no figures (exit {status}) |")
-                failures.append((bench, name, f"no figures, exit {status}", log_excerpt(os.path.join(root, bench, name))))
+                out.append(f"| {name} | | " + " | " * len(figures) + f" | failed, no figures (exit {status}) |")
+                failures.append((table, name, f"no figures, exit {status}", log_excerpt(folder, "")))
                 continue
             for at, values, message in points:
                 if values is None:
                     cells = [""] * len(figures)
-                    result = "failed"
-                    failures.append((bench, f"{name} {at}".strip(), message, log_excerpt(os.path.join(root, bench, name))))
+                    result = "failed, see below"
+                    failures.append((table, f"{name} {at}".strip(), message, log_excerpt(folder, message)))
                 else:
                     cells = []
                     missed = []
@@ -189,8 +227,9 @@ def main(root):
                             cells.append(fmt(value))
                     result = "misses " + ", ".join(missed) if missed else "meets"
                     if missed:
-                        failures.append((bench, f"{name} {at}".strip(), result, []))
-                out.append(f"| {name} | {at} | " + " | ".join(cells) + f" | {result} |")
+                        failures.append((table, f"{name} {at}".strip(), result, []))
+                start = start_note(point_log(folder, name, at))
+                out.append(f"| {name} | {at} | " + " | ".join(cells) + f" | {start} | {result} |")
 
     out.append("")
     out.append("## Failures")

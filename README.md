@@ -97,7 +97,9 @@ make check    # installs the Python packages, runs the project's tests
 chain bench (a collected 20 fC pulse, then a 20 fC bipolar transient). It exits non-zero
 while a row that the chain judges is missed, as function_tt is now (signoff/pending). `make BENCH CORNER=c`
 runs any other bench at one corner, `make signoff` runs the whole sign-off, and
-`make powerup` is the long power-up run.
+`make powerup` is the long power-up run. `make corners` runs each block bench once at the
+crossings between the signed-off corners (benches/crossings.toml, not run by CI) and writes
+doc/corners.md.
 
 The sign-off tool `signoff` must be installed; the project does not ship it. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
@@ -120,4 +122,4 @@ is, they will add to that time.
 | odepix_meas/ | measurements: waveform reading, held-amplitude error, chain judgement, ENC, trim and gain-code searches |
 | tests/ | pytest tests of the measurements and directed sequencer cases; inputs in tests/cases/ |
 | signoff/ | the locked limits, the project's configuration and the pending list |
-| doc/ | datasheet, design review table and design failures |
+| doc/ | datasheet, design review table, design failures and the corner crossings |
