@@ -4,8 +4,9 @@ import re
 import sys
 import tomllib
 
-CONFIG = "benches/crossings.toml"
-LIMIT_FILES = ("signoff/odepix.limits.toml", "signoff/odepix.toml")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = os.path.join(ROOT, "benches", "crossings.toml")
+LIMIT_FILES = [os.path.join(ROOT, "signoff", name) for name in ("odepix.limits.toml", "odepix.toml")]
 
 # FIGURES SHOWN
 # Each table is one folder under the run's root, filled by one bench.
