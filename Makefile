@@ -56,9 +56,9 @@ signoff-csa: layout
 	signoff run signoff/odepix_csa.toml
 
 # CORNER CROSSINGS
-# Every block bench once at each crossing of benches/crossings.toml, and csa_stb on the
-# extracted core from benches/crossings_csa.toml, two runs at a time, then the table
-# doc/corners.md. Both configurations are kept out of signoff/ because CI runs
+# Every block bench once at each crossing of benches/crossings.toml, csa_stb on the
+# extracted core from benches/crossings_csa.toml and the level shifter at the signed-off
+# corners, two runs at a time, then the table doc/corners.md. Both configurations are kept out of signoff/ because CI runs
 # signoff run on every configuration there, and signoff run fails one that has no row.
 CROSSINGS     := ss_cold_bcs ff_hot_3v0 ff_cold_wcs ss_hot_bcs ss_cold_3v6
 BLOCK_BENCHES := ls_delay disc_delay pd_stb csa_stb shaper_stb
@@ -68,6 +68,7 @@ AT_shaper_stb := --at stage=1,2,3
 CORNER_RUNS   := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSINGS),build/corners/$(bench)/$(corner).txt))
 
 EXTRACTED_RUNS := $(foreach corner,$(CROSSINGS),build/corners/csa_stb_extracted/$(corner).txt)
+SIGNED_OFF_LS  := $(foreach corner,tt ss_hot ss_cold ff_hot ff_cold,build/corners/ls_delay_signed_off/$(corner).txt)
 
 corners: layout
 	rm -rf build/corners
@@ -76,7 +77,7 @@ corners: layout
 	$(MAKE) -j2 corner-runs
 	$(PYTHON) benches/corners_report.py build/corners > doc/corners.md
 
-corner-runs: $(CORNER_RUNS) $(EXTRACTED_RUNS)
+corner-runs: $(CORNER_RUNS) $(EXTRACTED_RUNS) $(SIGNED_OFF_LS)
 
 # A failed run is recorded with its exit status and does not stop the others.
 $(CORNER_RUNS):
@@ -91,6 +92,14 @@ $(EXTRACTED_RUNS):
 	corner=$(basename $(@F)); \
 	signoff sim benches/crossings_csa.toml csa_stb --corner $$corner -j 1 $(AT_csa_stb) \
 	  --out build/corners/csa_stb_extracted/$$corner > $@.part 2>&1; echo "exit = $$?" >> $@.part
+	mv $@.part $@
+
+# The level-shifter bench has no row, so the sign-off never runs it at its own corners.
+$(SIGNED_OFF_LS):
+	mkdir -p $(@D)
+	corner=$(basename $(@F)); \
+	signoff sim $(CONFIG) ls_delay --corner $$corner -j 1 \
+	  --out build/corners/ls_delay_signed_off/$$corner > $@.part 2>&1; echo "exit = $$?" >> $@.part
 	mv $@.part $@
 
 clean:

@@ -9,19 +9,25 @@ CONFIG = os.path.join(ROOT, "benches", "crossings.toml")
 LIMIT_FILES = [os.path.join(ROOT, "signoff", name) for name in ("odepix.limits.toml", "odepix.toml")]
 
 # FIGURES SHOWN
-# Each table is one folder under the run's root, filled by one bench.
+# Each table is one folder under the run's root, filled by one bench at the corners of one
+# configuration.
+CROSSINGS = CONFIG
+SIGNED_OFF = os.path.join(ROOT, "signoff", "odepix.limits.toml")
+LEVEL_SHIFTER = ["delay_rise_ns", "delay_fall_ns", "low_pct", "high_pct", "rst_pct", "rails_ok", "rst_hold_ok"]
+CSA = ["pm_deg", "csa_fc_hz", "lc_pm_deg", "mf_vds_max_mv"]
 TABLES = {
-    "ls_delay": ("ls_delay", ["delay_rise_ns", "delay_fall_ns", "low_pct", "high_pct", "rst_pct", "rails_ok", "rst_hold_ok"]),
-    "disc_delay": ("disc_delay", ["delay_rise_ns", "delay_fall_ns"]),
-    "pd_stb": ("pd_stb", ["pm_deg"]),
-    "csa_stb": ("csa_stb", ["pm_deg", "csa_fc_hz", "lc_pm_deg", "mf_vds_max_mv"]),
-    "csa_stb_extracted": ("csa_stb", ["pm_deg", "csa_fc_hz", "lc_pm_deg", "mf_vds_max_mv"]),
-    "shaper_stb": ("shaper_stb", ["pm_deg", "blh_pm_deg", "tpeak_ns", "ptrim_code"]),
+    "ls_delay": ("ls_delay", LEVEL_SHIFTER, CROSSINGS),
+    "ls_delay_signed_off": ("ls_delay", LEVEL_SHIFTER, SIGNED_OFF),
+    "disc_delay": ("disc_delay", ["delay_rise_ns", "delay_fall_ns"], CROSSINGS),
+    "pd_stb": ("pd_stb", ["pm_deg"], CROSSINGS),
+    "csa_stb": ("csa_stb", CSA, CROSSINGS),
+    "csa_stb_extracted": ("csa_stb", CSA, CROSSINGS),
+    "shaper_stb": ("shaper_stb", ["pm_deg", "blh_pm_deg", "tpeak_ns", "ptrim_code"], CROSSINGS),
 }
 
 # The level shifter has no row, so its bench checks the rails and the override itself.
 OWN_CHECKS = {
-    "ls_delay.rails_ok": {"min": 1, "max": 1, "name": "settles within 10 % of each rail"},
+    "ls_delay.rails_ok": {"min": 1, "max": 1, "name": "Y and YB settle within 10 % of each rail"},
     "ls_delay.rst_hold_ok": {"min": 1, "max": 1, "name": "RST_N holds Y within 10 % of VDD"},
 }
 
@@ -101,9 +107,9 @@ def log_excerpt(folder, message, limit=8):
     return lines[:limit]
 
 
-def point_log(folder, corner, at):
+def point_log(folder, bench, corner, at):
     name = "_".join([corner] + [part.replace("=", "_") for part in at.split()])
-    return os.path.join(folder, "spec", os.path.basename(os.path.dirname(folder)), name, "run.log")
+    return os.path.join(folder, "spec", bench, name, "run.log")
 
 
 def start_note(log):
@@ -156,7 +162,9 @@ def main(root):
     out.append("`signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1` for every bench and crossing.")
     out.append("Every figure comes from the schematic, except in the table csa_stb_extracted. That table")
     out.append("is the same bench on the CSA core as signoff extracts it from build/gds/odepix_csa.gds,")
-    out.append("with the first shaper stage as a schematic, from benches/crossings_csa.toml.")
+    out.append("with the first shaper stage as a schematic, from benches/crossings_csa.toml. The table")
+    out.append("ls_delay_signed_off is the level-shifter bench at the signed-off corners, from")
+    out.append("signoff/odepix.toml, because that bench is new and no row runs it.")
     out.append("")
     out.append("## Crossings")
     out.append("")
@@ -164,15 +172,22 @@ def main(root):
     out.append("|---|---|---|---|---|---|")
     for corner in corners:
         passives = corner.get("res", "typ")
-        out.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | "
+        out.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.1f} | "
                    f"{corner.get('params', {}).get('vddd', '')} | {corner['temp']:g} | {passives} |")
     out.append("")
     out.append("Note that csa_stb starts from an operating-point table that picks its process from VDD alone")
     out.append("(ss below 3.15 V, ff above 3.45 V), so ff_hot_3v0 starts from the ss point and ss_cold_3v6")
     out.append("from the ff point.")
+    out.append("")
+    out.append("The column Operating point says how ngspice found the hardest operating point of each run:")
+    out.append("by Newton from the start, by gmin or source stepping, or by the transient fallback. A figure")
+    out.append("after the transient fallback needs a look, because that fallback can end away from the")
+    out.append("circuit's operating point. A figure in bold misses its limit.")
 
     failures = []
-    for table, (bench, figures) in TABLES.items():
+    for table, (bench, figures, config) in TABLES.items():
+        with open(config, "rb") as handle:
+            table_corners = tomllib.load(handle)["corner"]
         out.append("")
         out.append(f"## {table}")
         out.append("")
@@ -192,7 +207,7 @@ def main(root):
             out.append("")
         out.append("| Crossing | Point | " + " | ".join(figures) + " | Operating point | Result |")
         out.append("|---|---|" + "---|" * len(figures) + "---|---|")
-        for corner in corners:
+        for corner in table_corners:
             name = corner["name"]
             folder = os.path.join(root, table, name)
             path = folder + ".txt"
@@ -229,7 +244,7 @@ def main(root):
                     result = "misses " + ", ".join(missed) if missed else "meets"
                     if missed:
                         failures.append((table, f"{name} {at}".strip(), result, []))
-                start = start_note(point_log(folder, name, at))
+                start = start_note(point_log(folder, bench, name, at))
                 out.append(f"| {name} | {at} | " + " | ".join(cells) + f" | {start} | {result} |")
 
     out.append("")

@@ -39,6 +39,6 @@ def test_limits_are_the_rows():
 
 def test_point_log_names_the_run(tmp_path):
     folder = tmp_path / "pd_stb" / "ss_cold_bcs"
-    log = corners_report.point_log(str(folder), "ss_cold_bcs", "phase=1.0 pol=-1.0")
+    log = corners_report.point_log(str(folder), "pd_stb", "ss_cold_bcs", "phase=1.0 pol=-1.0")
     assert log.endswith(os.path.join("spec", "pd_stb", "ss_cold_bcs_phase_1.0_pol_-1.0", "run.log"))
     assert corners_report.start_note(log) == "no log"

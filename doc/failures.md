@@ -216,3 +216,8 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: in a clean .ci/run, pdh at ss_hot sat in its operating point for over 8 minutes a run and the ss_hot chain for 18 minutes, on the way to their 30 and 40 minute limits.
 - Cause: where Newton from the nodesets fails, ngspice tries gmin stepping, source stepping and a transient fallback, and the co-simulated sequencer makes it repeat them.
 - Fix: every channel bench sets optran to Newton alone with a 2 ns fallback, so such a run ends with "DC solution failed" in seconds. At tt the operating point and the figures are unchanged (pdh at 2 fC, pol 1: the same 0.134 mV and 157.1 ns).
+
+## Leakage loop lost at 5 nA at ss, 3.6 V and -20 C
+- Seen: csa_stb at the crossing ss_cold_3v6 (doc/corners.md), on the schematic and on the extracted core, at every input capacitance. The 1 nA point and both loops there are found, but at 5 nA Newton, gmin stepping and source stepping fail, and the transient fallback ends with the leakage loop at its rail (CTL 3.597 V, IN 0.59 V, OUT 1.07 V, against IN 2.83 V at 1 nA). The 5 nA loop gain then never crosses unity, so lc_pm is not measured.
+- Cause: the bench starts from benches/csa_nodeset.inc, which takes the process from VDD, so at 3.6 V it starts from the ff point. Started by hand from this crossing's own 1 nA solution (1.5 pF), Newton finds the 5 nA point at once, with Mf's Vds at 0.20 mV and the leakage loop crossing at 153 Hz with 82.7 deg. That was a diagnosis run, not a bench figure. The DC sweep to 6 nA in the failing run keeps Mf's Vds within 0.24 mV, so the circuit holds 5 nA at this crossing.
+- Fix: not made yet. The table needs each process at both ends of the supply range, chosen by the corner rather than by VDD (for example a parameter that the crossings set beside vddd), or the 5 nA point needs a start from the bench's own 1 nA solution.
