@@ -13,44 +13,23 @@ operating_point = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(operating_point)
 
 
-def evaluate(expression, optemp, vdd=3.3):
-    """An ngspice expression with nested ternaries, evaluated in Python."""
-    names = {"optemp": optemp, "vdd": vdd}
+def evaluate(expression, optemp, vdd=3.3, vddd=1.2):
+    """An ngspice expression with parenthesised ternaries, evaluated in Python from the
+    innermost group outwards."""
+    names = {"optemp": optemp, "vdd": vdd, "vddd": vddd}
 
-    def closing(text, start):
-        depth = 0
-        for index in range(start, len(text)):
-            depth += {"(": 1, ")": -1}.get(text[index], 0)
-            if depth == 0:
-                return index
-        raise ValueError(text)
-
-    def value(text):
-        text = text.strip()
-        while text.startswith("(") and closing(text, 0) == len(text) - 1:
-            text = text[1:-1].strip()
-        depth, question = 0, None
-        for index, char in enumerate(text):
-            depth += {"(": 1, ")": -1}.get(char, 0)
-            if depth == 0 and char == "?":
-                question = index
-                break
-        if question is None:
+    def flat(text):
+        if "?" not in text:
             return eval(text, names)
-        depth, nested = 0, 0
-        for index in range(question + 1, len(text)):
-            char = text[index]
-            depth += {"(": 1, ")": -1}.get(char, 0)
-            if depth == 0 and char == "?":
-                nested += 1
-            elif depth == 0 and char == ":":
-                if nested == 0:
-                    break
-                nested -= 1
-        condition, first, second = text[:question], text[question + 1 : index], text[index + 1 :]
-        return value(first) if value(condition) else value(second)
+        condition, rest = text.split("?", 1)
+        first, second = rest.split(":", 1)
+        return eval(first, names) if eval(condition, names) else eval(second, names)
 
-    return value(expression.strip().strip("{}"))
+    text = expression.strip().strip("{}")
+    group = re.compile(r"\(([^()]*)\)")
+    while group.search(text):
+        text = group.sub(lambda match: repr(flat(match.group(1))), text, count=1)
+    return flat(text)
 
 
 # TEMPERATURE TABLE
@@ -99,9 +78,19 @@ def test_include_picks_the_process_by_supply(tmp_path):
     operating_point.write_include(operating_point.RIGS["channel"], str(tmp_path / "rig_nodeset.inc"))
     line = [row for row in (tmp_path / "rig_nodeset.inc").read_text().splitlines() if row.startswith(".nodeset")][0]
     expression = line.split("=", 1)[1]
-    assert evaluate(expression, 27, 3.3) == pytest.approx(1.1, abs=1e-6)
-    assert evaluate(expression, 85, 3.0) == pytest.approx(2.2, abs=1e-6)
-    assert evaluate(expression, -20, 3.6) == pytest.approx(3.0, abs=1e-6)
+    assert evaluate(expression, 27, 3.3, 1.2) == pytest.approx(1.1, abs=1e-6)
+    assert evaluate(expression, 85, 3.0, 1.08) == pytest.approx(2.2, abs=1e-6)
+    assert evaluate(expression, -20, 3.6, 1.32) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_include_moves_a_node_with_another_supply(tmp_path):
+    # a node near vdd/2 at tt moves by half the supply step; one near vss stays
+    write_points(tmp_path / "rig_nodeset.csv", [["xchan.mid"] + ["1.6"] * 9, ["xchan.low"] + ["0.4"] * 9])
+    operating_point.write_include(operating_point.RIGS["channel"], str(tmp_path / "rig_nodeset.inc"))
+    lines = [row for row in (tmp_path / "rig_nodeset.inc").read_text().splitlines() if row.startswith(".nodeset")]
+    expressions = {line.split("(", 1)[1].split(")", 1)[0]: line.split("=", 1)[1] for line in lines}
+    assert evaluate(expressions["xchan.mid"], 27, 3.6, 1.08) == pytest.approx(1.6 + 0.3, abs=1e-6)
+    assert evaluate(expressions["xchan.low"], 27, 3.6, 1.08) == pytest.approx(0.4, abs=1e-6)
 
 
 def test_garbled_table_fails(tmp_path):

@@ -245,6 +245,7 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Side-by-side Metal4 buses from the array columns gave 31 fF from IN to OUT (10 % of Cf) and 252 fF from G to PZ. Like plates are joined between neighbours on Metal5 and TopMetal1 and each net leaves once, which gives 4.6 fF and 100 fF.
 - The channel's tracks in alphabetical order put OUT beside the nanoampere ladder node (19.5 fF). The track order now keeps signal nets between quiet ones.
 - In the core's own configuration csa_stb stopped on "unknown subckt odepix_samp". The bench includes the first shaper stage's schematic itself, so the core's row is judged on the extracted core alone.
+
 ## Leakage loop lost at 5 nA at ss, 3.6 V and -20 C
 - Seen: csa_stb at the crossing ss_cold_3v6 (doc/corners.md), on the schematic and on the extracted core, at every input capacitance. The 1 nA point and both loops there are found, but at 5 nA Newton, gmin stepping and source stepping fail, and the transient fallback ends with the leakage loop at its rail (CTL 3.597 V, IN 0.59 V, OUT 1.07 V, against IN 2.83 V at 1 nA). The 5 nA loop gain then never crosses unity, so lc_pm is not measured.
 - Cause: the bench starts from benches/csa_nodeset.inc, which takes the process from VDD, so at 3.6 V it starts from the ff point. Started by hand from this crossing's own 1 nA solution (1.5 pF), Newton finds the 5 nA point at once, with Mf's Vds at 0.20 mV and the leakage loop crossing at 153 Hz with 82.7 deg. That was a diagnosis run, not a bench figure. The DC sweep to 6 nA in the failing run keeps Mf's Vds within 0.24 mV, so the circuit holds 5 nA at this crossing.
