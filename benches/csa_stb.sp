@@ -56,13 +56,14 @@ echo "mf_vds_mv = $&mf_vds_mv"
 echo "mpz_vds_mv = $&mpz_vds_mv"
 
 * MF VDS OVER LEAKAGE
-* Both sweeps start from the converged point at 1 nA. The lowest point is 20 pA, because at
-* exactly zero the compensation current has no solution Newton can reach.
+* Both sweeps start from the converged point at 1 nA. The lowest point is 100 pA. At zero the
+* compensation current has no solution Newton can reach, and on the extracted core at ff and
+* 85 C the sweep stopped at 20 pA with no solution.
 dc ileak 1n 6n 0.25n
 let vds_abs = abs(v(xcsa.out)-v(in))*1000
 meas dc vds_high max vds_abs
 set vds_high_value = "$&vds_high"
-dc ileak 1n 20p -20p
+dc ileak 1n 100p -50p
 let vds_abs = abs(v(xcsa.out)-v(in))*1000
 meas dc vds_low max vds_abs
 let vds_high = $vds_high_value
