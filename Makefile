@@ -32,6 +32,7 @@ build/rtl/odepix_seq_cosim.vvp: rtl/odepix_seq.sv benches/odepix_seq_cosim.sv
 # found by continuation; rerun and commit after any change to a circuit
 nodesets:
 	$(PYTHON) benches/operating_point.py channel
+	$(PYTHON) benches/operating_point.py sequenced
 	$(PYTHON) benches/operating_point.py csa
 
 # Charge amplifier core, drawn with the kit's PCells

@@ -4,14 +4,15 @@ odepix afterpulse: 10 fC event 300 us after an 80 fC one
 .param dv_large={80e-15/ctest_nominal} dv_small={10e-15/ctest_nominal}
 .param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
 .include benches/channel_analog.inc
+.include benches/channel_nodeset.inc
 
 vtp tp_source 0 pwl(0 {tp_rest} 2u {tp_rest} 2.005u {tp_rest-dv_large}
 + 302u {tp_rest-dv_large} 302.005u {tp_rest-dv_large-dv_small})
 vph2p ph2p 0 0
-vrstp rstp 0 0
+vrstp rstp 0 {vddd}
 vph2n ph2n 0 0
-vrstn rstn 0 0
-vrst_n rst_n 0 0                               ; RST_N low holds both detectors in reset
+vrstn rstn 0 {vddd}
+vrst_n rst_n 0 {vddd}
 
 .control
 * The operating-point table takes the run's temperature from optemp.

@@ -45,9 +45,10 @@ vgtrim0 gtrim0 0 {vdd*(gtrim_code-2*floor(gtrim_code/2))}
 
 * OPERATING POINT AIDS
 * Newton does not find the CSA's leakage loop and picoampere replicas from the default
-* guess, so every node starts from a converged operating point at tt.
+* guess. Every node starts from the operating point of the bench's corner, which the
+* including deck takes from channel_nodeset.inc (detectors reset by their own inputs) or
+* the rig with the sequencer from sequenced_nodeset.inc (RST_N low).
 .option itl1=1000
-.include benches/channel_nodeset.inc
 
 * CHANNEL
 xchan vdd vddin vddd 0 in tp iref vthp vthn

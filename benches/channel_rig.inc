@@ -3,6 +3,7 @@
 * and gain codes.
 
 .include benches/channel_analog.inc
+.include benches/sequenced_nodeset.inc
 
 * LOGIC INPUTS, 50 OHM AND 1 NS EDGES
 vclk clk_source 0 pulse(0 {vddd} 5n 1n 1n 11.5n 25n)
@@ -21,7 +22,7 @@ aadc [clk rst_n strobe discp discn pkfp pkfn] [d_clk d_rstn d_strobe d_discp d_d
 aseq [d_clk d_rstn d_strobe d_discp d_discn d_pkfp d_pkfn] [d_ph2p d_rstp d_ph2n d_rstn_out d_flagp d_flagn] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/odepix_seq_cosim.vvp"]
 * The sequencer's outputs are low at the operating point, before its first clock, and RST_N
-* holds both detectors in reset. The analog-only benches start from the same state.
+* holds both detectors in reset, the state of sequenced_nodeset.inc.
 adac [d_ph2p d_rstp d_ph2n d_rstn_out d_flagp d_flagn] [ph2p rstp ph2n rstn flagp flagn] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=300p t_fall=300p)
 

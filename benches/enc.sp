@@ -3,16 +3,17 @@ odepix enc: output noise of the channel and a 1 fC transient
 .param ctest_nominal=200f tp_rest={vdd/2} dv={1e-15/ctest_nominal}
 .param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
 .include benches/channel_analog.inc
+.include benches/channel_nodeset.inc
 
 * TEST PULSE, AC SOURCE FOR THE NOISE RUN
 * The detectors' input switches are closed, as when an event arrives. Their reset is held,
 * because a tracking detector with no pulse has no DC state: Ch then rests on leakage.
 vtp tp_source 0 pwl(0 {tp_rest} 20u {tp_rest} 20.005u {tp_rest-dv}) ac 1
 vph2p ph2p 0 0
-vrstp rstp 0 0
+vrstp rstp 0 {vddd}
 vph2n ph2n 0 0
-vrstn rstn 0 0
-vrst_n rst_n 0 0                               ; RST_N low holds both detectors in reset
+vrstn rstn 0 {vddd}
+vrst_n rst_n 0 {vddd}
 
 * DETECTOR LEAKAGE SHOT NOISE
 * The 1 nA leakage source is silent in .noise. A resistor of 2kT/(qI) has the current noise

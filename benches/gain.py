@@ -26,10 +26,10 @@ FIRST_RUN = """
 {analog}
 vtp tp_source 0 pwl(0 {{tp_rest}} {event} {{tp_rest}} {edge} {{tp_rest-dv}})
 vph2p ph2p 0 0
-vrstp rstp 0 0
+vrstp rstp 0 {{vddd}}
 vph2n ph2n 0 0
-vrstn rstn 0 0
-vrst_n rst_n 0 0
+vrstn rstn 0 {{vddd}}
+vrst_n rst_n 0 {{vddd}}
 """
 
 
@@ -72,7 +72,7 @@ def main():
     polarity = int(float(os.environ["SIGNOFF_POL"]))
     run = Run()
     header = f".param qfc={CHARGE_FC} pol={polarity}\n"
-    analog = resolved(run.root, "channel_analog.inc")
+    analog = resolved(run.root, "channel_analog.inc") + resolved(run.root, "channel_nodeset.inc")
     body = FIRST_RUN.format(analog=analog, event=EVENT, edge=EVENT + 5e-9, code=FIRST_CODE)
     run.simulate("gain_first", header + body + CONTROL)
 

@@ -1,7 +1,7 @@
 """Operating points of a rig at each process and temperature, found by continuation from
 the typical one, and the .nodeset table that its benches include:
 
-    python3 benches/operating_point.py channel|csa [--jobs N]
+    python3 benches/operating_point.py channel|sequenced|csa [--jobs N]
 
 At each process the rig is first solved at 3.3 V and 27 C from the typical point, the
 supply is then swept to the process's corner voltage and the temperature to -20, 27 and
@@ -36,7 +36,8 @@ PROCESSES = {
 }
 
 # RIGS
-# Each rig is one bench's deck. The supply sweep moves the named source; the edits make
+# Each rig is one bench's deck. The sequenced rig is the channel in the state where the
+# benches with the sequencer start: RST_N low and the sequencer's outputs low. The supply sweep moves the named source; the edits make
 # the other supplies and the thresholds follow it, so nothing crosses a trip point on
 # the way.
 RIGS = {
@@ -51,6 +52,22 @@ RIGS = {
             (r"(?m)^vddin vddin_source 0 .*$", "evddin vddin_source 0 vdd_source 0 1"),
             (r"(?m)^vthp_set vthp_set 0 .*$", "bvthp_set vthp_set 0 v=v(vdd_source)/2+{vth_offset}"),
             (r"(?m)^vthn_set vthn_set 0 .*$", "bvthn_set vthn_set 0 v=v(vdd_source)/2-{vth_offset}"),
+        ],
+    },
+    "sequenced": {
+        "deck": "enc.sp",
+        "table": "sequenced_nodeset.inc",
+        "supply": "vdd",
+        "prefixes": ("xchan.",),
+        "nodes": {"in", "vbl", "holdp", "holdn", "iref", "tp", "vthp", "vthn", "discp", "discn", "pkfp", "pkfn"},
+        "params": {},
+        "edits": [
+            (r"(?m)^vddin vddin_source 0 .*$", "evddin vddin_source 0 vdd_source 0 1"),
+            (r"(?m)^vthp_set vthp_set 0 .*$", "bvthp_set vthp_set 0 v=v(vdd_source)/2+{vth_offset}"),
+            (r"(?m)^vthn_set vthn_set 0 .*$", "bvthn_set vthn_set 0 v=v(vdd_source)/2-{vth_offset}"),
+            (r"(?m)^vrstp rstp 0 .*$", "vrstp rstp 0 0"),
+            (r"(?m)^vrstn rstn 0 .*$", "vrstn rstn 0 0"),
+            (r"(?m)^vrst_n rst_n 0 .*$", "vrst_n rst_n 0 0"),
         ],
     },
     "csa": {

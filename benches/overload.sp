@@ -4,16 +4,17 @@ odepix overload: 500 fC collected, then a 20 fC pulse
 .param dv_overload={500e-15/ctest_nominal} dv_probe={20e-15/ctest_nominal}
 .param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
 .include benches/channel_analog.inc
+.include benches/channel_nodeset.inc
 
 * SCHEDULE
 * The 500 fC step needs 2.5 V on 200 fF, so TP starts high.
 vtp tp_source 0 pwl(0 {vdd-0.2} 2u {vdd-0.2} 2.005u {vdd-0.2-dv_overload}
 + 42u {vdd-0.2-dv_overload} 42.005u {vdd-0.2-dv_overload-dv_probe})
 vph2p ph2p 0 0
-vrstp rstp 0 0
+vrstp rstp 0 {vddd}
 vph2n ph2n 0 0
-vrstn rstn 0 0
-vrst_n rst_n 0 0                               ; RST_N low holds both detectors in reset
+vrstn rstn 0 {vddd}
+vrst_n rst_n 0 {vddd}
 
 .control
 * The operating-point table takes the run's temperature from optemp.

@@ -3,15 +3,16 @@ odepix supply: OUT's disturbance for a 10 mV step on VDD
 .param ctest_nominal=200f tp_rest={vdd/2}
 .param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
 .include benches/channel_analog.inc
+.include benches/channel_nodeset.inc
 
 * QUIET INPUTS
 * Both detectors armed with their input switches closed, as in the enc bench.
 vtp tp_source 0 {tp_rest}
 vph2p ph2p 0 0
-vrstp rstp 0 0
+vrstp rstp 0 {vddd}
 vph2n ph2n 0 0
-vrstn rstn 0 0
-vrst_n rst_n 0 0                               ; RST_N low holds both detectors in reset
+vrstn rstn 0 {vddd}
+vrst_n rst_n 0 {vddd}
 
 .control
 * The operating-point table takes the run's temperature from optemp.
