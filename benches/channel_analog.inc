@@ -1,5 +1,5 @@
 * Analog rig around the channel. The including deck drives tp_source and the
-* four logic inputs, and sets vth_offset and the trim and gain codes.
+* four logic inputs, and sets vth_offset and the trim, gain and peaking-time codes.
 
 .include blocks/odepix_shaper.spice
 .include blocks/odepix.spice
@@ -42,6 +42,10 @@ vtrimn0 trimn0 0 {vdd*(trimn_code-2*floor(trimn_code/2))}
 vgtrim2 gtrim2 0 {vdd*(floor(gtrim_code/4)-2*floor(gtrim_code/8))}
 vgtrim1 gtrim1 0 {vdd*(floor(gtrim_code/2)-2*floor(gtrim_code/4))}
 vgtrim0 gtrim0 0 {vdd*(gtrim_code-2*floor(gtrim_code/2))}
+vptrim3 ptrim3 0 {vdd*(floor(ptrim_code/8)-2*floor(ptrim_code/16))}
+vptrim2 ptrim2 0 {vdd*(floor(ptrim_code/4)-2*floor(ptrim_code/8))}
+vptrim1 ptrim1 0 {vdd*(floor(ptrim_code/2)-2*floor(ptrim_code/4))}
+vptrim0 ptrim0 0 {vdd*(ptrim_code-2*floor(ptrim_code/2))}
 
 * OPERATING POINT AIDS
 * Newton does not find the CSA's leakage loop and picoampere replicas from the default
@@ -52,6 +56,6 @@ vgtrim0 gtrim0 0 {vdd*(gtrim_code-2*floor(gtrim_code/2))}
 * CHANNEL
 xchan vdd vddin vddd 0 in tp iref vthp vthn
 + trimp4 trimp3 trimp2 trimp1 trimp0 trimn4 trimn3 trimn2 trimn1 trimn0 gtrim2 gtrim1 gtrim0
-+ holdp holdn vbl rst_n ph2p rstp ph2n rstn discp discn pkfp pkfn odepix
++ ptrim3 ptrim2 ptrim1 ptrim0 holdp holdn vbl rst_n ph2p rstp ph2n rstn discp discn pkfp pkfn odepix
 choldp holdp 0 2p
 choldn holdn 0 2p

@@ -1,6 +1,6 @@
 * Rig around the channel with the sequencer. The including deck drives
-* tp_source, strobe_source and rstn_source, and sets vth_offset and the trim
-* and gain codes.
+* tp_source, strobe_source and rstn_source, and sets vth_offset and the trim,
+* gain and peaking-time codes.
 
 .include benches/channel_analog.inc
 

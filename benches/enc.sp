@@ -1,7 +1,8 @@
 odepix enc: output noise of the channel and a 1 fC transient
 
 .param ctest_nominal=200f tp_rest={vdd/2} dv={1e-15/ctest_nominal}
-.param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
+.param trimp_code=16 trimn_code=16 vth_offset=15m
+.include benches/channel_codes.inc
 .include benches/channel_analog.inc
 
 * TEST PULSE, AC SOURCE FOR THE NOISE RUN

@@ -7,6 +7,7 @@ sys.path.insert(0, os.getcwd())
 
 from odepix_meas.post import run, run_data  # noqa: E402
 from odepix_meas.chain import analyse_chain  # noqa: E402
+from odepix_meas.peaking import arrival_time  # noqa: E402
 from odepix_meas.wave import MeasureError  # noqa: E402
 
 IDLE = (1.5e-6, 1.95e-6)
@@ -21,6 +22,8 @@ def main():
     lobe = event.lobes[0]
     print(f"charge_fc = {abs(event.charge) * 1e15:.4f}")
     print(f"peak_mv = {lobe.peak * 1e3:.3f}")
+    arrival = arrival_time(wave.time, wave["i(vsense)"], event.start - 0.1e-6, event.start + 0.1e-6)
+    print(f"tpeak_ns = {(lobe.peak_time - arrival) * 1e9:.1f}")
     print(f"false_flags = {result.false_flags}")
     if lobe.flag_time is None:
         raise MeasureError("the flag never rose")

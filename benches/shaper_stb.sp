@@ -35,7 +35,7 @@ rpt0 pt0s pt0 1k
 * G steps by 33.3 mV (10 fC at 3.33 mV/fC) at 2 us and by 0.27 V (80 fC) at 20 us
 vg g 0 dc 1.9 ac 0 pwl(0 1.9 2u 1.9 2.02u 1.9333 20u 1.9333 20.02u 2.2033)
 xc1 g pz cap_cmim w=63.2u l=63.2u                      ; the charge amplifier's 6 pF
-xdut vdd 0 pz vref1 out vbl gt2 gt1 gt0 pt3 pt2 pt1 pt0 nb pb odepix_shaper_trim
+xdut vdd 0 pz vref1 out vbl gt2 gt1 gt0 pt3 pt2 pt1 pt0 nb pb odepix_shaper
 cload out 0 2p                                         ; both peak detectors
 cdisc out 0 100f                                       ; both discriminators
 

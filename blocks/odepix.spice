@@ -1,13 +1,14 @@
 .subckt odepix vdd vddin vddd vss in tp iref vthp vthn
 + trimp4 trimp3 trimp2 trimp1 trimp0 trimn4 trimn3 trimn2 trimn1 trimn0 gtrim2 gtrim1 gtrim0
-+ holdp holdn vbl rst_n ph2p rstp ph2n rstn discp discn pkfp pkfn
++ ptrim3 ptrim2 ptrim1 ptrim0 holdp holdn vbl rst_n ph2p rstp ph2n rstn discp discn pkfp pkfn
 
 * BIAS
 xbias vdd vss iref vbl nb pb odepix_bias
 
 * FRONT END
 xcsa vdd vddin vss in tp pz vref1 nb pb odepix_csa
-xshaper vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb odepix_shaper
+xshaper vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0 nb pb
++ odepix_shaper
 cw_out out vss 20f                              ; wire estimate, shaper to four loads
 
 * PEAK DETECTORS

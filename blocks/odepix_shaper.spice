@@ -1,6 +1,5 @@
 * The stages sit in odepix_shaper_core, whose amplifier outputs and the ref2 line leave it on
-* pairs of ports. odepix_shaper_trim ties each pair, and the stability testbench opens one of
-* them. odepix_shaper is the same with the peaking-time code held at its nominal.
+* pairs of ports. odepix_shaper ties each pair, and the stability testbench opens one of them.
 
 * TRIM LOGIC CELLS
 .subckt odepix_shaper_inv vdd vss a y
@@ -216,14 +215,8 @@ xblh vdd vss out vbl r2a nb pb odepix_blh
 
 .ends odepix_shaper_core
 
-.subckt odepix_shaper_trim vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0
+.subckt odepix_shaper vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0
 + ptrim3 ptrim2 ptrim1 ptrim0 nb pb
 xcore vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0 nb pb
-+ o1 o1 o2 o2 out ref2 ref2 odepix_shaper_core
-.ends odepix_shaper_trim
-
-* Peaking-time code fixed at 5, the nominal
-.subckt odepix_shaper vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb
-xcore vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 vss vdd vss vdd nb pb
 + o1 o1 o2 o2 out ref2 ref2 odepix_shaper_core
 .ends odepix_shaper

@@ -91,6 +91,7 @@ def test_pdh_post_known_event(tmp_path, polarity):
     assert figures["hold_err_mv"] == pytest.approx(polarity * 0.3, abs=0.02)
     assert abs(figures["hold_err_rel"]) == pytest.approx(0.3 / 1.003, abs=0.02)
     assert figures["flag_delay_ns"] == pytest.approx(120.0, abs=6.0)
+    assert figures["tpeak_ns"] == pytest.approx(3 * TAU * 1e9, abs=1.0)
 
 
 def test_pdh_post_late_flag_and_low_hold(tmp_path):
