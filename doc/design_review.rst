@@ -239,10 +239,14 @@ Review of the first channel
      - rhigh and cmim move every shaper time constant together, so the peak falls between
        0.6 and 1.5 us.
      - A 4-bit peaking-time code switches matched parts of R2, the T capacitor, C4 and C3
-       together. shaper_stb picks the code nearest 1.0 us at each corner, as a calibration
-       at test would.
-     - Project row peaking_time. The channel's own pins for the code are pending, so the
-       channel benches run at the nominal code.
+       together. The channel brings it out as ptrim<3:0>, and the gain bench sets it with
+       GTRIM from the same 10 fC pulse, as a calibration at test would. The deck benches
+       take the codes found at 27 C for each process.
+     - Project row peaking_time (shaper_stb, searched at each corner). The gain bench prints
+       the held peak time at its codes: 969.7 ns at tt and 994.6 ns at ff and 27 C
+       (``sim gain``). Open: a code set at 27 C moves 17 % from -20 to 85 C, so the channel
+       peaks at 888.2 ns at tt and 85 C (``sim pdh --corner tt --at temp=85``); signoff/pending,
+       shaper_corners.
    * - CR11
      - major
      - CI took 83 minutes.

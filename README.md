@@ -27,21 +27,21 @@ are in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| enc | 250 e at 85 C | 226.6 e at tt: 121.7 e below 30 kHz, 179.7 e from 30 kHz to 1 MHz, 65.1 e above; 1.669 uV per electron. 214.4 e at ff_hot; no operating point at ss_hot yet | `sim enc` |
-| function_tt | 3 lobes | missed, 2 lobes: the bipolar transient's positive lobe is held 1.64 mV under its 106.46 mV peak (1.54 of the allowance); the collected 20 fC pulse and the negative lobe are held within 0.38 and 0.37 of it, flags 174 to 203 ns after the peaks, no false flag | `sim chain --corner tt` |
+| enc | 250 e at 85 C | 227.0 e at tt: 120.8 e below 30 kHz, 179.8 e from 30 kHz to 1 MHz, 67.9 e above; 1.624 uV per electron. 212.0 e at ff_hot; no operating point at ss_hot yet. Codes of the 27 C calibration | `sim enc` |
+| function_tt | 3 lobes | missed, 2 lobes: the bipolar transient's positive lobe is held 1.87 mV under its 109.30 mV peak (1.70 of the allowance); the collected 20 fC pulse and the negative lobe are held within 0.44 and 0.47 of it, flags 179 to 192 ns after the peaks, no false flag | `sim chain --corner tt` |
 | power | 3.3 mW | 2.998 mW from VDD, VDDIN and VDDD | `sim chain --corner tt` |
-| gain | 9 to 11 mV/fC | 9.77 (pol -1) and 9.81 mV/fC (pol 1) held at 10 fC at tt, code 3 chosen from 10.47 mV/fC at code 4; 9.96 to 10.04 mV/fC at ff_hot and ff_cold | `sim gain` |
-| hold_error | 1.0 x allowance | 0.13 to 0.63 of the allowance at 2, 10 and 80 fC, both polarities | `sim pdh --corner tt` |
-| flag_delay | 0 to 500 ns | 157 to 202 ns | `sim pdh --corner tt` |
+| gain | 9 to 11 mV/fC | 9.89 (pol 1) and 9.75 mV/fC (pol -1) held at 10 fC at tt, GTRIM 3 chosen from 10.45 and 10.47 mV/fC at code 4, PTRIM 4 and 5 (969.7 and 1025.8 ns); 10.08 and 9.86 mV/fC at ff_hot (PTRIM 14 and 15, 968.8 and 1002.1 ns); ff_cold not run again | `sim gain` |
+| hold_error | 1.0 x allowance | 0.12 to 0.72 of the allowance at 2, 10 and 80 fC, both polarities | `sim pdh --corner tt` |
+| flag_delay | 0 to 500 ns | 161 to 210 ns | `sim pdh --corner tt` |
 | csa_pm | 55 deg | 117.0 to 126.2 deg over 0.5 to 3 pF at tt, ss_hot and ff_cold (119.7 to 123.9 at tt); no operating point at ss_cold and ff_hot | `sim csa_stb` |
 | lc_pm | 55 deg | 76.6 deg at tt, 73.8 at ss_hot, 78.4 at ff_cold | `sim csa_stb` |
 | pd_pm | 55 deg | 58.2 deg worst (PDN at 2 nA, ff_cold), every corner, both detectors and phases | `sim pd_stb` |
 | shaper_pm, blh_pm | 55 deg | at least 71.1 and 89.8 deg, every corner | `sim shaper_stb` |
 | trim_offset | +-2 mV | -1.13 to +1.09 mV over 20 seeds, code searched at 27 C and read at -20, 27 and 85 C | `sim trim --corner tt` |
-| peaking_time (project) | 900 to 1100 ns | 983 to 1038 ns after the code search, every corner | `sim shaper_stb` |
+| peaking_time (project) | 900 to 1100 ns | 983 to 1038 ns after the code search at each corner's own temperature, every corner. The channel with the codes trimmed at 27 C peaks at 888.2 ns at tt and 85 C (signoff/pending, shaper_corners) | `sim shaper_stb`, `sim pdh --corner tt --at temp=85` |
 | disc_delay (project) | 50 ns | 32.9 to 41.0 ns at 5 mV overdrive, every corner | `sim disc_delay` |
 | supply_step (project) | +-7.5 mV | -5.4 mV at tt for a 10 mV VDD step | `sim supply --corner tt` |
-| reset_kick (project) | +-7.5 mV | -2.7 and +2.4 mV at tt, -2.6 and +2.3 mV at ff_cold, no false flag | `sim reset_kick` |
+| reset_kick (project) | +-7.5 mV | -1.2 and +0.8 mV at tt, no false flag; -2.6 and +2.3 mV at ff_cold before the peaking-time code became a pin | `sim reset_kick` |
 | afterpulse_shift (project) | +-2 mV | -0.17 mV 300 us after 80 fC; VREF1 moved 3 uV | `sim afterpulse --corner tt` |
 | inl, model_agreement | | model not built | |
 | logic and flow rows | | not built | |
@@ -82,7 +82,7 @@ is, they will add to that time.
 | blocks/ | one hand-written SPICE subcircuit a block; odepix.spice is the channel |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, the shared rig and the Python post scripts |
-| odepix_meas/ | measurements: waveform reading, held-amplitude error, chain judgement, ENC, trim and gain-code searches |
+| odepix_meas/ | measurements: waveform reading, held-amplitude error, chain judgement, ENC, trim, gain-code and peaking-time code searches |
 | tests/ | pytest tests of the measurements and directed sequencer cases; inputs in tests/cases/ |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | doc/ | datasheet, design review table and design failures |

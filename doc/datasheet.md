@@ -26,14 +26,14 @@ doc/plot_chain.py.
 | vthp, vthn | input | vdd/2 + and - the threshold | discriminator thresholds, high impedance |
 | trimp<4:0>, trimn<4:0> | input | 0 or vdd | threshold trim, (code - 16) x 2 mV x vdd / 3.3 V |
 | gtrim<2:0> | input | 0 or vdd | gain trim, code 4 nominal, G3 = 62 / (35 - code) |
+| ptrim<3:0> | input | 0 or vdd | peaking-time trim, code 5 nominal, shaper time constants x (10 + code) / 15 |
 | holdp, holdn | output | OUT's range | held peaks, valid while the flag is high, 2 pF load |
 | rst_n | input | 0 or vddd | low holds both detectors in reset, whatever rstp and rstn do |
 | ph2p, rstp, ph2n, rstn | input | 0 or vddd | from the sequencer, shifted to vdd inside |
 | discp, discn, pkfp, pkfn | output | 0 or vddd | to the sequencer |
 
 The sequencer (rtl/odepix_seq.sv) runs from a 40 MHz CLK with RST_N and STROBE, and drives
-FLAGP and FLAGN. The shaper also has a 4-bit peaking-time code (odepix_shaper_trim, pins
-ptrim<3:0>); the channel does not bring it out yet and holds code 5.
+FLAGP and FLAGN.
 
 ## Operation
 
@@ -52,27 +52,71 @@ ptrim<3:0>); the channel does not bring it out yet and holds code 5.
 
 ## Calibration
 
-- Gain: measure the shaper peak for 10 fC at GTRIM code 4 and pick the code whose gain
-  62 / (35 - code) lands nearest 10 mV/fC. At tt the peak at code 4 is 10.47 mV/fC, code 3 is
-  chosen and the held gain is 9.77 and 9.81 mV/fC for the two polarities (`sim gain --corner tt`).
+The gain and the peaking time are trimmed together, once, at 27 C. The gain bench does what a
+test would do, one polarity at a time (`sim gain`):
+
+- A 10 fC pulse at GTRIM code 4 and PTRIM code 5 gives the shaper's gain and the time from the
+  charge's arrival to the peak of OUT.
+- The gain code is the one whose gain 62 / (35 - code) lands nearest 10 mV/fC. The PTRIM code
+  leaves the gain nearly alone, so the same pulse serves whatever peaking-time code is chosen.
+  The gain bench's first pulse at tt, run by hand at PTRIM codes 0 to 15, gave 10.46 to
+  10.41 mV/fC.
+- The peaking-time code is the one whose predicted peak lies nearest 1.0 us. The code switches
+  R2, the T capacitor, C4 and C3 together, so the peak time less 160 ns is scaled with R2
+  (111 kOhm, plus 11.1, 22.3, 44.5 and 89 kOhm for ptrim0 to ptrim3). The 160 ns come from the
+  CSA's rise and the amplifiers' own poles, which the code does not scale. A part that no code
+  brings within 10 % of 1.0 us fails.
+- A held pulse through the whole channel at both codes confirms them.
+
+The codes found at 27 C are below (schematic). The deck benches take them from
+benches/channel_codes.inc, which benches/channel_codes.py writes from these runs and which
+picks a process by the corner's vdd. The gain bench itself calibrates at the corner it runs at.
+
+| Process | First pulse, pol 1 | PTRIM | GTRIM | Held, pol 1 | Held, pol -1 | Run |
+|---|---|---|---|---|---|---|
+| tt | 10.45 mV/fC, 1029.1 ns | 4 | 3 | 9.89 mV/fC, 969.7 ns | 9.75 mV/fC, 1025.8 ns (PTRIM 5) | `sim gain --corner tt` |
+| ff | 11.64 mV/fC, 731.6 ns | 12 | 0 | 10.05 mV/fC, 994.6 ns | 10.02 mV/fC, 993.5 ns | `sim gain --corner ff_cold --at temp=27` |
+| ss | no operating point | 1 | 4 | | | `sim shaper_stb --corner ss_hot --at temp=27` |
+
+At tt the two polarities measure 1029.1 and 1028.5 ns at code 5, almost halfway between codes
+4 and 5, and they split. One code serves both polarities, so the positive polarity's is taken.
+At ss the channel's operating point is not found yet, so the PTRIM code is the shaper_stb
+search at 27 C (shaper alone, 1035.0 ns) and GTRIM stays at its nominal 4.
+
+The code set at 27 C does not hold the peak within 10 % over temperature, because the
+shaper's rhigh resistors move by -2300 ppm/K. The table gives the channel's peak at 10 fC,
+pol 1, with the 27 C codes.
+
+| Process, code | -20 C | 27 C | 85 C | Runs |
+|---|---|---|---|---|
+| tt, PTRIM 5 | 1114.7 ns | 1029.1 ns | 940.0 ns | first pulse of `sim gain --corner tt --at temp=...` |
+| tt, PTRIM 4 | | 969.7 ns | 888.2 ns | `sim gain --corner tt`, `sim pdh --corner tt --at temp=85` |
+| ff, PTRIM 12 | 1080.8 ns | 994.6 ns | 902.0 ns (20 fC) | `sim pdh --corner ff_cold`, `sim gain`, `sim chain --corner ff_hot` |
+
+From -20 to 85 C the peak moves by about 17 % of its value at 27 C, and a code step is about
+6 %, so no 27 C code can be relied on to hold 900 to 1100 ns at both ends. The peaking_time row
+is met because shaper_stb searches the code at each corner's own temperature.
+
+The other searches:
+
 - Thresholds: search each discriminator's trim code at 27 C. The step is a ratio of matched
   rhigh times vdd/2, so the code holds from -20 to 85 C: the worst residual over 20 mismatch
   seeds and the three temperatures is -1.13 mV (`sim trim --corner tt`).
-- Peaking time: shaper_stb picks the code nearest 1.0 us at each corner; after the search the
-  peak lies between 983 and 1038 ns at every corner (`sim shaper_stb`).
+- Peaking time of the shaper alone: shaper_stb searches the code at each corner. After the
+  search the peak lies between 983 and 1038 ns at every corner (`sim shaper_stb`).
 
 ## Noise
 
-ENC at tt, 85 C, 1 us peaking, 1.5 pF and 1 nA is 226.6 e rms (limit 250 e; 214.4 e at ff_hot, and
-not found yet at ss_hot), from .noise at
-OUT integrated from 10 Hz to 1 GHz with both detectors' input switches closed, over the peak
-of a 1 fC transient of the same netlist (`sim enc --corner tt --at temp=85`). The band shares
-are 121.7 e below 30 kHz, 179.7 e from 30 kHz to 1 MHz and 65.1 e above. The largest device
-contributions are the LC output device (69.8 e) and the detector leakage's shot noise
-(69.1 e), both 1 nA shot noise, then the first shaper stage's feedback resistor (57.4 e), the
-bias block's pb sink (54.6 e, below 1 kHz) and the second stage's T network (52.8 e). ngspice
-has no periodic noise analysis, so this is the noise of the channel with its switches held in
-the state in which an event arrives.
+ENC at tt, 85 C, 1.5 pF and 1 nA is 227.0 e rms (limit 250 e; 212.0 e at ff_hot, and not found yet at
+ss_hot), from .noise at OUT integrated from 10 Hz to 1 GHz with both detectors' input switches
+closed, over the peak of a 1 fC transient of the same netlist (`sim enc --corner tt --at temp=85`).
+The codes are those of the 27 C calibration, so the peak falls at 888 ns at 85 C (Calibration).
+The band shares are 120.8 e below 30 kHz, 179.8 e from 30 kHz to 1 MHz and 67.9 e above. The
+largest device contributions are the LC output device (67.5 e) and the detector leakage's shot
+noise (66.8 e), both 1 nA shot noise, then the first shaper stage's feedback resistor (59.1 e),
+the bias block's pb sink (54.6 e, below 1 kHz) and the second stage's T network (54.2 e).
+ngspice has no periodic noise analysis, so this is the noise of the channel with its switches
+held in the state in which an event arrives.
 
 ![Output noise at tt and 85 C](plots/enc_tt85.png)
 
@@ -93,7 +137,8 @@ because d_cosim draws none; it will come from the flow's power report.
 
 ## Not run yet
 
-- The slow corners and ff_hot for the whole channel: their operating point is not found from
-  the nodesets taken at tt (signoff/pending, operating_point).
+- The slow corners for the whole channel: their operating point is not found from the
+  nodesets taken at tt (signoff/pending, operating_point). The ss codes of the calibration
+  therefore come from the shaper alone.
 - The behavioural model, INL and model agreement, the sequencer's self-checking bench, reset
   test and flow, the CSA layout and the planted faults.

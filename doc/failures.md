@@ -216,3 +216,23 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: in a clean .ci/run, pdh at ss_hot sat in its operating point for over 8 minutes a run and the ss_hot chain for 18 minutes, on the way to their 30 and 40 minute limits.
 - Cause: where Newton from the nodesets fails, ngspice tries gmin stepping, source stepping and a transient fallback, and the co-simulated sequencer makes it repeat them.
 - Fix: every channel bench sets optran to Newton alone with a 2 ns fallback, so such a run ends with "DC solution failed" in seconds. At tt the operating point and the figures are unchanged (pdh at 2 fC, pol 1: the same 0.134 mV and 157.1 ns).
+
+## Operating point lost at other trim codes
+- Seen: once the peaking-time code became a pin, the gain bench's first run at peaking-time code 2 at tt ended in "Transient op failed, timestep too small", and at ff and 27 C the held run at gain code 0 fell back to the 2 ns transient operating point, which left OUT swinging by 0.6 V.
+- Cause: the nodesets put the shaper's code logic and switched plates where codes 5 and 4 leave them, and Newton did not converge from there at another code. Without any guess for the gain logic it failed as well.
+- Fix: benches/nodeset.py writes the inverter outputs and tap selects from gtrim_code and ptrim_code, and gives the switched plates and NAND stacks no guess. Every pair of codes tried since converges, 11 at ff and 27 C and 9 at tt, and the chain now also converges at ff_hot.
+
+## Failed operating point read as a gain
+- Seen: at ff and 27 C the gain bench printed 25.3 mV/fC from a held run whose operating point had not been found.
+- Cause: the 2 ns transient that optran runs after Newton fails "finished successfully", and the run went on from a state far from the operating point.
+- Fix: the gain bench requires OUT to move by less than 1 mV before the event in both of its runs, and fails otherwise.
+
+## Peaking-time code chosen short at ff
+- Seen: with the peak time scaled in proportion to R2, the calibration at ff and 27 C chose code 10 for a predicted 976 ns, and the channel then peaked at 926 ns.
+- Cause: about 160 ns of the channel's peak time does not scale with the code, because it comes from the CSA's rise and the amplifiers' own poles. A code sweep at tt gave 172 ns, and codes 5 and 10 at ff and 27 C gave 151 ns.
+- Fix: only the peak time less 160 ns is scaled with R2. At ff and 27 C the rule now chooses code 12 for 999 ns, and the held run peaks at 995 ns.
+
+## Peaking time trimmed at 27 C leaves the band over temperature
+- Seen: with the codes of the 27 C calibration the channel peaks at 888.2 ns at tt and 85 C (code 4), and at code 5 it peaks at 1114.7 ns at tt and -20 C.
+- Cause: every shaper resistor is rhigh, whose -2300 ppm/K moves the peak by 17 % from -20 to 85 C, while a code step is about 6 %. A code that lands within half a step of 1.0 us at 27 C can then leave 900 to 1100 ns at one end.
+- Fix: not made yet. It needs shaper resistors of lower temperature coefficient (the kit's rppd model has +170 ppm/K) or a finer step. The item shaper_corners stays in signoff/pending.
