@@ -133,14 +133,36 @@ def header(process, temperature, vdd):
 KIT_INNER = ("1", "dt")
 
 
+# The shaper's code logic is guessed from the bench's gain and peaking-time codes instead,
+# because Newton failed from guesses taken at another code (gain code 0 at ff and 27 C,
+# peaking-time code 2 at tt). The switched plates and the NAND stacks converge without one.
+CODE_NODES = re.compile(r"^xchan\.xshaper\.xcore\.(g[0-2]b|pt[0-3]b|ctp[0-3]|c4p[0-3]|c3p[0-3]|xt[0-7]\..*)$")
+
+
+def bit(code, index):
+    return f"(floor({code}/{2 ** index})-2*floor({code}/{2 ** (index + 1)}))"
+
+
+def code_guesses():
+    core = "xchan.xshaper.xcore"
+    guesses = [f"v({core}.g{index}b)={{vdd*(1-{bit('gtrim_code', index)})}}" for index in range(3)]
+    guesses += [f"v({core}.pt{index}b)={{vdd*(1-{bit('ptrim_code', index)})}}" for index in range(4)]
+    for tap in range(8):
+        guesses.append(f"v({core}.xt{tap}.sel)={{gtrim_code=={tap} ? vdd : 0}}")
+        guesses.append(f"v({core}.xt{tap}.selb)={{gtrim_code=={tap} ? 0 : vdd}}")
+    return guesses
+
+
 def kept(rig, node):
-    if "#" in node or node.rsplit(".", 1)[-1] in KIT_INNER:
+    if "#" in node or node.rsplit(".", 1)[-1] in KIT_INNER or CODE_NODES.match(node):
         return False
     return node.startswith(rig["prefixes"]) or node in rig["nodes"]
 
 
 def nodeset_lines(rig, values):
     entries = [f"v({node})={value:.6f}" for node, value in sorted(values.items()) if kept(rig, node)]
+    if rig["prefixes"] == ("xchan.",):
+        entries += code_guesses()
     return "".join(".nodeset " + " ".join(entries[start : start + 4]) + "\n" for start in range(0, len(entries), 4))
 
 
@@ -287,6 +309,8 @@ def write_include(rig, path):
                 for p in ("tt", "ss", "ff")
             )
             handle.write(f".nodeset v({row['node']})={{vddd<1.14 ? {ss} : (vddd>1.26 ? {ff} : {tt})}}\n")
+        if rig["prefixes"] == ("xchan.",):
+            handle.writelines(f".nodeset {guess}\n" for guess in code_guesses())
 
 
 def typical_start(table):

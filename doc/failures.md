@@ -250,3 +250,23 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: csa_stb at the crossing ss_cold_3v6 (doc/corners.md), on the schematic and on the extracted core, at every input capacitance. The 1 nA point and both loops there are found, but at 5 nA Newton, gmin stepping and source stepping fail, and the transient fallback ends with the leakage loop at its rail (CTL 3.597 V, IN 0.59 V, OUT 1.07 V, against IN 2.83 V at 1 nA). The 5 nA loop gain then never crosses unity, so lc_pm is not measured.
 - Cause: the bench starts from benches/csa_nodeset.inc, which takes the process from VDD, so at 3.6 V it starts from the ff point. Started by hand from this crossing's own 1 nA solution (1.5 pF), Newton finds the 5 nA point at once, with Mf's Vds at 0.20 mV and the leakage loop crossing at 153 Hz with 82.7 deg. That was a diagnosis run, not a bench figure. The DC sweep to 6 nA in the failing run keeps Mf's Vds within 0.24 mV, so the circuit holds 5 nA at this crossing.
 - Fix: not made yet. The table needs each process at both ends of the supply range, chosen by the corner rather than by VDD (for example a parameter that the crossings set beside vddd), or the 5 nA point needs a start from the bench's own 1 nA solution.
+
+## Operating point lost at other trim codes
+- Seen: once the peaking-time code became a pin, the gain bench's first run at peaking-time code 2 at tt ended in "Transient op failed, timestep too small", and at ff and 27 C the held run at gain code 0 fell back to the 2 ns transient operating point, which left OUT swinging by 0.6 V.
+- Cause: the nodesets put the shaper's code logic and switched plates where codes 5 and 4 leave them, and Newton did not converge from there at another code. Without any guess for the gain logic it failed as well.
+- Fix: benches/nodeset.py writes the inverter outputs and tap selects from gtrim_code and ptrim_code, and gives the switched plates and NAND stacks no guess. Every pair of codes tried since converges, 11 at ff and 27 C and 9 at tt, and the chain now also converges at ff_hot.
+
+## Failed operating point read as a gain
+- Seen: at ff and 27 C the gain bench printed 25.3 mV/fC from a held run whose operating point had not been found.
+- Cause: the 2 ns transient that optran runs after Newton fails "finished successfully", and the run went on from a state far from the operating point.
+- Fix: the gain bench requires OUT to move by less than 1 mV before the event in both of its runs, and fails otherwise.
+
+## Peaking-time code chosen short at ff
+- Seen: with the peak time scaled in proportion to R2, the calibration at ff and 27 C chose code 10 for a predicted 976 ns, and the channel then peaked at 926 ns.
+- Cause: about 160 ns of the channel's peak time does not scale with the code, because it comes from the CSA's rise and the amplifiers' own poles. A code sweep at tt gave 172 ns, and codes 5 and 10 at ff and 27 C gave 151 ns.
+- Fix: only the peak time less 160 ns is scaled with R2. At ff and 27 C the rule now chooses code 12 for 999 ns, and the held run peaks at 995 ns.
+
+## Peaking time trimmed at 27 C leaves the band over temperature
+- Seen: with the codes of the 27 C calibration the channel peaks at 888.2 ns at tt and 85 C (code 4), and at code 5 it peaks at 1114.7 ns at tt and -20 C.
+- Cause: every shaper resistor is rhigh, whose -2300 ppm/K moves the peak by 17 % from -20 to 85 C, while a code step is about 6 %. A code that lands within half a step of 1.0 us at 27 C can then leave 900 to 1100 ns at one end.
+- Fix: not made yet. It needs shaper resistors of lower temperature coefficient (the kit's rppd model has +170 ppm/K) or a finer step. The item shaper_corners stays in signoff/pending.
