@@ -13,6 +13,12 @@ import sys
 # Newton from converging.
 RIG_NODES = {"in", "vbl", "holdp", "holdn", "iref", "tp", "vthp", "vthn", "discp", "discn", "pkfp", "pkfn"}
 
+# Nodes that follow RST_N through the baseline holder's fast-settle switch. The chain starts
+# with RST_N low and the analog benches with it high, and a guess taken in one state stops
+# Newton in the other, so these are left to Newton.
+RST_N_NODES = {"xchan.fast", "xchan.fastb"} | {f"xchan.xshaper.xcore.xblh.{name}" for name in ("fsrc", "fsnk", "tailf", "fastb", "fastd")}
+RST_N_PREFIX = "xchan.xlsfast."
+
 
 def main(dump, vdd, card):
     values = {}
@@ -24,6 +30,8 @@ def main(dump, vdd, card):
     entries = []
     for node, value in values.items():
         if not (node.startswith("xchan.") or node in RIG_NODES):
+            continue
+        if node in RST_N_NODES or node.startswith(RST_N_PREFIX):
             continue
         reference = min((0.0, "0"), (vdd / 2, "vdd/2"), (vdd, "vdd"), key=lambda pair: abs(value - pair[0]))
         offset = value - reference[0]

@@ -14,6 +14,7 @@ vblsrc blsrc 0 {vdd/2}
 rbl blsrc vbl 100
 vref1 vref1 0 1.9
 vstage stage 0 {stage}
+vfast fast 0 0
 
 * TRIM CODES
 * Gain code 4. The peaking-time code starts at its nominal 5, and the control section
@@ -35,7 +36,7 @@ rpt0 pt0s pt0 1k
 * G steps by 33.3 mV (10 fC at 3.33 mV/fC) at 2 us and by 0.27 V (80 fC) at 20 us
 vg g 0 dc 1.9 ac 0 pwl(0 1.9 2u 1.9 2.02u 1.9333 20u 1.9333 20.02u 2.2033)
 xc1 g pz cap_cmim w=63.2u l=63.2u                      ; the charge amplifier's 6 pF
-xdut vdd 0 pz vref1 out vbl gt2 gt1 gt0 pt3 pt2 pt1 pt0 nb pb odepix_shaper_trim
+xdut vdd 0 pz vref1 out vbl gt2 gt1 gt0 pt3 pt2 pt1 pt0 nb pb fast odepix_shaper_trim
 cload out 0 2p                                         ; both peak detectors
 cdisc out 0 100f                                       ; both discriminators
 
@@ -44,7 +45,7 @@ cdisc out 0 100f                                       ; both discriminators
 * opened by a zero-volt source and a zero-ampere source for the Tian injection.
 vgl gl 0 1.9
 xc1l gl pzl cap_cmim w=63.2u l=63.2u
-xloop vdd 0 pzl vref1 outl vbl gt2 gt1 gt0 pt3 pt2 pt1 pt0 nb pb a1 f1 a2 f2 a3 a4 f4
+xloop vdd 0 pzl vref1 outl vbl gt2 gt1 gt0 pt3 pt2 pt1 pt0 nb pb fast a1 f1 a2 f2 a3 a4 f4
 + odepix_shaper_core
 cloadl outl 0 2p
 cdiscl outl 0 100f
@@ -272,5 +273,27 @@ echo "gain80_vv = $&gain80_vv"
 echo "baseline_mv = $&op1.baseline_mv"
 echo "shift_mv = $&shift_mv"
 echo "shift_pct = $&shift_pct"
+
+* BASELINE HOLDER LOOP IN FAST SETTLE
+* Plots ac6 and ac7, with RST_N low
+let supply = @vdd[dc]
+alter @vfast[dc] = $&supply
+alter @vi4[acmag] = 1
+ac dec 20 0.1 100meg
+alter @vi4[acmag] = 0
+alter @ii4[acmag] = 1
+ac dec 20 0.1 100meg
+alter @ii4[acmag] = 0
+let tv = -ac6.v(a4)/ac6.v(f4)
+let iy = -i(vi4)
+let ti = 1/iy - 1
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac fc_fast when loop_db=0 cross=1
+meas ac ph_fast find loop_ph at=fc_fast
+let blh_fast_pm_deg = 180 + ph_fast
+print loop_db[0] fc_fast
+echo "blh_fast_pm_deg = $&blh_fast_pm_deg"
 .endc
 .end

@@ -7,7 +7,7 @@ xbias vdd vss iref vbl nb pb odepix_bias
 
 * FRONT END
 xcsa vdd vddin vss in tp pz vref1 nb pb odepix_csa
-xshaper vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb odepix_shaper
+xshaper vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb fast odepix_shaper
 cw_out out vss 20f                              ; wire estimate, shaper to four loads
 
 * PEAK DETECTORS
@@ -25,4 +25,8 @@ xlsph2p vdd vddd vss ph2p vddd ph2p_hv ph2p_hvb odepix_ls
 xlsrstp vdd vddd vss rstp rst_n rstp_hv rstp_hvb odepix_ls
 xlsph2n vdd vddd vss ph2n vddd ph2n_hv ph2n_hvb odepix_ls
 xlsrstn vdd vddd vss rstn rst_n rstn_hv rstn_hvb odepix_ls
+
+* FAST SETTLE OF THE BASELINE HOLDER
+* A shifter with its input at vss gives fast high exactly while RST_N is low.
+xlsfast vdd vddd vss vss rst_n fast fastb odepix_ls
 .ends odepix

@@ -27,7 +27,7 @@ xmp tap selb sense vdd sg13_hv_pmos w=4u l=0.4u
 .ends odepix_shaper_tap
 
 .subckt odepix_shaper_core vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0
-+ ptrim3 ptrim2 ptrim1 ptrim0 nb pb a1 f1 a2 f2 a3 r2a r2b
++ ptrim3 ptrim2 ptrim1 ptrim0 nb pb fast a1 f1 a2 f2 a3 r2a r2b
 
 * PEAKING-TIME CODE
 * Code k scales R2, the T capacitor, C4 and C3 together by (10 + k)/15, from 0.67 at code 0
@@ -212,18 +212,18 @@ xt6 vdd vss gtrim2 gtrim1 g0b n29 sense odepix_shaper_tap
 xt7 vdd vss gtrim2 gtrim1 gtrim0 n28 sense odepix_shaper_tap
 
 * BASELINE HOLDER
-xblh vdd vss out vbl r2a nb pb odepix_blh
+xblh vdd vss out vbl r2a nb pb fast odepix_blh
 
 .ends odepix_shaper_core
 
 .subckt odepix_shaper_trim vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0
-+ ptrim3 ptrim2 ptrim1 ptrim0 nb pb
-xcore vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0 nb pb
++ ptrim3 ptrim2 ptrim1 ptrim0 nb pb fast
+xcore vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0 nb pb fast
 + o1 o1 o2 o2 out ref2 ref2 odepix_shaper_core
 .ends odepix_shaper_trim
 
 * Peaking-time code fixed at 5, the nominal
-.subckt odepix_shaper vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb
-xcore vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 vss vdd vss vdd nb pb
+.subckt odepix_shaper vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 nb pb fast
+xcore vdd vss pz vref1 out vbl gtrim2 gtrim1 gtrim0 vss vdd vss vdd nb pb fast
 + o1 o1 o2 o2 out ref2 ref2 odepix_shaper_core
 .ends odepix_shaper
