@@ -2,6 +2,7 @@ odepix power-up: supplies ramped from zero, no operating point
 
 .param ctest_nominal=200f tp_rest={vdd/2}
 .param trimp_code=16 trimn_code=16 gtrim_code=4 vth_offset=15m
+.param rst_release=2m
 .include benches/channel_analog.inc
 
 vtp tp_source 0 {tp_rest}
@@ -9,15 +10,16 @@ vph2p ph2p 0 0
 vrstp rstp 0 {vddd}
 vph2n ph2n 0 0
 vrstn rstn 0 {vddd}
-vrst_n rst_n 0 {vddd}
+* RST_N is held low from power-up for the time that the datasheet asks
+vrst_n rst_n 0 pwl(0 0 {rst_release} 0 {rst_release+1n} {vddd})
 
 .control
-save v(xchan.out) v(vbl) v(in) v(xchan.vref1)
+save v(xchan.out) v(vbl) v(in) v(xchan.vref1) v(rst_n) v(xchan.xshaper.ref2)
 alterparam supply_start = 0
 reset
 tran 1u 20m uic
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.dat v(xchan.out) v(vbl) v(in) v(xchan.vref1)
+wrdata powerup.dat v(xchan.out) v(vbl) v(in) v(xchan.vref1) v(rst_n) v(xchan.xshaper.ref2)
 .endc
 .end

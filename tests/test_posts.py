@@ -222,11 +222,37 @@ def test_afterpulse_post_known_shift(tmp_path):
 
 def test_powerup_post_known_settling(tmp_path):
     time = np.linspace(0, 20e-3, 20001)
-    out = VBL + 0.5 * np.exp(-time / 1e-3)
-    write_wrdata(tmp_path / "powerup.dat", time, {"v(xchan.out)": out, "v(vbl)": np.full_like(time, VBL), "v(in)": np.full_like(time, 2.6), "v(xchan.vref1)": np.full_like(time, 1.9)})
+    out = VBL + 0.5 * np.exp(-time / 0.2e-3) + 1e-3 * (time >= 2e-3)
+    signals = {
+        "v(xchan.out)": out,
+        "v(vbl)": np.full_like(time, VBL),
+        "v(in)": 2.6 * (1 - np.exp(-time / 20e-6)),
+        "v(xchan.vref1)": 1.9 * (1 - np.exp(-time / 200e-6)),
+        "v(rst_n)": VDDD * (time >= 2e-3),
+        "v(xchan.xshaper.ref2)": np.full_like(time, 1.8),
+    }
+    write_wrdata(tmp_path / "powerup.dat", time, signals)
     figures = run_post("powerup_post.py", tmp_path)
-    assert figures["powerup_ms"] == pytest.approx(np.log(0.5 / 2e-3), abs=0.01)
+    assert figures["powerup_ms"] == pytest.approx(0.2 * np.log(0.5 / 2e-3), abs=0.002)
     assert figures["in_final_v"] == pytest.approx(2.6)
+    assert figures["in_settle_ms"] == pytest.approx(0.02 * np.log(2.6 / 2e-3), abs=0.002)
+    assert figures["vref1_settle_ms"] == pytest.approx(0.2 * np.log(1.9 / 2e-3), abs=0.002)
+    assert figures["release_ms"] == pytest.approx(2.0, abs=0.002)
+    assert figures["release_step_mv"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_powerup_post_without_release_fails(tmp_path):
+    time = np.linspace(0, 20e-3, 20001)
+    signals = {
+        "v(xchan.out)": VBL + 0.5 * np.exp(-time / 1e-3),
+        "v(vbl)": np.full_like(time, VBL),
+        "v(in)": 2.6 * (1 - np.exp(-time / 20e-6)),
+        "v(xchan.vref1)": 1.9 * (1 - np.exp(-time / 200e-6)),
+        "v(rst_n)": np.zeros_like(time),
+        "v(xchan.xshaper.ref2)": np.full_like(time, 1.8),
+    }
+    write_wrdata(tmp_path / "powerup.dat", time, signals)
+    assert run_post("powerup_post.py", tmp_path) is None
 
 
 @pytest.mark.parametrize("polarity", [1, -1])
