@@ -62,10 +62,13 @@ First review of the plan
      - After power-up only the LC loop brings IN to its level, and a sequencer armed on a
        moving baseline takes a false peak.
      - RST_N holds both detectors in reset, now inside the level shifters, until the baseline
-       has settled. ``make powerup`` records the settling.
-     - Chain prints ``baseline_drift_mv`` (0.22 mV at tt) and ``false_flags`` (none).
-       ``make powerup`` at tt: IN settles in 0.1 ms and VREF1 in 1 ms, but the baseline holder
-       had not brought OUT up after 20 ms, so a start-up path is open (signoff/pending).
+       has settled. While RST_N is low the baseline holder also runs in a fast-settle mode
+       (about 440 times its transconductance, crossing over near 20 kHz). The datasheet asks
+       for RST_N low for 2 ms after power-up.
+     - Rows powerup_time, powerup_in and powerup_vref1 (2 ms). With RST_N released at 2 ms,
+       OUT is within 2 mV of VBL after 0.34 ms at tt and 0.88 ms at ss_hot, the worst corner,
+       and VREF1 settles within 1.13 ms (``sim powerup``, every corner). Chain prints
+       ``baseline_drift_mv`` (0.42 mV at tt) and ``false_flags`` (none).
    * - DR7
      - major
      - With the CSA output near 3 V, +80 fC at ff drives the load into triode.

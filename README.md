@@ -28,8 +28,8 @@ are in signoff/pending with their reasons.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | enc | 250 e at 85 C | 226.6 e at tt: 121.7 e below 30 kHz, 179.7 e from 30 kHz to 1 MHz, 65.1 e above; 1.669 uV per electron. 214.4 e at ff_hot; no operating point at ss_hot yet | `sim enc` |
-| function_tt | 3 lobes | missed, 2 lobes: the bipolar transient's positive lobe is held 1.64 mV under its 106.46 mV peak (1.54 of the allowance); the collected 20 fC pulse and the negative lobe are held within 0.38 and 0.37 of it, flags 174 to 203 ns after the peaks, no false flag | `sim chain --corner tt` |
-| power | 3.3 mW | 2.998 mW from VDD, VDDIN and VDDD | `sim chain --corner tt` |
+| function_tt | 3 lobes | missed, 2 lobes: the bipolar transient's positive lobe is held 1.64 mV under its 106.33 mV peak (1.55 of the allowance); the collected 20 fC pulse and the negative lobe are held within 0.38 and 0.37 of it, flags 174 to 203 ns after the peaks, no false flag | `sim chain --corner tt` |
+| power | 3.3 mW | 2.993 mW from VDD, VDDIN and VDDD | `sim chain --corner tt` |
 | gain | 9 to 11 mV/fC | 9.77 (pol -1) and 9.81 mV/fC (pol 1) held at 10 fC at tt, code 3 chosen from 10.47 mV/fC at code 4; 9.96 to 10.04 mV/fC at ff_hot and ff_cold | `sim gain` |
 | hold_error | 1.0 x allowance | 0.13 to 0.63 of the allowance at 2, 10 and 80 fC, both polarities | `sim pdh --corner tt` |
 | flag_delay | 0 to 500 ns | 157 to 202 ns | `sim pdh --corner tt` |
@@ -37,12 +37,14 @@ are in signoff/pending with their reasons.
 | lc_pm | 55 deg | 76.6 deg at tt, 73.8 at ss_hot, 78.4 at ff_cold | `sim csa_stb` |
 | pd_pm | 55 deg | 58.2 deg worst (PDN at 2 nA, ff_cold), every corner, both detectors and phases | `sim pd_stb` |
 | shaper_pm, blh_pm | 55 deg | at least 71.1 and 89.8 deg, every corner | `sim shaper_stb` |
+| blh_fast_pm (project) | 55 deg | at least 82.3 deg (ff_cold), crossover 15 to 27 kHz, every corner | `sim shaper_stb` |
 | trim_offset | +-2 mV | -1.13 to +1.09 mV over 20 seeds, code searched at 27 C and read at -20, 27 and 85 C | `sim trim --corner tt` |
 | peaking_time (project) | 900 to 1100 ns | 983 to 1038 ns after the code search, every corner | `sim shaper_stb` |
 | disc_delay (project) | 50 ns | 32.9 to 41.0 ns at 5 mV overdrive, every corner | `sim disc_delay` |
 | supply_step (project) | +-7.5 mV | -5.4 mV at tt for a 10 mV VDD step | `sim supply --corner tt` |
 | reset_kick (project) | +-7.5 mV | -2.7 and +2.4 mV at tt, -2.6 and +2.3 mV at ff_cold, no false flag | `sim reset_kick` |
 | afterpulse_shift (project) | +-2 mV | -0.17 mV 300 us after 80 fC; VREF1 moved 3 uV | `sim afterpulse --corner tt` |
+| powerup_time, powerup_in, powerup_vref1 (project) | 2 ms | OUT within 2 mV of VBL after 0.34 ms at tt and 0.88 ms at ss_hot, the worst corner; IN after at most 0.32 ms and VREF1 after at most 1.13 ms; RST_N low for the first 2 ms | `sim powerup` |
 | inl, model_agreement | | model not built | |
 | logic and flow rows | | not built | |
 
@@ -62,8 +64,7 @@ make check    # installs the Python packages, runs the project's tests
 `make main` prints the held amplitudes, peak-found times, flag delays and false flags of the
 chain bench (a collected 20 fC pulse, then a 20 fC bipolar transient). It exits non-zero
 while a row that the chain judges is missed, as function_tt is now (signoff/pending). `make BENCH CORNER=c`
-runs any other bench at one corner, `make signoff` runs the whole sign-off, and
-`make powerup` is the long power-up run.
+runs any other bench at one corner, and `make signoff` runs the whole sign-off.
 
 The sign-off tool `signoff` must be installed; the project does not ship it. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing

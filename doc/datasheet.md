@@ -27,7 +27,7 @@ doc/plot_chain.py.
 | trimp<4:0>, trimn<4:0> | input | 0 or vdd | threshold trim, (code - 16) x 2 mV x vdd / 3.3 V |
 | gtrim<2:0> | input | 0 or vdd | gain trim, code 4 nominal, G3 = 62 / (35 - code) |
 | holdp, holdn | output | OUT's range | held peaks, valid while the flag is high, 2 pF load |
-| rst_n | input | 0 or vddd | low holds both detectors in reset, whatever rstp and rstn do |
+| rst_n | input | 0 or vddd | low holds both detectors in reset, whatever rstp and rstn do, and puts the baseline holder in fast settle |
 | ph2p, rstp, ph2n, rstn | input | 0 or vddd | from the sequencer, shifted to vdd inside |
 | discp, discn, pkfp, pkfn | output | 0 or vddd | to the sequencer |
 
@@ -37,9 +37,7 @@ ptrim<3:0>); the channel does not bring it out yet and holds code 5.
 
 ## Operation
 
-- RST_N must stay low after power-up until the baseline has settled. At tt, IN settles in
-  0.1 ms and VREF1 in 1 ms (`make powerup`), but the baseline holder needs far longer from its
-  start-up state, so no power-up time is given yet.
+- RST_N must be held low for at least 2 ms after power-up (see Power-up below).
 - Thresholds are set at vdd/2 plus or minus the threshold, and OUT rests within 1 mV of vdd/2.
   A detector is armed only after its discriminator has been low for four clocks, so a pulse
   still above threshold at the end of a reset is not held.
@@ -49,6 +47,30 @@ ptrim<3:0>); the channel does not bring it out yet and holds code 5.
   the same clock. Its high and low times must each be at least two clock periods. Holding it
   high does not clear an event that is held later.
 - A detector that qualifies but finds no peak within 5 us is re-armed.
+
+## Power-up
+
+RST_N must be held low from power-up until at least 2 ms after VDD, VDDIN and VDDD have reached
+their levels. While it is low, both detectors are held in reset and the baseline holder runs in
+a fast-settle mode, in which it drives its integrator with up to 100 nA and its loop crosses
+over near 20 kHz instead of 45 Hz. When RST_N rises, the holder returns to its normal loop and
+OUT steps by at most 0.12 mV. OUT, IN and VREF1 are then settled, and the channel can take
+events.
+
+| Corner | OUT within 2 mV of VBL | IN within 2 mV | VREF1 within 2 mV | OUT step at RST_N release |
+|---|---|---|---|---|
+| tt | 0.34 ms | 0.09 ms | 0.59 ms | -0.01 mV |
+| ss_hot | 0.88 ms | 0.32 ms | 1.13 ms | +0.12 mV |
+| ss_cold | 0.74 ms | 0.23 ms | 0.90 ms | -0.04 mV |
+| ff_hot | 0.53 ms | 0.15 ms | 0.78 ms | +0.06 mV |
+| ff_cold | 0.37 ms | 0.09 ms | 0.53 ms | -0.08 mV |
+
+The times run from the start of a 10 us ramp of all supplies from zero, with RST_N released at
+2 ms (`sim powerup --corner CORNER`, schematic, without mismatch). Rows powerup_time,
+powerup_in and powerup_vref1 hold them to 2 ms. A step at the release that took OUT out of its
+2 mV band would count against powerup_time. If RST_N is not held low after power-up, the
+holder slews at about 4 V/s and OUT takes in the order of 100 ms to settle (an estimate from
+the slew rate, not simulated).
 
 ## Calibration
 
@@ -72,7 +94,8 @@ contributions are the LC output device (69.8 e) and the detector leakage's shot 
 (69.1 e), both 1 nA shot noise, then the first shaper stage's feedback resistor (57.4 e), the
 bias block's pb sink (54.6 e, below 1 kHz) and the second stage's T network (52.8 e). ngspice
 has no periodic noise analysis, so this is the noise of the channel with its switches held in
-the state in which an event arrives.
+the state in which an event arrives. The baseline holder's fast-settle devices, off in this
+state, add 0.27 e in all.
 
 ![Output noise at tt and 85 C](plots/enc_tt85.png)
 
@@ -87,7 +110,7 @@ half of a 15 mV threshold.
 
 ## Power
 
-The analog channel draws 2.998 mW at tt, 3.3 V and 27 C, idle, from VDD, VDDIN and VDDD
+The analog channel draws 2.993 mW at tt, 3.3 V and 27 C, idle, from VDD, VDDIN and VDDD
 (`sim chain --corner tt`, schematic). The sequencer's own supply current is not included,
 because d_cosim draws none; it will come from the flow's power report.
 

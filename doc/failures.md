@@ -195,7 +195,7 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 ## Baseline holder too slow to start
 - Seen: in the power-up run at tt, IN settled in 0.1 ms and VREF1 in 1 ms, but OUT sat at 64 mV for all 20 ms.
 - Cause: at power-up the holder's integrator starts 0.4 V from where it belongs, and it slews at about 4 V/s on its 100 pA currents.
-- Fix: not made yet. The holder needs a start-up path that acts only beyond the largest pulse (OUT more than about 1 V from VBL). The power-up time stays in signoff/pending.
+- Fix: a fast-settle mode while RST_N is low. A second tail and full-size copies of the pair's diodes drive ref2 with up to 100 nA, about 440 times the normal transconductance, and the loop then crosses over near 20 kHz with 83 deg of margin at tt. With RST_N low for the first 2 ms, OUT is within 2 mV of VBL after 0.34 ms at tt and at most 0.88 ms (ss_hot) over the corners. A window detector that pushes ref2 only while OUT is more than 1 V from VBL was not taken. It would stop with ref2 still 0.17 V away, which the 200 pA loop needs over 50 ms to slew and settle (an estimate), and OUT saturates for tens of microseconds after a 500 fC overload, which would trip it.
 
 ## CSA bias lines in the noise band
 - Seen: the enc bench at tt and 85 C gave 504 uV rms at OUT from 30 kHz to 1 MHz, a third of it from the 440 kOhm resistor that filtered the sink's gate and a fifth from the bias block's devices.
@@ -216,3 +216,24 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: in a clean .ci/run, pdh at ss_hot sat in its operating point for over 8 minutes a run and the ss_hot chain for 18 minutes, on the way to their 30 and 40 minute limits.
 - Cause: where Newton from the nodesets fails, ngspice tries gmin stepping, source stepping and a transient fallback, and the co-simulated sequencer makes it repeat them.
 - Fix: every channel bench sets optran to Newton alone with a 2 ns fallback, so such a run ends with "DC solution failed" in seconds. At tt the operating point and the figures are unchanged (pdh at 2 fC, pol 1: the same 0.134 mV and 157.1 ns).
+
+## Fast-settle release kicked the baseline
+- Seen: in a shaper testbench at ff_hot, OUT stepped by +4 mV when fast fell, and decayed with the holder's 3.5 ms time constant.
+- Cause: while fast fell through the range where both conduct, each pull-up and its series switch joined vdd to ref2 for some nanoseconds. Long, weak pull-ups cured that, but their gate charge then pulled the copies' drains below ground as they turned on, the series switches conducted again and ref2 lost 32 fC (-3 mV at OUT) on a 2 ns edge.
+- Fix: minimum-size pull-ups driven through two inverters, so they close only after the series switches have opened. For 2 ns and 100 ns edges at tt and ff_hot the step is now under 0.05 mV and OUT moves by at most 0.4 mV on the way. In the channel's power-up run the step is -0.01 mV at tt and -0.08 mV at ff_cold.
+
+## PMOS switch leaking into the integrator
+- Seen: with a PMOS series switch on the sourcing copy, OUT sat 1.50 mV from VBL at ff_hot in shaper_stb, against 1.38 mV before the fast path.
+- Cause: the p+ diffusion on ref2 leaks about 0.35 pA into it from its n-well at 85 C with 1.8 V of reverse bias, which is 0.12 mV at the holder's 3 nS. The channel current of the off switch is below a few fA.
+- Fix: both series switches are NMOS, with their far side pulled to vdd in normal operation. ff_hot is back at 1.38 mV.
+
+## Channel operating point with RST_N low
+- Seen: with nodesets taken from the enc deck (RST_N high), the chain's operating point (RST_N low) failed under Newton alone.
+- Cause: the fast-settle control and the copies' drains sit at opposite rails in the two states, and a nodeset on the wrong rail holds Newton away from the solution.
+- Fix: benches/nodeset.py leaves the nodes that follow RST_N to Newton. Both the chain's and the enc deck's operating points then converge at tt.
+
+## shaper_stb operating point at some trim codes
+- Seen: with the fast-settle path in the holder, an operating-point scan over all 16 peaking-time codes at the five corners fell back to ngspice's transient operating point at one or two codes, with ref2 left near ground. A nodeset on ref2 at (vbl + 2 vref1)/3 moved the failures to other codes.
+- Cause: Newton from zero never converges in this testbench, and gmin stepping meets singular matrices in the gain string, whose rhigh units carry no current. Whether it recovers changes with small changes of the netlist. The 10 us transient fallback cannot slew ref2 on the holder's 200 pA.
+- Fix: not found in general. The codes that the search visits and the final code converge at every corner (no fallback in any shaper_stb run), and a fallback shows as an OUT peak near 60 mV in the run log.
+
