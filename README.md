@@ -37,12 +37,14 @@ are in signoff/pending with their reasons.
 | lc_pm | 55 deg | 76.6 deg at tt, 73.8 at ss_hot, 78.4 at ff_cold | `sim csa_stb` |
 | pd_pm | 55 deg | 58.2 deg worst (PDN at 2 nA, ff_cold), every corner, both detectors and phases | `sim pd_stb` |
 | shaper_pm, blh_pm | 55 deg | at least 71.1 and 89.8 deg, every corner | `sim shaper_stb` |
+| blh_fast_pm (project) | 55 deg | at least 82.3 deg (ff_cold), crossover 15 to 27 kHz, every corner | `sim shaper_stb` |
 | trim_offset | +-2 mV | -1.13 to +1.09 mV over 20 seeds, code searched at 27 C and read at -20, 27 and 85 C | `sim trim --corner tt` |
 | peaking_time (project) | 900 to 1100 ns | 983 to 1038 ns after the code search at each corner's own temperature, every corner. The channel with the codes trimmed at 27 C peaks at 888.2 ns at tt and 85 C (signoff/pending, shaper_corners) | `sim shaper_stb`, `sim pdh --corner tt --at temp=85` |
 | disc_delay (project) | 50 ns | 32.9 to 41.0 ns at 5 mV overdrive, every corner | `sim disc_delay` |
 | supply_step (project) | +-7.5 mV | -5.4 mV at tt for a 10 mV VDD step | `sim supply --corner tt` |
 | reset_kick (project) | +-7.5 mV | -1.2 and +0.8 mV at tt, no false flag; -2.6 and +2.3 mV at ff_cold before the peaking-time code became a pin | `sim reset_kick` |
 | afterpulse_shift (project) | +-2 mV | -0.17 mV 300 us after 80 fC; VREF1 moved 3 uV | `sim afterpulse --corner tt` |
+| powerup_time, powerup_in, powerup_vref1 (project) | 2 ms | OUT within 2 mV of VBL after 0.34 ms at tt and 0.88 ms at ss_hot, the worst corner; IN after at most 0.32 ms and VREF1 after at most 1.13 ms; RST_N low for the first 2 ms | `sim powerup` |
 | inl, model_agreement | | model not built | |
 | logic and flow rows | | not built | |
 
