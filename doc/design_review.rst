@@ -181,17 +181,20 @@ Review of the first channel
      - VREF1's amplifier had a picoampere tail, and the 85 C operating point did not converge
        from the 27 C nodesets.
      - VREF1 is a 20 uA replica of the follower, closed around by a two-stage amplifier that
-       puts its source at IN, then filtered. The 85 C point at tt now converges.
-     - Every bench at tt, 27 and 85 C. The slow corners still miss their operating point from
-       the nodesets taken at tt; this is pending.
+       puts its source at IN, then filtered. Each process's operating point is found by
+       continuation from the typical one (benches/operating_point.py, ``make nodesets``), and
+       every bench starts from the table point of its own process and temperature. The leakage
+       loop's transconductor still runs on about 130 pA (pending).
+     - Every channel bench and csa_stb find their operating point at all five corners
+       (``sim csa_stb``, ``sim pdh --corner ss_cold``, ``sim enc --corner ss_hot``).
    * - CR3
      - major
      - csa_stb replaced S1's virtual ground with an ideal source.
      - csa_stb now loads G with the first shaper stage as built (C1 into S1, R2 and C2, and
        the T network's input).
-     - Rows csa_pm and lc_pm at 0.5, 1.5 and 3 pF: 119.7 to 123.9 deg and 76.6 deg at tt,
-       at least 117.0 and 73.8 deg at ss_hot and ff_cold (``sim csa_stb``). No operating point
-       at ss_cold and ff_hot yet.
+     - Rows csa_pm and lc_pm at 0.5, 1.5 and 3 pF on the extracted core: 94.7 to 126.4 deg
+       and 64.2 to 82.4 deg over the five corners (``sim csa_stb``), and the core's own row
+       in signoff/odepix_csa.toml.
    * - CR4
      - major
      - The track loop's margin at the 2 to 6 nA where the peak is found was not measured, and

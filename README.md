@@ -20,8 +20,8 @@ and a small SystemVerilog sequencer holds each lobe and raises its flag until a 
 
 ## Results
 
-All figures in this table are from the schematic, because the channel configuration does not
-simulate the drawn CSA core yet (see CSA core layout below). Each names the command that made it; `sim BENCH` is
+Figures marked (ext.) come from the extracted CSA core with the other blocks' schematics, and
+the rest from the schematic before the core's layout key was set. Each names the command that made it; `sim BENCH` is
 `signoff sim signoff/odepix.toml BENCH`. Rows not met, and rows not yet met at every corner,
 are in signoff/pending with their reasons.
 
@@ -80,11 +80,13 @@ simulates the extracted core with the first shaper stage's schematic:
 | pex | 2585 fF of wiring capacitance |
 | area | 172,635 um2 (782 by 221 um) |
 | csa_pm at tt | 107.8, 119.0 and 121.6 deg at 0.5, 1.5 and 3 pF |
-| csa_pm, other corners | 104.0 to 122.9 deg at ss_hot, ss_cold and ff_cold; no operating point at ff_hot |
+| csa_pm, other corners | 94.7 deg at ff_hot and 0.5 pF is the lowest of the five corners |
 | faults | tests/faults/csa_layout_short.patch is caught by lvs |
 
-The row csa_pm still counts as not measured, because odepix_samp has no layout yet
-(signoff/pending).
+csa_stb includes the first shaper stage's schematic itself, so the row is judged on the
+extracted core alone (`signoff sim signoff/odepix_csa.toml csa_stb`). In signoff/odepix.toml
+the core has its layout key as well, and every channel bench simulates the extracted core
+with the other blocks' schematics.
 
 ## Use
 
@@ -99,7 +101,9 @@ make check    # installs the Python packages, runs the project's tests
 chain bench (a collected 20 fC pulse, then a 20 fC bipolar transient). It exits non-zero
 while a row that the chain judges is missed, as function_tt is now (signoff/pending). `make BENCH CORNER=c`
 runs any other bench at one corner, `make signoff` runs the whole sign-off, and
-`make powerup` is the long power-up run. `make corners` runs each block bench once at the
+`make powerup` is the long power-up run. `make nodesets` finds the operating points of every
+process and temperature again and rewrites the tables that the benches start from; it must be
+run, and its tables committed, after any change to a circuit. `make corners` runs each block bench once at the
 crossings between the signed-off corners (benches/crossings.toml, not run by CI) and writes
 doc/corners.md.
 

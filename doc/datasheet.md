@@ -3,9 +3,10 @@
 Odepix reads one anode of a pixelated CZT detector. A collected event (electrons into IN) gives
 a positive CR-RC^3 pulse at the shaper output, peaking 1 us after the charge arrives, and is
 held by PDP; the negative lobe of a non-collecting transient is held by PDN. The channel is
-built from sg13_hv MOS, rhigh and cap_cmim of IHP SG13G2. Every figure here comes from the
-schematic, because the channel is not yet simulated on the drawn CSA core. The
-README's results table gives each row with the run behind it.
+built from sg13_hv MOS, rhigh and cap_cmim of IHP SG13G2. The CSA core is drawn, and the
+channel benches now simulate its extracted netlist (capacitance only) with the other blocks'
+schematics. Figures marked schematic were taken before the core's layout key was set, and
+each figure names its run. The README's results table gives each row with the run behind it.
 
 ![Chain bench at tt](plots/chain_tt.png)
 
@@ -160,9 +161,6 @@ because d_cosim draws none; it will come from the flow's power report.
 
 ## Not run yet
 
-- The slow corners for the whole channel: their operating point is not found from the
-  nodesets taken at tt (signoff/pending, operating_point). The ss codes of the calibration
-  therefore come from the shaper alone.
 - The behavioural model, INL and model agreement, the sequencer's self-checking bench, reset
-  test and flow, and the planted circuit and logic faults.
-- The channel on the extracted CSA core.
+  test and flow, and the planted model and logic faults.
+- Mismatch runs of the whole channel; only the discriminator trim has seeds.
