@@ -36,10 +36,10 @@ PROCESSES = {
 }
 
 # RIGS
-# Each rig is one bench's deck. The sequenced rig is the channel in the state where the
-# benches with the sequencer start: RST_N low and the sequencer's outputs low. The supply sweep moves the named source; the edits make
-# the other supplies and the thresholds follow it, so nothing crosses a trip point on
-# the way.
+# Each rig is one bench's deck. The supply sweep moves the named source; the edits make the
+# other supplies and the thresholds follow it, so nothing crosses a trip point on the way.
+# The sequenced rig is the channel in the state where the benches with the sequencer start:
+# RST_N low and the sequencer's outputs low.
 RIGS = {
     "channel": {
         "deck": "enc.sp",
@@ -54,22 +54,6 @@ RIGS = {
             (r"(?m)^vthn_set vthn_set 0 .*$", "bvthn_set vthn_set 0 v=v(vdd_source)/2-{vth_offset}"),
         ],
     },
-    "sequenced": {
-        "deck": "enc.sp",
-        "table": "sequenced_nodeset.inc",
-        "supply": "vdd",
-        "prefixes": ("xchan.",),
-        "nodes": {"in", "vbl", "holdp", "holdn", "iref", "tp", "vthp", "vthn", "discp", "discn", "pkfp", "pkfn"},
-        "params": {},
-        "edits": [
-            (r"(?m)^vddin vddin_source 0 .*$", "evddin vddin_source 0 vdd_source 0 1"),
-            (r"(?m)^vthp_set vthp_set 0 .*$", "bvthp_set vthp_set 0 v=v(vdd_source)/2+{vth_offset}"),
-            (r"(?m)^vthn_set vthn_set 0 .*$", "bvthn_set vthn_set 0 v=v(vdd_source)/2-{vth_offset}"),
-            (r"(?m)^vrstp rstp 0 .*$", "vrstp rstp 0 0"),
-            (r"(?m)^vrstn rstn 0 .*$", "vrstn rstn 0 0"),
-            (r"(?m)^vrst_n rst_n 0 .*$", "vrst_n rst_n 0 0"),
-        ],
-    },
     "csa": {
         "deck": "csa_stb.sp",
         "table": "csa_nodeset.inc",
@@ -80,6 +64,17 @@ RIGS = {
         "edits": [(r"(?m)^vcsa vddcsa 0 .*$", "evcsa vddcsa 0 vdd 0 1")],
     },
 }
+
+RIGS["sequenced"] = dict(
+    RIGS["channel"],
+    table="sequenced_nodeset.inc",
+    edits=RIGS["channel"]["edits"]
+    + [
+        (r"(?m)^vrstp rstp 0 .*$", "vrstp rstp 0 0"),
+        (r"(?m)^vrstn rstn 0 .*$", "vrstn rstn 0 0"),
+        (r"(?m)^vrst_n rst_n 0 .*$", "vrst_n rst_n 0 0"),
+    ],
+)
 
 
 def cells():
