@@ -27,30 +27,30 @@ are in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| enc | 250 e at 85 C | 227.0 e at tt: 120.8 e below 30 kHz, 179.8 e from 30 kHz to 1 MHz, 67.9 e above; 1.624 uV per electron. 212.0 e at ff_hot; no operating point at ss_hot yet. Codes of the 27 C calibration | `sim enc` |
-| function_tt | 3 lobes | missed, 2 lobes: the bipolar transient's positive lobe is held 1.87 mV under its 109.30 mV peak (1.70 of the allowance); the collected 20 fC pulse and the negative lobe are held within 0.44 and 0.47 of it, flags 179 to 192 ns after the peaks, no false flag | `sim chain --corner tt` |
-| power | 3.3 mW | 2.998 mW from VDD, VDDIN and VDDD | `sim chain --corner tt` |
-| gain | 9 to 11 mV/fC | 9.89 (pol 1) and 9.75 mV/fC (pol -1) held at 10 fC at tt, GTRIM 3 chosen from 10.45 and 10.47 mV/fC at code 4, PTRIM 4 and 5 (969.7 and 1025.8 ns); 10.08 and 9.86 mV/fC at ff_hot (PTRIM 14 and 15, 968.8 and 1002.1 ns); ff_cold not run again | `sim gain` |
-| hold_error | 1.0 x allowance | 0.12 to 0.72 of the allowance at 2, 10 and 80 fC, both polarities | `sim pdh --corner tt` |
-| flag_delay | 0 to 500 ns | 161 to 210 ns | `sim pdh --corner tt` |
-| csa_pm | 55 deg | 117.0 to 126.2 deg over 0.5 to 3 pF at tt, ss_hot and ff_cold (119.7 to 123.9 at tt); no operating point at ss_cold and ff_hot | `sim csa_stb` |
-| lc_pm | 55 deg | 76.6 deg at tt, 73.8 at ss_hot, 78.4 at ff_cold | `sim csa_stb` |
+| enc | 250 e at 85 C | 227.0 e at tt (schematic): 120.8 e below 30 kHz, 179.8 e from 30 kHz to 1 MHz, 67.9 e above; 1.624 uV per electron. 212.0 e at ff_hot. At ss_hot 255.6 e with GTRIM 4 (ext.), and no figure with the calibrated GTRIM 7, because OUT moves 1.01 mV before the event (signoff/pending) | `sim enc` |
+| function_tt | 3 lobes | missed, 2 lobes (ext.): the bipolar transient's positive lobe is held 1.70 mV under its 110.56 mV peak (1.54 of the allowance); the collected 20 fC pulse and the negative lobe are held within 0.39 and 0.40 of it, no false flag. function at every corner: 2 lobes at ss_hot and ff_cold as well | `sim chain` |
+| power | 3.3 mW | 2.993 mW at tt from VDD, VDDIN and VDDD (ext.), 2.671 mW at ss_hot; 3.368 mW at ff_cold, over the limit (signoff/pending) | `sim chain` |
+| gain | 9 to 11 mV/fC | 9.83 (pol 1) and 9.79 mV/fC (pol -1) held at 10 fC at tt with PTRIM 5 and GTRIM 5 (ext.); 9.75 and 9.66 mV/fC at ff and 27 C (PTRIM 12, GTRIM 2); at ss and 27 C 8.86 mV/fC at pol 1 with the top code 7, missed, and 9.86 at pol -1 | `sim gain` |
+| hold_error | 1.0 x allowance | 0.12 to 0.72 of the allowance at 2, 10 and 80 fC, both polarities, at tt (schematic); 0.02 to 0.50 at ss_cold (ext.); missed at ss_hot (1.70) and ff_hot (1.05), PDN on negative events (signoff/pending) | `sim pdh` |
+| flag_delay | 0 to 500 ns | 161 to 210 ns at tt (schematic); 54 to 227 ns at ss_cold, ss_hot and ff_hot (ext.) | `sim pdh` |
+| csa_pm | 55 deg | 94.7 to 126.4 deg over 0.5 to 3 pF and the five corners (ext.); 107.8 to 121.6 deg at tt | `sim csa_stb` |
+| lc_pm | 55 deg | 64.2 deg (ff_hot) to 82.4 deg over the five corners (ext.); 75.8 deg at tt | `sim csa_stb` |
 | pd_pm | 55 deg | 58.2 deg worst (PDN at 2 nA, ff_cold), every corner, both detectors and phases | `sim pd_stb` |
 | shaper_pm, blh_pm | 55 deg | at least 71.1 and 89.8 deg, every corner | `sim shaper_stb` |
 | blh_fast_pm (project) | 55 deg | at least 82.3 deg (ff_cold), crossover 15 to 27 kHz, every corner | `sim shaper_stb` |
 | trim_offset | +-2 mV | -1.13 to +1.09 mV over 20 seeds, code searched at 27 C and read at -20, 27 and 85 C | `sim trim --corner tt` |
 | peaking_time (project) | 900 to 1100 ns | 983 to 1038 ns after the code search at each corner's own temperature, every corner. The channel with the codes trimmed at 27 C peaks at 888.2 ns at tt and 85 C (signoff/pending, shaper_corners) | `sim shaper_stb`, `sim pdh --corner tt --at temp=85` |
 | disc_delay (project) | 50 ns | 32.9 to 41.0 ns at 5 mV overdrive, every corner | `sim disc_delay` |
-| supply_step (project) | +-7.5 mV | -5.4 mV at tt for a 10 mV VDD step | `sim supply --corner tt` |
-| reset_kick (project) | +-7.5 mV | -1.2 and +0.8 mV at tt, no false flag; -2.6 and +2.3 mV at ff_cold before the peaking-time code became a pin | `sim reset_kick` |
+| supply_step (project) | +-7.5 mV | -5.4 mV at tt for a 10 mV VDD step, -7.0 mV at ff_hot (ext.); -11.3 mV at ss_hot, missed (signoff/pending) | `sim supply` |
+| reset_kick (project) | +-7.5 mV | -1.2 and +0.8 mV at tt, -1.2 and +0.9 at ss_hot, -0.9 and +0.7 at ss_cold, -1.4 and +0.8 at ff_hot (ext.), no false flag | `sim reset_kick` |
 | afterpulse_shift (project) | +-2 mV | -0.17 mV 300 us after 80 fC; VREF1 moved 3 uV | `sim afterpulse --corner tt` |
 | powerup_time, powerup_in, powerup_vref1 (project) | 2 ms | OUT within 2 mV of VBL after 0.34 ms at tt and 0.88 ms at ss_hot, the worst corner; IN after at most 0.32 ms and VREF1 after at most 1.13 ms; RST_N low for the first 2 ms | `sim powerup` |
 | inl, model_agreement | | model not built | |
 | logic and flow rows | | not built | |
 
-CSA at tt (`sim csa_stb --corner tt`): 362 uA, Mf's Vds 0.07 mV at 1 nA and at most 0.23 mV
-from 20 pA to 6 nA, Mpz's Vds 0.72 mV. The slow corners' channel operating point is not found
-yet, so the rows judged there are open.
+CSA at tt (`sim csa_stb --corner tt`, ext.): 362 uA, Mf's Vds 0.07 mV at 1 nA and at most
+0.23 mV from 100 pA to 6 nA, Mpz's Vds 0.28 mV. Every bench finds its operating point at the
+five corners from the tables of benches/operating_point.py.
 
 ## CSA core layout
 
