@@ -91,20 +91,21 @@ test would do, one polarity at a time (`sim gain`):
   brings within 10 % of 1.0 us fails.
 - A held pulse through the whole channel at both codes confirms them.
 
-The codes found at 27 C are below (schematic). The deck benches take them from
-benches/channel_codes.inc, which benches/channel_codes.py writes from these runs and which
-picks a process by the corner's vdd. The gain bench itself calibrates at the corner it runs at.
+The codes found at 27 C are below, from the extracted CSA core with the other blocks'
+schematics. The deck benches take them from benches/channel_codes.inc, which
+benches/channel_codes.py writes from these runs and which picks a process by the corner's vdd.
+The gain bench itself calibrates at the corner it runs at.
 
 | Process | First pulse, pol 1 | PTRIM | GTRIM | Held, pol 1 | Held, pol -1 | Run |
 |---|---|---|---|---|---|---|
-| tt | 10.45 mV/fC, 1029.1 ns | 4 | 3 | 9.89 mV/fC, 969.7 ns | 9.75 mV/fC, 1025.8 ns (PTRIM 5) | `sim gain --corner tt` |
-| ff | 11.64 mV/fC, 731.6 ns | 12 | 0 | 10.05 mV/fC, 994.6 ns | 10.02 mV/fC, 993.5 ns | `sim gain --corner ff_cold --at temp=27` |
-| ss | no operating point | 1 | 4 | | | `sim shaper_stb --corner ss_hot --at temp=27` |
+| tt | 9.76 mV/fC, 1026.9 ns | 5 | 5 | 9.83 mV/fC, 1030.5 ns | 9.79 mV/fC, 1030.0 ns | `sim gain --corner tt` |
+| ff | 10.73 mV/fC, 729.3 ns | 12 | 2 | 9.75 mV/fC, 996.8 ns | 9.66 mV/fC, 996.7 ns | `sim gain --corner ff_cold --at temp=27` |
+| ss | 8.62 mV/fC, 1325.0 ns | 1 | 7 | 8.86 mV/fC, 1046.4 ns | 9.86 mV/fC, 1011.8 ns (PTRIM 0) | `sim gain --corner ss_hot --at temp=27` |
 
-At tt the two polarities measure 1029.1 and 1028.5 ns at code 5, almost halfway between codes
-4 and 5, and they split. One code serves both polarities, so the positive polarity's is taken.
-At ss the channel's operating point is not found yet, so the PTRIM code is the shaper_stb
-search at 27 C (shaper alone, 1035.0 ns) and GTRIM stays at its nominal 4.
+At ss the two polarities differ by about 10 % in gain and 7 % in peak time (1325.0 against
+1422.7 ns at the first pulse), and the positive polarity stays under 9 mV/fC at the top gain
+code. One code serves both polarities, so the positive polarity's is taken. The cause of the
+asymmetry is not found yet (signoff/pending, gain).
 
 The code set at 27 C does not hold the peak within 10 % over temperature, because the
 shaper's rhigh resistors move by -2300 ppm/K. The table gives the channel's peak at 10 fC,

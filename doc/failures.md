@@ -291,3 +291,18 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Cause: Newton from zero never converges in this testbench, and gmin stepping meets singular matrices in the gain string, whose rhigh units carry no current. Whether it recovers changes with small changes of the netlist. The 10 us transient fallback cannot slew ref2 on the holder's 200 pA.
 - Fix: not found in general. The codes that the search visits and the final code converge at every corner (no fallback in any shaper_stb run), and a fallback shows as an OUT peak near 60 mV in the run log.
 
+
+## Polarity asymmetry at ss
+- Seen: once the slow corners found their operating point, the gain bench at ss and 27 C gave 8.62 mV/fC and a 1325 ns peak for a positive 10 fC pulse against 9.12 mV/fC and 1423 ns for a negative one, and the positive polarity held only 8.86 mV/fC at the top gain code.
+- Cause: not found yet. A linear chain gives both polarities the same gain, so some stage is off its linear range at 3.0 V and ss.
+- Fix: none yet; the gain row stays in signoff/pending.
+
+## Supply step at ss_hot
+- Seen: the supply bench at ss_hot gave -11.3 mV at OUT 4.9 us after the 10 mV VDD step, and a tail of several mV that the baseline holder takes back slowly. At tt it is -5.4 mV and at ff_hot -7.0 mV.
+- Cause: not traced. VBL, the thresholds and OUT all follow vdd/2, and the step reaches OUT through a path that has more gain at ss.
+- Fix: none yet; supply_step stays in signoff/pending.
+
+## OUT moving before the event at ss_hot in the enc bench
+- Seen: with the calibrated ss codes the enc bench's post refused the run, because OUT moved by 1.01 mV in the 20 us before the 1 fC event. With the nominal gain code the same bench gave 255.6 e.
+- Cause: not found. A converged DC point should not move in the transient that follows it.
+- Fix: none yet; the enc row stays in signoff/pending without its ss_hot figure.
