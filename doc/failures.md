@@ -306,3 +306,8 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: with the calibrated ss codes the enc bench's post refused the run, because OUT moved by 1.01 mV in the 20 us before the 1 fC event. With the nominal gain code the same bench gave 255.6 e.
 - Cause: not found. A converged DC point should not move in the transient that follows it.
 - Fix: none yet; the enc row stays in signoff/pending without its ss_hot figure.
+
+## Power over the limit at ff_cold
+- Seen: the chain at ff_cold drew 3.368 mW against the 3.3 mW limit (2.993 mW at tt, 2.671 mW at ss_hot).
+- Cause: not traced to a block yet. The run used the ff codes of the calibration before the extracted core changed them.
+- Fix: none yet; power stays in signoff/pending.
