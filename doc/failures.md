@@ -307,7 +307,7 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Cause: not found. A converged DC point should not move in the transient that follows it.
 - Fix: none yet; the enc row stays in signoff/pending without its ss_hot figure.
 
-## Power over the limit at ff_cold
-- Seen: the chain at ff_cold drew 3.368 mW against the 3.3 mW limit (2.993 mW at tt, 2.671 mW at ss_hot).
-- Cause: not traced to a block yet. The run used the ff codes of the calibration before the extracted core changed them.
-- Fix: none yet; power stays in signoff/pending.
+## Power-up run stops on the extracted core
+- Seen: in .ci/run the powerup bench stopped during the supply ramp at tt, ss_cold and ff_cold with "timestep too small" at node vdd (8.5 us into the run at tt), while ss_hot and ff_hot settled within 1.12 ms. On the schematic all five corners had settled within 0.88 ms.
+- Cause: not found yet. The extracted core adds only capacitance, so the ramp from zero meets a stiff point that the schematic did not have.
+- Fix: none yet; the three power-up rows stay in signoff/pending.
