@@ -68,7 +68,10 @@ events.
 
 The times run from the start of a 10 us ramp of all supplies from zero, with RST_N released at
 2 ms (`sim powerup --corner CORNER`, schematic, without mismatch). Rows powerup_time,
-powerup_in and powerup_vref1 hold them to 2 ms. A step at the release that took OUT out of its
+powerup_in and powerup_vref1 hold them to 2 ms. On the extracted CSA core (.ci/run at commit
+84232e3) OUT settled in 0.997 ms at ss_hot and 1.120 ms at ff_hot, and the run stopped in the
+supply ramp at tt, ss_cold and ff_cold with a time step too small, so these rows are open in
+signoff/pending. A step at the release that took OUT out of its
 2 mV band would count against powerup_time. If RST_N is not held low after power-up, the
 holder slews at about 4 V/s and OUT takes in the order of 100 ms to settle (an estimate from
 the slew rate, not simulated).
