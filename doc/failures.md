@@ -310,4 +310,5 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 ## Power-up run stops on the extracted core
 - Seen: in .ci/run the powerup bench stopped during the supply ramp at tt, ss_cold and ff_cold with "timestep too small" at node vdd (8.5 us into the run at tt), while ss_hot and ff_hot settled within 1.12 ms. On the schematic all five corners had settled within 0.88 ms.
 - Cause: not found yet. The extracted core adds only capacitance, so the ramp from zero meets a stiff point that the schematic did not have.
+- Tried: a 100 us ramp instead of 10 us. tt and ss_cold then settled (OUT in 1.07 and 0.95 ms), but ff_cold, ss_hot and ff_hot stopped in the same way 47 to 60 us into the ramp, so the ramp's speed is not the cause. The change was not kept.
 - Fix: none yet; the three power-up rows stay in signoff/pending.
