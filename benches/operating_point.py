@@ -13,14 +13,13 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 
-from odepix_meas.ngspice import OSDI  # noqa: E402
+from odepix_meas.ngspice import run_deck, write_spiceinit  # noqa: E402
 from odepix_meas.wave import MeasureError, read_raw  # noqa: E402
 
 ROOT = os.getcwd()
@@ -48,6 +47,7 @@ RIGS = {
         "prefixes": ("xchan.",),
         "nodes": {"in", "vbl", "holdp", "holdn", "iref", "tp", "vthp", "vthn", "discp", "discn", "pkfp", "pkfn"},
         "params": {},
+        "code_logic": True,
         "edits": [
             (r"(?m)^vddin vddin_source 0 .*$", "evddin vddin_source 0 vdd_source 0 1"),
             (r"(?m)^vthp_set vthp_set 0 .*$", "bvthp_set vthp_set 0 v=v(vdd_source)/2+{vth_offset}"),
@@ -61,6 +61,7 @@ RIGS = {
         "prefixes": ("xcsa.", "xs1."),
         "nodes": {"in", "vref1", "pz", "s1out", "tee", "nb", "pb"},
         "params": {"cdet_pf": 1.5},
+        "code_logic": False,
         "edits": [(r"(?m)^vcsa vddcsa 0 .*$", "evcsa vddcsa 0 vdd 0 1")],
     },
 }
@@ -156,26 +157,15 @@ def kept(rig, node):
 
 def nodeset_lines(rig, values):
     entries = [f"v({node})={value:.6f}" for node, value in sorted(values.items()) if kept(rig, node)]
-    if rig["prefixes"] == ("xchan.",):
+    if rig["code_logic"]:
         entries += code_guesses()
     return "".join(".nodeset " + " ".join(entries[start : start + 4]) + "\n" for start in range(0, len(entries), 4))
 
 
 def simulate(folder, name, deck):
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
-        for model in OSDI:
-            handle.write(f"osdi {os.path.join(MODELS, 'osdi', model)}\n")
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, f"{name}.log")) as handle:
-        problems = [line for line in handle if line.lower().startswith(("error", "fatal"))]
-    if status.returncode != 0 or problems:
-        raise MeasureError(f"{folder}/{name}: ngspice failed ({status.returncode}): {problems[:2]}")
+    write_spiceinit(folder)
+    run_deck(folder, name, deck)
 
 
 def last_point(path):
@@ -224,14 +214,15 @@ def solve(rig, folder, name, top, body, guess, analysis, ladder=False):
         return values
 
 
+def rail_share(value):
+    """Which of vss, vdd/2 and vdd (0, 0.5 or 1 of the supply) a typical level lies nearest."""
+    return min((0.0, 0.5, 1.0), key=lambda share: abs(value - share * START_VDD))
+
+
 def shifted(values, vdd):
     """The typical point moved to another supply: each node keeps its distance from the
     nearest of vss, vdd/2 and vdd."""
-    moved = {}
-    for node, value in values.items():
-        reference = min((0.0, 0.5, 1.0), key=lambda share: abs(value - share * START_VDD))
-        moved[node] = value + reference * (vdd - START_VDD)
-    return moved
+    return {node: value + rail_share(value) * (vdd - START_VDD) for node, value in values.items()}
 
 
 def process_points(rig, process, start, body, base):
@@ -298,13 +289,13 @@ def write_include(rig, path):
         handle.write("* (alterparam optemp = $temp, then reset), since .nodeset cannot read temper.\n")
         handle.write(".param optemp=27\n")
         for row in (row for row in rows if kept(rig, row["node"])):
-            share = min((0.0, 0.5, 1.0), key=lambda share: abs(float(row["tt_27"]) - share * START_VDD))
+            share = rail_share(float(row["tt_27"]))
             tt, ss, ff = (
                 f"{interpolated({t: float(row[f'{p}_{t}']) for t in TEMPERATURES})}+{share}*(vdd-{PROCESSES[p][2]})"
                 for p in ("tt", "ss", "ff")
             )
             handle.write(f".nodeset v({row['node']})={{vddd<1.14 ? {ss} : (vddd>1.26 ? {ff} : {tt})}}\n")
-        if rig["prefixes"] == ("xchan.",):
+        if rig["code_logic"]:
             handle.writelines(f".nodeset {guess}\n" for guess in code_guesses())
 
 

@@ -8,6 +8,32 @@ from .wave import MeasureError
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
+def write_spiceinit(folder):
+    """One thread and the kit's compiled models for every ngspice run in folder."""
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+        for name in OSDI:
+            handle.write(f"osdi {os.path.join(osdi, name)}\n")
+
+
+def run_deck(folder, name, deck):
+    """Write deck as folder/NAME.sp, run it there, and fail on any ngspice error.
+    Returns the log's text."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    problems = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if status.returncode != 0 or problems:
+        raise MeasureError(f"ngspice failed on {name} ({status.returncode}): {problems[:3]}; see {log}")
+    return text
+
+
 class Run:
     """One command-bench run: its folder, the corner's model header and the
     leaf cells, as signoff sets them in the environment."""
@@ -22,11 +48,7 @@ class Run:
         self.root = os.getcwd()
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-        osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-            for name in OSDI:
-                handle.write(f"osdi {os.path.join(osdi, name)}\n")
+        write_spiceinit(self.folder)
 
     def path(self, name):
         return os.path.join(self.folder, name)
@@ -37,15 +59,4 @@ class Run:
     def simulate(self, name, body):
         """Write NAME.sp with the header, the cells and body, run it, and
         fail on any ngspice error."""
-        deck = self.path(f"{name}.sp")
-        with open(deck, "w") as handle:
-            handle.write(f"* {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
-        log = self.path(f"{name}.log")
-        with open(log, "w") as output:
-            status = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        with open(log) as handle:
-            text = handle.read()
-        problems = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-        if status.returncode != 0 or problems:
-            raise MeasureError(f"ngspice failed on {name} ({status.returncode}): {problems[:3]}; see {log}")
-        return text
+        return run_deck(self.folder, name, f"* {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
