@@ -26,11 +26,11 @@ optran 1 0 0 1n 2n 0
 * A failed operating point can fall back to a latched state with IN near ground. The run is
 * stopped there instead of simulated to its end, and its post finds no events.
 stop when v(in) < 1.5
-save v(tp_source) i(vsense) v(in) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
+save v(tp_source) i(vsense) v(qtp) v(in) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
 + v(strobe) v(rst_n) i(vdd) i(vddin) i(vddd) v(vdd) v(vddin) v(vddd)
 tran 10n 17.8u
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn) v(strobe) v(rst_n) i(vdd) i(vddin) i(vddd) v(vdd) v(vddin) v(vddd)
+wrdata chain.dat v(tp_source) i(vsense) v(qtp) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn) v(strobe) v(rst_n) i(vdd) i(vddin) i(vddd) v(vdd) v(vddin) v(vddd)
 .endc
 .end

@@ -22,6 +22,13 @@ cdet in 0 1.5p
 ileak in 0 1n
 rtp tp_source tp_feed 50
 vsense tp_feed tp 0
+* The test charge is integrated by the simulator's own rule onto 1 F, so v(qtp) is the charge
+* in coulombs at any time step. A trapezoid sum of i(vsense) in the post lost 0.4 to 1.1 % of
+* it at the edge's first step. The source is off at the operating point to leave gmin's
+* current out.
+bqtp 0 qtp i=time > 0 ? i(vsense) : 0
+cqtp qtp 0 1
+rqtp qtp 0 1e15
 
 * THRESHOLD AND CODE PINS
 * The thresholds come from DAC outputs at vdd/2 plus or minus the threshold, through 1 kOhm.

@@ -5,10 +5,10 @@
 .include benches/channel_analog.inc
 .include benches/sequenced_nodeset.inc
 
-* LOGIC INPUTS, 50 OHM AND 1 NS EDGES
-vclk clk_source 0 pulse(0 {vddd} 5n 1n 1n 11.5n 25n)
-rclk clk_source clk 50
-cclk clk 0 50f
+* LOGIC INPUTS, 1 NS EDGES
+* The clock drives only its bridge, so it has no source resistance or pin load. With them,
+* the load's time-step control added more than half of a channel run's timepoints.
+vclk clk 0 pulse(0 {vddd} 5n 1n 1n 11.5n 25n)
 rrstn rstn_source rst_n 50
 crstn rst_n 0 50f
 rstrobe strobe_source strobe 50

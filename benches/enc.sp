@@ -52,6 +52,6 @@ setplot noise1
 write enc_noise.raw
 destroy all
 tran 5n 24u
-wrdata enc_tran.dat v(tp_source) i(vsense) v(xchan.out)
+wrdata enc_tran.dat v(tp_source) i(vsense) v(qtp) v(xchan.out)
 .endc
 .end

@@ -32,7 +32,7 @@ def main():
     require_settled(tran.time, out, start - 5e-6, start, SETTLE, "OUT")
     baseline = mean_over(tran.time, out, start - 0.5e-6, start)
     _, peak = extremum(tran.time, out, start, tran.time[-1], 1)
-    charge = delivered_charge(tran.time, tran["i(vsense)"], start - 0.1e-6, tran.time[-1])
+    charge = delivered_charge(tran.time, tran["v(qtp)"], start - 0.1e-6, tran.time[-1])
     per_electron = peak_per_electron(peak - baseline, charge)
 
     print(f"noise_uv = {mean_square**0.5 * 1e6:.2f}")

@@ -47,9 +47,9 @@ reset
 optran 1 0 0 1n 2n 0
 set wr_singlescale
 set wr_vecnames
-save v(xchan.out) i(vsense)
+save v(xchan.out) i(vsense) v(qtp)
 tran 5n {stop}
-wrdata {name}.dat v(xchan.out) i(vsense)
+wrdata {name}.dat v(xchan.out) i(vsense) v(qtp)
 .endc
 """
 
@@ -88,7 +88,7 @@ def first_run(run, header, polarity):
     require_settled(wave.time, out, EVENT - 0.4e-6, EVENT, SETTLED, "OUT")
     baseline = mean_over(wave.time, out, EVENT - 0.4e-6, EVENT)
     peak_time, peak = extremum(wave.time, out, EVENT, wave.time[-1], polarity)
-    charge = delivered_charge(wave.time, current, EVENT - 0.1e-6, wave.time[-1])
+    charge = delivered_charge(wave.time, wave["v(qtp)"], EVENT - 0.1e-6, wave.time[-1])
     arrival = peaking.arrival_time(wave.time, current, EVENT - 0.1e-6, EVENT + 0.1e-6)
     return abs(peak - baseline) / abs(charge) * 1e-12, peak_time - arrival
 

@@ -27,10 +27,10 @@ optran 1 0 0 1n 2n 0
 * A failed operating point can fall back to a latched state with IN near ground. The run is
 * stopped there instead of simulated to its end, and its post finds no data.
 stop when v(in) < 1.5
-save v(tp_source) i(vsense) v(in) v(xchan.out) v(vbl)
+save v(tp_source) i(vsense) v(qtp) v(in) v(xchan.out) v(vbl)
 tran 20n 46u
 set wr_singlescale
 set wr_vecnames
-wrdata overload.dat v(tp_source) i(vsense) v(xchan.out) v(vbl)
+wrdata overload.dat v(tp_source) i(vsense) v(qtp) v(xchan.out) v(vbl)
 .endc
 .end

@@ -22,12 +22,12 @@ optran 1 0 0 1n 2n 0
 * A failed operating point can fall back to a latched state with IN near ground. The run is
 * stopped there instead of simulated to its end, and its post finds no events.
 stop when v(in) < 1.5
-save v(tp_source) i(vsense) v(in) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
+save v(tp_source) i(vsense) v(qtp) v(in) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
 + v(strobe) v(rst_n) v(vddd) v(discp) v(discn) v(rstp) v(rstn) v(ph2p) v(ph2n)
 tran 10n 11.6u
 set wr_singlescale
 set wr_vecnames
-wrdata reset_kick.dat v(tp_source) i(vsense) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
+wrdata reset_kick.dat v(tp_source) i(vsense) v(qtp) v(xchan.out) v(vbl) v(holdp) v(holdn) v(flagp) v(flagn)
 + v(strobe) v(rst_n) v(vddd) v(discp) v(discn) v(rstp) v(rstn) v(ph2p) v(ph2n)
 .endc
 .end

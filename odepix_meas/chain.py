@@ -34,13 +34,13 @@ def step_edges(time, value, slope):
     return [(float(time[index]), int(np.sign(rate[index]))) for index in begins]
 
 
-def delivered_charge(time, current, start, stop):
-    """Running charge through Ctest from start; its largest magnitude."""
+def delivered_charge(time, charge, start, stop):
+    """Charge through Ctest since start, from the simulator's running integral
+    v(qtp); its largest magnitude."""
     selected = (time >= start) & (time <= stop)
     if np.count_nonzero(selected) < 3:
         raise MeasureError("no samples in the event window")
-    t = time[selected]
-    running = np.concatenate(([0.0], np.cumsum(np.diff(t) * 0.5 * (current[selected][1:] + current[selected][:-1]))))
+    running = charge[selected] - np.interp(start, time, charge)
     return float(running[np.argmax(np.abs(running))])
 
 
@@ -93,7 +93,7 @@ def analyse_chain(wave, expected, flag_level, idle):
     claimed = {1: [], -1: []}
     for start, polarities in zip(starts, expected):
         stop = strobes_after(strobes, start) or float(time[-1])
-        charge = delivered_charge(time, wave["i(vsense)"], start, stop)
+        charge = delivered_charge(time, wave["v(qtp)"], start, stop)
         event = Event(start, stop, charge)
         for polarity in polarities:
             hold, flag = detectors[polarity]

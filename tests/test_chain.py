@@ -24,8 +24,10 @@ def rig(flag_delays=(80e-9, 80e-9, 80e-9), held_errors=(0.0, 0.0, 0.0), stray_fl
     tp[time >= 10.5e-6] -= 0.1
     tp[time >= 10.8e-6] += 0.1
     current = np.zeros_like(time)
+    charge = np.zeros_like(time)
     for when, sign in ((3e-6, -1), (10.5e-6, -1), (10.8e-6, 1)):
         current[(time >= when) & (time < when + 5e-9)] += sign * 20e-15 / 5e-9
+        charge += sign * 20e-15 * np.clip((time - when) / 5e-9, 0, 1)
     shaper = VBL + crrc3(time, 3e-6, TAU, 0.2)
     shaper += crrc3(time, 10.5e-6, TAU, 0.2) - crrc3(time, 10.8e-6, TAU, 0.2)
 
@@ -53,6 +55,7 @@ def rig(flag_delays=(80e-9, 80e-9, 80e-9), held_errors=(0.0, 0.0, 0.0), stray_fl
     signals = {
         "v(tp_source)": tp,
         "i(vsense)": current,
+        "v(qtp)": charge,
         "v(xchan.out)": shaper,
         "v(vbl)": np.full_like(time, VBL),
         "v(holdp)": holdp,
@@ -146,8 +149,11 @@ def test_step_edges_and_charge():
     value = np.where(time > 0.5e-6, 1.0, 0.0)
     assert step_edges(time, value, 1e6) == [(pytest.approx(0.5e-6, abs=2e-9), 1)]
     assert step_edges(time, -value, 1e6)[0][1] == -1
-    current = np.where((time > 0.2e-6) & (time <= 0.3e-6), 1e-7, 0.0)
-    assert delivered_charge(time, current, 0, 1e-6) == pytest.approx(1e-14, rel=0.02)
+    running = 5e-15 + 1e-14 * np.clip((time - 0.2e-6) / 0.1e-6, 0, 1)
+    assert delivered_charge(time, running, 0, 1e-6) == pytest.approx(1e-14, rel=1e-9)
+    assert delivered_charge(time, -running, 0.25e-6, 1e-6) == pytest.approx(-0.5e-14, rel=1e-9)
+    with pytest.raises(MeasureError):
+        delivered_charge(time, running, 2e-6, 3e-6)
 
 
 def test_hold_switch_kick_is_not_the_peak():

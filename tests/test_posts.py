@@ -55,6 +55,7 @@ def pdh_run(polarity=1, charge=10e-15, peak=0.100, error=0.3e-3, delay=120e-9):
     tp[time >= 2e-6] -= polarity * 0.05
     current = np.zeros_like(time)
     current[np.searchsorted(time, 2e-6 - 1e-12)] = -polarity * charge / 5e-9
+    running = -polarity * charge * (time > 2e-6)
     out = VBL + polarity * crrc3(time, 2e-6, TAU, peak)
     peak_time = 2e-6 + 3 * TAU
     flag = VDDD * (time >= peak_time + delay)
@@ -63,6 +64,7 @@ def pdh_run(polarity=1, charge=10e-15, peak=0.100, error=0.3e-3, delay=120e-9):
     signals = {
         "v(tp_source)": tp,
         "i(vsense)": current,
+        "v(qtp)": running,
         "v(xchan.out)": out,
         "v(vbl)": np.full_like(time, VBL),
         "v(holdp)": hold if polarity > 0 else rest,
@@ -142,10 +144,11 @@ def write_enc_run(folder, weights=None, settled=True, spectrum=True):
     tp[time >= 20e-6] -= 5e-3
     current = np.zeros_like(time)
     current[np.searchsorted(time, 20e-6 - 1e-12)] = -1e-15 / 5e-9
+    running = -1e-15 * (time > 20e-6)
     out = VBL + crrc3(time, 20e-6, TAU, 10e-3)
     if not settled:
         out = out + 5e-3 * (time > 17e-6) * (time < 18e-6)
-    write_wrdata(folder / "enc_tran.dat", time, {"v(tp_source)": tp, "i(vsense)": current, "v(xchan.out)": out})
+    write_wrdata(folder / "enc_tran.dat", time, {"v(tp_source)": tp, "i(vsense)": current, "v(qtp)": running, "v(xchan.out)": out})
 
 
 def test_enc_post_known_answer(tmp_path):
