@@ -11,7 +11,7 @@ xdpb pb pb vdd vdd sg13_hv_pmos w=4u l=2u
 * PIXEL AND TEST INPUT
 cdet in 0 {cdet_pf*1p}
 ileak in 0 dc 1n
-vtp tpsource 0 0
+vtp tpsource 0 dc 0 pwl(0 0 1u 0 1.005u -50m)    ; 10 fC of electrons at 1 us
 rtp tpsource tp 50
 
 * FIRST SHAPER STAGE
@@ -91,6 +91,37 @@ meas ac csa_ph find tph at=csa_fc
 let pm_deg = 180+csa_ph
 echo "csa_fc_hz = $&csa_fc"
 echo "pm_deg = $&pm_deg"
+
+* STEP RESPONSE
+* The rise is read on OUT. The pole-zero tail is S1's output 4 us after the step, when the
+* CR's own pulse has fallen to 1e-5 of its peak and what is left is Mpz's mismatch to Mf.
+* The VREF1 replica's loop has no series element to break for an injection, so its stability
+* is read as the swing of its gate in the last microsecond, where a settled loop is still.
+tran 1n 5u
+meas tran out_before avg v(xcsa.out) from=0.5u to=1u
+meas tran out_after avg v(xcsa.out) from=1.45u to=1.5u
+let out_10 = out_before+0.1*(out_after-out_before)
+let out_90 = out_before+0.9*(out_after-out_before)
+meas tran t10 when v(xcsa.out)=out_10 cross=1 from=1u
+meas tran t90 when v(xcsa.out)=out_90 cross=1 from=1u
+let csa_rise_ns = (t90-t10)*1e9
+let csa_step_mv = (out_after-out_before)*1000
+meas tran s1_before avg v(s1out) from=0.5u to=1u
+meas tran s1_max max v(s1out) from=1u to=3u
+meas tran s1_min min v(s1out) from=1u to=3u
+meas tran s1_tail avg v(s1out) from=4.9u to=5u
+let s1_peak = s1_max-s1_before
+if abs(s1_min-s1_before) > abs(s1_peak)
+  let s1_peak = s1_min-s1_before
+end
+let pz_tail_pct = 100*(s1_tail-s1_before)/s1_peak
+echo "csa_step_mv = $&csa_step_mv"
+echo "csa_rise_ns = $&csa_rise_ns"
+meas tran rgate_max max v(xcsa.rgate) from=4u to=5u
+meas tran rgate_min min v(xcsa.rgate) from=4u to=5u
+let replica_swing_mv = (rgate_max-rgate_min)*1000
+echo "pz_tail_pct = $&pz_tail_pct"
+echo "replica_swing_mv = $&replica_swing_mv"
 
 * LEAKAGE LOOP AT 1 NA
 alter @ilc_a[acmag]=-1

@@ -178,16 +178,17 @@ xmrep vss rgate rsrc rsrc sg13_hv_pmos w=20u l=0.5u ng=2       ; half the follow
 xmreps rsrc pbf vdd vdd sg13_hv_pmos w=16u l=2u ng=2            ; four pb units, 20 uA
 xmra ra rsrc rtail vss sg13_hv_nmos w=20u l=2u ng=2             ; 40 um2 for about 1 mV of offset
 xmrb rb in rtail vss sg13_hv_nmos w=20u l=2u ng=2
-xmrt rtail nbf vss vss sg13_hv_nmos w=2u l=2u                   ; 5 uA
+xmrt rtail nbf vss vss sg13_hv_nmos w=1u l=2u                   ; 2.5 uA, gm1 sets the crossover
 xmrla ra ra vdd vdd sg13_hv_pmos w=4u l=4u
 xmrlb rb ra vdd vdd sg13_hv_pmos w=4u l=4u
-xmr2 rgate rb vdd vdd sg13_hv_pmos w=8u l=4u                    ; second stage, about 5 uA
-xmr2s rgate nbf vss vss sg13_hv_nmos w=2u l=2u
-* The second stage runs at 5 uA, so the Miller capacitor's right-half-plane zero would sit
-* below the crossover. The series resistor, several times 1/gm2, moves it into the left
-* half-plane.
-xrrz rb vss rzc vdd sg13_hv_pmos w=0.5u l=2.5u                 ; 117 kOhm in triode at tt
-xcrc rzc rgate cap_cmim w=25.8u l=25.8u                         ; 1 pF Miller capacitor
+xmr2 rgate rb vdd vdd sg13_hv_pmos w=32u l=4u ng=4              ; second stage, about 20 uA
+xmr2s rgate nbf vss vss sg13_hv_nmos w=8u l=2u ng=2
+* The zero resistor must lie between 1/gm2 and 1/gm1: above 1/gm1 the loop gain levels off
+* at gm1 Rz past the zero and crosses over among the parasitic poles. The triode resistor moves
+* by about 2.5 times over the corners, so gm2 is eight times gm1 to leave that range wide, and
+* the crossover is held near 1.5 MHz by gm1 and Cc.
+xrrz rb vss rzc vdd sg13_hv_pmos w=2u l=0.8u                   ; about 9 kOhm in triode at tt
+xcrc rzc rgate cap_cmim w=44.7u l=44.7u                         ; 3 pF Miller capacitor
 xrrefn rgate vdd vref1 vss sg13_hv_nmos w=0.5u l=200u           ; together 6.5 MOhm at tt, corner 1.2 kHz
 xrrefp rgate vss vref1 vdd sg13_hv_pmos w=0.5u l=200u
 xcref1 vref1 vss cap_cmim w=57.7u l=57.7u                       ; four of these, 20 pF

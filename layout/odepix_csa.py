@@ -263,8 +263,8 @@ input_side = [
                   Mos("xmbz2", "srcz", "srcz", "tailz", 4, 2), Mos("xmbf2", "srcf", "srcf", "tailf", 4, 2)]),
     ("vss", "r", [Res("xrg", "g", "fg", 1), Res("xrb", "ctl", "ctlg", 2)]),
     ("vss", "n", [Mos("xmln", "lcn", "lcn", "vss", 4, 2), Mos("xmln2", "lcm", "lcn", "vss", 4, 2),
-                  Mos("xmra", "ra", "rsrc", "rtail", 20, 2, 2), Mos("xmrt", "rtail", "nbf", "vss", 2, 2),
-                  Mos("xmr2s", "rgate", "nbf", "vss", 2, 2), Mos("xms1", "ctl", "out", "lctail", 2, 10, turn=True),
+                  Mos("xmra", "ra", "rsrc", "rtail", 20, 2, 2), Mos("xmrt", "rtail", "nbf", "vss", 1, 2),
+                  Mos("xmr2s", "rgate", "nbf", "vss", 8, 2, 2), Mos("xms1", "ctl", "out", "lctail", 2, 10, turn=True),
                   Mos("xmbf1", "bufd", "in", "tailf", 4, 2), Mos("xmrb", "rb", "in", "rtail", 20, 2, 2),
                   Mos("xms2", "lcd", "in", "lctail", 2, 10, turn=True)]),
     ("vdd", "p", [Mos("xms3", "lcd", "lcd", "vdd", 2, 10, turn=True), Mos("xms4", "ctl", "lcd", "vdd", 2, 10, turn=True),
@@ -282,7 +282,7 @@ output_side = [
                   Mos("xmbf4", "srcf", "bufd", "vdd", 2, 4), Mos("xmbz3", "bufzd", "bufzd", "vdd", 2, 4),
                   Mos("xmbz4", "srcz", "bufzd", "vdd", 2, 4), Mos("xmreps", "rsrc", "pbf", "vdd", 16, 2, 2),
                   Mos("xmrla", "ra", "ra", "vdd", 4, 4), Mos("xmrlb", "rb", "ra", "vdd", 4, 4),
-                  Mos("xmr2", "rgate", "rb", "vdd", 8, 4), Mos("xrrz", "rb", "vss", "rzc", 0.5, 2.5)]),
+                  Mos("xmr2", "rgate", "rb", "vdd", 32, 4, 4), Mos("xrrz", "rb", "vss", "rzc", 2, 0.8)]),
     ("out", "p", [Mos("xmfo", "vss", "fg", "out", 40, 0.5, 4)]),
     ("srcf", "p", [Mos("xmrf", "vgf", "vgf", "srcf", 40, 10, 4)]),
     ("srcz", "p", [Mos("xmrz", "vgz", "vgz", "srcz", 40, 10, 4)]),
@@ -301,8 +301,8 @@ row_top = top.dbbox().top
 cap_y = row_top + 8.0
 inputs = [x for x, _, net in straps["Metal2"] if net == "in"]
 x = unit_array(round(sum(inputs) / len(inputs) - 7.5 * (UNIT + 4.4), 1), cap_y) + 4.0
-capacitor(x, cap_y, 25.8, "rzc", "rgate", (3.0, 8.0))
-x += 25.8 + 4.0
+capacitor(x, cap_y, 44.7, "rzc", "rgate", (3.0, 8.0))
+x += 44.7 + 4.0
 filters = [("nbf", "vss")] * 4 + [("vdd", "pbf")] * 2 + [("ctl", "vdd")] * 2 + [("vref1", "vss")] * 4
 for k, (plate, bottom) in enumerate(filters):
     column, level = k % 6, k // 6
