@@ -5,7 +5,8 @@ odepix power-up: supplies ramped from zero, no operating point
 .param rst_release=2m
 .include benches/channel_codes.inc
 .include benches/channel_analog.inc
-.include benches/channel_nodeset.inc
+* No nodeset table here. Under uic ngspice loads nodesets as the initial voltages of every
+* capacitor, which would start the ramp with the channel charged to its operating point.
 
 vtp tp_source 0 {tp_rest}
 vph2p ph2p 0 0

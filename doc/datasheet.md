@@ -68,13 +68,15 @@ events.
 
 The times run from the start of a 10 us ramp of all supplies from zero, with RST_N released at
 2 ms (`sim powerup --corner CORNER`, schematic, without mismatch). Rows powerup_time,
-powerup_in and powerup_vref1 hold them to 2 ms. On the extracted CSA core (.ci/run at commit
-84232e3) OUT settled in 0.997 ms at ss_hot and 1.120 ms at ff_hot, and the run stopped in the
-supply ramp at tt, ss_cold and ff_cold with a time step too small, so these rows are open in
-signoff/pending. A step at the release that took OUT out of its
-2 mV band would count against powerup_time. If RST_N is not held low after power-up, the
-holder slews at about 4 V/s and OUT takes in the order of 100 ms to settle (an estimate from
-the slew rate, not simulated).
+powerup_in and powerup_vref1 hold them to 2 ms. The bench models each supply as an ideal
+source behind 1 ohm, with no decoupling at the pin, and it starts from every node at zero, so
+it takes no nodeset table. On the extracted CSA core at tt, OUT settles in 1.020 ms, IN in
+0.215 ms and VREF1 in 0.795 ms, and OUT steps by -0.01 mV at the release (`sim powerup --corner
+tt`). At the other four corners the run still stops 4 to 12 us into the power-up with a time
+step too small, so these rows are open in signoff/pending. A step at the release that took OUT
+out of its 2 mV band would count against powerup_time. If RST_N is not held low after
+power-up, the holder slews at about 4 V/s and OUT takes in the order of 100 ms to settle (an
+estimate from the slew rate, not simulated).
 
 ## Calibration
 
@@ -153,9 +155,12 @@ through the bias lines and VREF1 and is not shaped by the CR.
 
 The figure assumes a quiet VDDIN. VDDIN drives the input device's source, so its noise adds
 one for one to the input device's own series noise (about 1.5 nV/rtHz at 3.3 mS). This is an
-estimate from the circuit, not a simulation. VDD itself is rejected: a 10 mV step on VDD with
-100 ns edges through 1 ohm moves OUT by -5.4 mV at tt (`sim supply --corner tt`), against
-half of a 15 mV threshold.
+estimate from the circuit, not a simulation. A 10 mV step on VDD with 100 ns edges through
+1 ohm moves OUT by -7.19 mV at tt (`sim supply --corner tt`, extracted CSA core, .ci/run at
+commit 84232e3), against half of a 15 mV threshold. Most of it comes through VBL, which is
+vdd/2 and so moves by 5 mV, and through the shaper's own supply. The fast corners miss the
+bound by less than 0.1 mV. At ss_hot the figure is dominated by an oscillation of the VREF1
+replica loop (Design failures, "VREF1 replica loop oscillates at ss_hot").
 
 ## Power
 

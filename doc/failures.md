@@ -299,8 +299,13 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 
 ## Supply step at ss_hot
 - Seen: the supply bench at ss_hot gave -11.3 mV at OUT 4.9 us after the 10 mV VDD step, and a tail of several mV that the baseline holder takes back slowly. At tt it is -5.4 mV and at ff_hot -7.0 mV.
-- Cause: not traced. VBL, the thresholds and OUT all follow vdd/2, and the step reaches OUT through a path that has more gain at ss.
-- Fix: none yet; supply_step stays in signoff/pending.
+- Cause: at ss_hot, the VREF1 replica loop oscillating (next note), which the step only happens to meet. At the other corners two paths add. VBL is vdd/2 from the bias block's divider behind a 1.6 us filter, so it moves by 5 mV, and OUT moves the other way through S3's gain string (-4.39 mV at ff_hot with the step on the bias block alone). The shaper's own supply puts +5.34 mV on OUT 0.11 us after the edge. Every other block gives under 0.08 mV.
+- Fix: none yet. A long PMOS in triode and 20 pF between the divider and the VBL buffer, tried by hand at ff_hot, took OUT from -7.58 to -5.29 mV, but it was not taken into the bias block, because it also needs a bypass while RST_N is low to keep power-up within 2 ms. supply_step stays in signoff/pending.
+
+## VREF1 replica loop oscillates at ss_hot
+- Seen: with no supply step at all, the supply deck at ss_hot on the extracted core grows an oscillation near 10 MHz in the replica amplifier from its operating point. Within 4 us the replica's source swings 334 mV peak to peak against IN, and pz, G and OUT carry it at a few mV. The same run at tt and ff_hot stays still. With a 1 us time step, as in the power-up bench, gear damps it out of sight.
+- Cause: not proven. The zero resistor of the replica's Miller compensation is a PMOS in triode, whose resistance rises at slow and hot devices, so its pole with the gate load of the replica follower is the likely cause. The movement of OUT before the first event in the enc and chain runs at ss_hot probably has the same origin.
+- Fix: none yet. The cure lies in the drawn CSA core.
 
 ## OUT moving before the event at ss_hot in the enc bench
 - Seen: with the calibrated ss codes the enc bench's post refused the run, because OUT moved by 1.01 mV in the 20 us before the 1 fC event. With the nominal gain code the same bench gave 255.6 e.
@@ -309,6 +314,6 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 
 ## Power-up run stops on the extracted core
 - Seen: in .ci/run the powerup bench stopped during the supply ramp at tt, ss_cold and ff_cold with "timestep too small" at node vdd (8.5 us into the run at tt), while ss_hot and ff_hot settled within 1.12 ms. On the schematic all five corners had settled within 0.88 ms.
-- Cause: not found yet. The extracted core adds only capacitance, so the ramp from zero meets a stiff point that the schematic did not have.
-- Tried: a 100 us ramp instead of 10 us. tt and ss_cold then settled (OUT in 1.07 and 0.95 ms), but ff_cold, ss_hot and ff_hot stopped in the same way 47 to 60 us into the ramp, so the ramp's speed is not the cause. The change was not kept.
-- Fix: none yet; the three power-up rows stay in signoff/pending.
+- Cause: partly the bench. It included the channel's nodeset table, and under uic ngspice takes nodesets as the initial voltage of every capacitor, so the ramp started from the operating point with the supplies at zero. Without the table tt settles (OUT in 1.020 ms), but the other four corners stop at 4 to 12 us, each at one of two places: the PH2 level shifters' latches flipping in the ramp (ss_cold, ff_cold) and PDP's amplifier coming up just after it (ss_hot, ff_hot). The device that stalls Newton there is not found.
+- Tried: a 100 us ramp with the table. tt and ss_cold then settled (OUT in 1.07 and 0.95 ms), but ff_cold, ss_hot and ff_hot stopped 47 to 60 us into the ramp. Without the table, 100 nF of board decoupling on VDD and VDDIN let ss_hot finish but not ss_cold (also with 1 uF), ideal resistors for the four rhigh devices tied to VDD let ss_cold finish but not ss_hot, and itl4 = 40 changed nothing. Only the removal of the table was kept.
+- Fix: none yet for the four corners; the three power-up rows stay in signoff/pending.
