@@ -160,7 +160,7 @@ estimate from the circuit, not a simulation. A 10 mV step on VDD with 100 ns edg
 commit 84232e3), against half of a 15 mV threshold. Most of it comes through VBL, which is
 vdd/2 and so moves by 5 mV, and through the shaper's own supply. The fast corners miss the
 bound by less than 0.1 mV. At ss_hot the figure is dominated by an oscillation of the VREF1
-replica loop (Design failures, "VREF1 replica loop oscillates at ss_hot").
+replica loop (Design failures, "VREF1 replica loop oscillates at ss").
 
 ## Power
 

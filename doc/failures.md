@@ -299,12 +299,12 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 
 ## Supply step at ss_hot
 - Seen: the supply bench at ss_hot gave -11.3 mV at OUT 4.9 us after the 10 mV VDD step, and a tail of several mV that the baseline holder takes back slowly. At tt it is -5.4 mV and at ff_hot -7.0 mV.
-- Cause: at ss_hot, the VREF1 replica loop oscillating (next note), which the step only happens to meet. At the other corners two paths add. VBL is vdd/2 from the bias block's divider behind a 1.6 us filter, so it moves by 5 mV, and OUT moves the other way through S3's gain string (-4.39 mV at ff_hot with the step on the bias block alone). The shaper's own supply puts +5.34 mV on OUT 0.11 us after the edge. Every other block gives under 0.08 mV.
+- Cause: at ss_hot, the VREF1 replica loop oscillating (next note), which the step only happens to meet. At ss_cold the same oscillation is there, but the figure stays inside the bound. At the other corners two paths add. VBL is vdd/2 from the bias block's divider behind a 1.6 us filter, so it moves by 5 mV, and OUT moves the other way through S3's gain string (-4.39 mV at ff_hot with the step on the bias block alone). The shaper's own supply puts +5.34 mV on OUT 0.11 us after the edge. Every other block gives under 0.08 mV.
 - Fix: none yet. A long PMOS in triode and 20 pF between the divider and the VBL buffer, tried by hand at ff_hot, took OUT from -7.58 to -5.29 mV, but it was not taken into the bias block, because it also needs a bypass while RST_N is low to keep power-up within 2 ms. supply_step stays in signoff/pending.
 
-## VREF1 replica loop oscillates at ss_hot
-- Seen: with no supply step at all, the supply deck at ss_hot on the extracted core grows an oscillation near 10 MHz in the replica amplifier from its operating point. Within 4 us the replica's source swings 334 mV peak to peak against IN, and pz, G and OUT carry it at a few mV. The same run at tt and ff_hot stays still. With a 1 us time step, as in the power-up bench, gear damps it out of sight.
-- Cause: not proven. The zero resistor of the replica's Miller compensation is a PMOS in triode, whose resistance rises at slow and hot devices, so its pole with the gate load of the replica follower is the likely cause. The movement of OUT before the first event in the enc and chain runs at ss_hot probably has the same origin.
+## VREF1 replica loop oscillates at ss
+- Seen: with no supply step at all, the supply deck at ss_hot on the extracted core grows an oscillation near 10 MHz in the replica amplifier from its operating point. Within 4 us the replica's source swings 334 mV peak to peak against IN, and pz, G and OUT carry it at a few mV. ss_cold does the same (333 mV), and so does the schematic core at ss_hot (338 mV). tt, ff_hot and ff_cold stay still in the same run. With a 1 us time step, as in the power-up bench, gear damps it out of sight.
+- Cause: not proven. The zero resistor of the replica's Miller compensation is a PMOS in triode, whose resistance is higher with slow devices, so its pole with the gate load of the replica follower is the likely cause. The movement of OUT before the first event in the enc and chain runs at ss_hot probably has the same origin.
 - Fix: none yet. The cure lies in the drawn CSA core.
 
 ## OUT moving before the event at ss_hot in the enc bench
