@@ -304,8 +304,9 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 
 ## VREF1 replica loop oscillates at ss
 - Seen: with no supply step at all, the supply deck at ss_hot on the extracted core grows an oscillation near 10 MHz in the replica amplifier from its operating point. Within 4 us the replica's source swings 334 mV peak to peak against IN, and pz, G and OUT carry it at a few mV. ss_cold does the same (333 mV), and so does the schematic core at ss_hot (338 mV). tt, ff_hot and ff_cold stay still in the same run. With a 1 us time step, as in the power-up bench, gear damps it out of sight.
-- Cause: not proven. The zero resistor of the replica's Miller compensation is a PMOS in triode, whose resistance is higher with slow devices, so its pole with the gate load of the replica follower is the likely cause. The movement of OUT before the first event in the enc and chain runs at ss_hot probably has the same origin.
-- Fix: none yet. The cure lies in the drawn CSA core.
+- Seen also: in a 10 fC step added to csa_stb, with 3 pF at ss_cold, the replica's gate swung 0.53 V at 12.7 MHz for as long as the run lasted, and even a 0.1 fC step started it, so the loop was unstable at its operating point. The CSA loop and S1's loop, both measured by injection, kept more than 110 deg.
+- Cause: the zero resistor of the Miller compensation (117 kOhm in triode at tt, more at ss) sat far above 1/gm1 (about 13 kOhm). Past its zero the loop gain levelled off at gm1 Rz, about 7, and crossed over at 16 MHz among the parasitic poles (Tian injection at the replica follower's gate, ss_cold). For a two-stage loop like this one, Rz must lie between 1/gm2 and 1/gm1, and with 5 uA in each stage that range was 7 to 13 kOhm, narrower than the triode resistor's spread over the corners. Halving or quartering Rz alone moved the oscillation to ff.
+- Fix: the second stage runs at 20 uA (gm2 about eight times gm1), the first at 2.5 uA, Cc is 3 pF and Rz about 9 kOhm at tt. By injection the loop crosses at 1.2 to 2 MHz with 67 to 85 deg over the five corners, and the replica's gate is still within 1 uV 3 us after the step at every corner. csa_stb keeps that swing as the row replica_swing.
 
 ## OUT moving before the event at ss_hot in the enc bench
 - Seen: with the calibrated ss codes the enc bench's post refused the run, because OUT moved by 1.01 mV in the 20 us before the 1 fC event. With the nominal gain code the same bench gave 255.6 e.
