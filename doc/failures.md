@@ -318,3 +318,13 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Cause: partly the bench. It included the channel's nodeset table, and under uic ngspice takes nodesets as the initial voltage of every capacitor, so the ramp started from the operating point with the supplies at zero. Without the table tt settles (OUT in 1.020 ms), but the other four corners stop at 4 to 12 us, each at one of two places: the PH2 level shifters' latches flipping in the ramp (ss_cold, ff_cold) and PDP's amplifier coming up just after it (ss_hot, ff_hot). The device that stalls Newton there is not found.
 - Tried: a 100 us ramp with the table. tt and ss_cold then settled (OUT in 1.07 and 0.95 ms), but ff_cold, ss_hot and ff_hot stopped 47 to 60 us into the ramp. Without the table, 100 nF of board decoupling on VDD and VDDIN let ss_hot finish but not ss_cold (also with 1 uF), ideal resistors for the four rhigh devices tied to VDD let ss_cold finish but not ss_hot, and itl4 = 40 changed nothing. Only the removal of the table was kept.
 - Fix: none yet for the four corners; the three power-up rows stay in signoff/pending.
+
+## Test charge read low
+- Seen: with the sequencer's clock made cheaper to simulate, the pdh bench at tt read 10.84 fC for the 10 fC pulse where it had read 10.92 fC, with the same held amplitude. A run with the edge cut into 0.1 ns steps read 10.96 fC.
+- Cause: the posts summed i(vsense) by the trapezoid rule. The current jumps to about 2 uA within 10 ps at the edge's start, and the first step after that breakpoint was 80 to 160 ps long, so the sum lost 0.4 to 1.1 % of the charge, depending on how the rest of the circuit set the steps. The enc bench's coarser transient lost about 3 %, so its ENC was read 3 % low (237.9 e at tt in .ci/run, 245.9 e with the same noise after the fix).
+- Fix: the rig integrates i(vsense) onto a 1 F capacitor in the simulator's own rule, and every post reads the charge from v(qtp). It agrees with the finely stepped run within 0.2 %.
+
+## Clock dominated the channel runs
+- Seen: a pdh run at tt took 231 s for 24,600 timepoints over 9.5 us, and the whole .ci/run 50 to 55 min.
+- Cause: the 40 MHz clock drove its bridge through 50 ohm and 50 fF. Each 1 ns edge set two breakpoints, after which ngspice cut the step to a tenth, and the pin load's truncation error kept the steps short, so the clock alone gave about 65 timepoints a cycle.
+- Fix: the clock source drives the bridge directly (30 timepoints a cycle), and the pdh run takes 92 s with the same held amplitude and flag delay. A clock inside the co-simulation (Icarus delays) or an XSPICE digital clock took 40 s, but ngspice rejects steps after the sequencer has run ahead, and the co-simulation then reports a time reversal as an error, so neither was kept.
