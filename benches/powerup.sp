@@ -9,10 +9,20 @@ odepix power-up: supplies ramped from zero, no operating point
 * capacitor, which would start the ramp with the channel charged to its operating point.
 
 vtp tp_source 0 {tp_rest}
+* The sequencer's outputs in reset: the rst lines are high, so they rise with VDDD. Held at
+* their final level from time zero, they drove the level shifters' inputs above a dead logic
+* supply, and the run stopped where those latches flipped.
 vph2p ph2p 0 0
-vrstp rstp 0 {vddd}
+erstp rstp 0 vddd 0 1
 vph2n ph2n 0 0
-vrstn rstn 0 {vddd}
+erstn rstn 0 vddd 0 1
+* TIME GRID THROUGH THE RAMP
+* The detectors' internal gates flip within a nanosecond as the supply passes about 1.6 V. With
+* the run's 1 us steps Newton lost them and the run stopped at node vdd, so a dummy source
+* sets a breakpoint every 10 ns until 12 us.
+vgrid grid 0 pulse(0 1 0 10n 10n 0 20n 600)
+rgrid grid 0 1meg
+
 * RST_N is held low from power-up for the time that the datasheet asks
 vrst_n rst_n 0 pwl(0 0 {rst_release} 0 {rst_release+1n} {vddd})
 
