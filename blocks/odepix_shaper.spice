@@ -31,6 +31,8 @@ xmp tap selb sense vdd sg13_hv_pmos w=4u l=0.4u
 * PEAKING-TIME CODE
 * Code k scales R2, the T capacitor, C4 and C3 together by (10 + k)/15, from 0.67 at code 0
 * to 1.67 at code 15, so code 5 is the nominal and the steps are 10 % of the base.
+* The time-constant resistors are rppd (+170 ppm/K). In rhigh (-2300 ppm/K) the peak moved
+* by 17 % from -20 to 85 C, so a code trimmed at 27 C left 900 to 1100 ns at one end.
 xpi3 vdd vss ptrim3 pt3b odepix_shaper_inv
 xpi2 vdd vss ptrim2 pt2b odepix_shaper_inv
 xpi1 vdd vss ptrim1 pt1b odepix_shaper_inv
@@ -40,11 +42,11 @@ xpi0 vdd vss ptrim0 pt0b odepix_shaper_inv
 * R2 is a 111 kOhm base and four binary segments on the pz side, where the bypass gates see
 * no signal. A segment is shorted while its bit is low.
 xa1 vdd vss vref1 pz a1 nb pb odepix_samp
-xr2 f1 r2s3 vss rhigh w=0.5u l=34.29u                  ; 111 kOhm base
-xr2s3 r2s3 r2s2 vss rhigh w=0.5u l=27.41u              ; 89 kOhm
-xr2s2 r2s2 r2s1 vss rhigh w=0.5u l=13.66u              ; 44.5 kOhm
-xr2s1 r2s1 r2s0 vss rhigh w=0.5u l=6.78u               ; 22.3 kOhm
-xr2s0 r2s0 pz vss rhigh w=0.5u l=3.34u                 ; 11.1 kOhm
+xr2 f1 r2s3 vss rppd w=0.5u l=219.01u                  ; 111 kOhm base
+xr2s3 r2s3 r2s2 vss rppd w=0.5u l=175.14u              ; 89 kOhm
+xr2s2 r2s2 r2s1 vss rppd w=0.5u l=87.46u               ; 44.5 kOhm
+xr2s1 r2s1 r2s0 vss rppd w=0.5u l=43.58u               ; 22.3 kOhm
+xr2s0 r2s0 pz vss rppd w=0.5u l=21.65u                 ; 11.1 kOhm
 xr2n3 r2s3 pt3b r2s2 vss sg13_hv_nmos w=4u l=0.45u
 xr2p3 r2s3 ptrim3 r2s2 vdd sg13_hv_pmos w=8u l=0.4u
 xr2n2 r2s2 pt2b r2s1 vss sg13_hv_nmos w=4u l=0.45u
@@ -62,8 +64,8 @@ cw_f1 f1 vss 10f                                       ; wire estimate
 * 20 ns to this pole, and the fitted poles and the 1.0 us peak come out right with it.
 * The code switches capacitors only, so G2 stays R4/(2 R). A trim capacitor whose bit is low
 * has its free plate tied back to its signal node, so no plate floats.
-xrt1 f1 tee vss rhigh w=0.5u l=9.17u                   ; 30 kOhm
-xrt2 tee s2n vss rhigh w=0.5u l=9.17u                  ; 30 kOhm
+xrt1 f1 tee vss rppd w=0.5u l=58.82u                   ; 30 kOhm
+xrt2 tee s2n vss rppd w=0.5u l=58.82u                  ; 30 kOhm
 xct1 tee vss cap_cmim w=69.8u l=69.8u                  ; two of these, 14.6 pF base
 xct2 tee vss cap_cmim w=69.8u l=69.8u
 xcta0 tee ctp0 cap_cmim w=31.2u l=31.2u                ; 1.46 pF
@@ -79,7 +81,7 @@ xctb1 ctp1 pt1b tee vss sg13_hv_nmos w=1u l=0.45u
 xctb2 ctp2 pt2b tee vss sg13_hv_nmos w=1u l=0.45u
 xctb3 ctp3 pt3b tee vss sg13_hv_nmos w=1u l=0.45u
 xa2 vdd vss r2b s2n a2 nb pb odepix_samp
-xr4 f2 s2n vss rhigh w=0.5u l=36.96u                   ; 120 kOhm, G2 = R4/(2 R) = 2
+xr4 f2 s2n vss rppd w=0.5u l=236.04u                   ; 120 kOhm, G2 = R4/(2 R) = 2
 xc4 f2 s2n cap_cmim w=33.6u l=33.6u                    ; 1.70 pF base, 2.55 pF at code 5
 xc4t0 f2 c4p0 cap_cmim w=10.6u l=10.6u                 ; 0.17 pF
 xc4t1 f2 c4p1 cap_cmim w=15.1u l=15.1u                 ; 0.34 pF
@@ -111,7 +113,7 @@ cw_ref2 r2b vss 10f                                    ; wire estimate
 * The closed loop adds a pole of about 60 ns, so the input RC is 210 ns for a 1.0 us peak.
 * Its sink runs at 75 uA, because a falling 80 fC pulse at full speed needs about 45 uA for
 * the output capacitor and the string together.
-xr3 f2 s3p vss rhigh w=0.5u l=6.45u                    ; 21 kOhm
+xr3 f2 s3p vss rppd w=0.5u l=41.48u                    ; 21 kOhm
 xc3 s3p vss cap_cmim w=66.6u l=66.6u                   ; 6.7 pF base, 10 pF at code 5
 xc3t0 s3p c3p0 cap_cmim w=21.1u l=21.1u                ; 0.67 pF
 xc3t1 s3p c3p1 cap_cmim w=29.8u l=29.8u                ; 1.33 pF
