@@ -3,7 +3,7 @@
 Odepix reads one anode of a pixelated CZT detector. A collected event (electrons into IN) gives
 a positive CR-RC^3 pulse at the shaper output, peaking 1 us after the charge arrives, and is
 held by PDP; the negative lobe of a non-collecting transient is held by PDN. The channel is
-built from sg13_hv MOS, rhigh and cap_cmim of IHP SG13G2. The CSA core is drawn, and the
+built from sg13_hv MOS, rhigh, rppd and cap_cmim of IHP SG13G2. The CSA core is drawn, and the
 channel benches now simulate its extracted netlist (capacitance only) with the other blocks'
 schematics. Figures marked schematic were taken before the core's layout key was set, and
 each figure names its run. The README's results table gives each row with the run behind it.
@@ -95,34 +95,39 @@ test would do, one polarity at a time (`sim gain`):
 - A held pulse through the whole channel at both codes confirms them.
 
 The codes found at 27 C are below, from the extracted CSA core with the other blocks'
-schematics. The deck benches take them from benches/channel_codes.inc, which
-benches/channel_codes.py writes from these runs and which picks a process by the corner's vdd.
-The gain bench itself calibrates at the corner it runs at.
+schematics and rppd shaper resistors. The deck benches take them from
+benches/channel_codes.inc, which benches/channel_codes.py writes from these runs and which picks
+a process by the corner's vdd. The gain bench itself calibrates at the corner it runs at.
 
 | Process | First pulse, pol 1 | PTRIM | GTRIM | Held, pol 1 | Held, pol -1 | Run |
 |---|---|---|---|---|---|---|
-| tt | 9.76 mV/fC, 1026.9 ns | 5 | 5 | 9.83 mV/fC, 1030.5 ns | 9.79 mV/fC, 1030.0 ns | `sim gain --corner tt` |
-| ff | 10.73 mV/fC, 729.3 ns | 12 | 2 | 9.75 mV/fC, 996.8 ns | 9.66 mV/fC, 996.7 ns | `sim gain --corner ff_cold --at temp=27` |
-| ss | 8.62 mV/fC, 1325.0 ns | 1 | 7 | 8.86 mV/fC, 1046.4 ns | 9.86 mV/fC, 1011.8 ns (PTRIM 0) | `sim gain --corner ss_hot --at temp=27` |
+| tt | 9.77 mV/fC, 1026.3 ns | 5 | 5 | 9.87 mV/fC, 1029.7 ns | 9.79 mV/fC, 1029.8 ns | `sim gain --corner tt` |
+| ff | 10.83 mV/fC, 843.6 ns | 8 | 1 | 9.52 mV/fC, 978.0 ns | 9.84 mV/fC, 980.3 ns (GTRIM 2) | `sim gain --corner ff_cold --at temp=27` |
+| ss | 8.69 mV/fC, 1195.6 ns | 2 | 7 | 8.84 mV/fC, 1011.5 ns | 9.89 mV/fC, 983.9 ns (PTRIM 1) | `sim gain --corner ss_hot --at temp=27` |
 
-At ss the two polarities differ by about 10 % in gain and 7 % in peak time (1325.0 against
-1422.7 ns at the first pulse), and the positive polarity stays under 9 mV/fC at the top gain
-code. One code serves both polarities, so the positive polarity's is taken. The cause of the
-asymmetry is not found yet (signoff/pending, gain).
+At ss the two polarities differ by about 4 % in gain and 6 % in peak time at the first pulse
+(8.69 against 9.02 mV/fC, 1195.6 against 1272.4 ns), and the positive polarity stays under
+9 mV/fC at the top gain code. One code serves both polarities, so the positive polarity's is
+taken. The asymmetry comes from an 11 MHz oscillation of the CSA core's VREF1 replica loop at ss
+and 3.0 V, which the pulse starts (doc/failures.md, signoff/pending row gain).
 
-The code set at 27 C does not hold the peak within 10 % over temperature, because the
-shaper's rhigh resistors move by -2300 ppm/K. The table gives the channel's peak at 10 fC,
-pol 1, with the 27 C codes.
+The time-constant resistors of the shaper (R2, the T network, R4 and R3) are rppd, whose
++170 ppm/K moves the peak by about 5 % from -20 to 85 C, so the 27 C code holds the peak within
+10 % of 1.0 us. With rhigh (-2300 ppm/K) the peak moved by 17 % and a code step is about 6 %.
+The table gives the peak of OUT from the charge's arrival at 10 fC, pol 1 and GTRIM 4, with each
+process's 27 C peaking-time code. Each figure is the first pulse of the gain bench with PTRIM
+set to that code, run by hand at each temperature from the deck that `sim gain` writes.
 
-| Process, code | -20 C | 27 C | 85 C | Runs |
-|---|---|---|---|---|
-| tt, PTRIM 5 | 1114.7 ns | 1029.1 ns | 940.0 ns | first pulse of `sim gain --corner tt --at temp=...` |
-| tt, PTRIM 4 | | 969.7 ns | 888.2 ns | `sim gain --corner tt`, `sim pdh --corner tt --at temp=85` |
-| ff, PTRIM 12 | 1080.8 ns | 994.6 ns | 902.0 ns (20 fC) | `sim pdh --corner ff_cold`, `sim gain`, `sim chain --corner ff_hot` |
+| Process, code | -20 C | 27 C | 85 C |
+|---|---|---|---|
+| tt, PTRIM 5 | 1007.5 ns | 1026.3 ns | 1055.5 ns |
+| ff, PTRIM 8 | 968.4 ns | 986.3 ns | 1013.0 ns |
+| ss, PTRIM 2 | 964.4 ns | 1007.5 ns | 1050.0 ns |
+| tt, PTRIM 5, rhigh resistors | 1114.7 ns | 1029.1 ns | 940.0 ns |
 
-From -20 to 85 C the peak moves by about 17 % of its value at 27 C, and a code step is about
-6 %, so no 27 C code can be relied on to hold 900 to 1100 ns at both ends. The peaking_time row
-is met because shaper_stb searches the code at each corner's own temperature.
+The rhigh row is the first pulse of `sim gain --corner tt --at temp=...` before the change. At
+ss the replica loop's oscillation shifts the figures. With its zero resistor shortened in a
+copy of the core (diagnosis only) ss gives 999.8, 1020.9 and 1053.4 ns.
 
 The other searches:
 
@@ -134,14 +139,20 @@ The other searches:
 
 ## Noise
 
-ENC at tt, 85 C, 1.5 pF and 1 nA is 227.0 e rms (limit 250 e; 212.0 e at ff_hot, and not found yet at
-ss_hot), from .noise at OUT integrated from 10 Hz to 1 GHz with both detectors' input switches
-closed, over the peak of a 1 fC transient of the same netlist (`sim enc --corner tt --at temp=85`).
-The codes are those of the 27 C calibration, so the peak falls at 888 ns at 85 C (Calibration).
-The band shares are 120.8 e below 30 kHz, 179.8 e from 30 kHz to 1 MHz and 67.9 e above. The
-largest device contributions are the LC output device (67.5 e) and the detector leakage's shot
-noise (66.8 e), both 1 nA shot noise, then the first shaper stage's feedback resistor (59.1 e),
-the bias block's pb sink (54.6 e, below 1 kHz) and the second stage's T network (54.2 e).
+ENC at tt, 85 C, 1.5 pF and 1 nA is 238.9 e rms (limit 250 e), from .noise at OUT integrated
+from 10 Hz to 1 GHz with both detectors' input switches closed, over the peak of a 1 fC
+transient of the same netlist (`sim enc --corner tt`, extracted CSA core, rppd shaper
+resistors). The codes are those of the 27 C calibration. The band shares are 131.2 e below
+30 kHz, 188.9 e from 30 kHz to 1 MHz and 65.0 e above. The largest device contributions are
+the LC output device (80.3 e) and the detector leakage's shot noise (79.4 e), both 1 nA shot
+noise, then the first shaper stage's R2 (61.5 e), the bias block's pb sink (58.1 e, below
+1 kHz) and the second resistor of the T network (56.0 e).
+
+ff_hot gave 223.3 e in .ci/run at 84232e3, before the rppd change. ss_hot has no figure. The
+CSA core's VREF1 replica loop starts to oscillate by itself about 5 us into the transient, so
+OUT moves by 1.01 mV before the event and the post refuses the run (`sim enc --corner
+ss_hot`). With that loop's zero resistor shortened in a copy of the core, a diagnosis run and
+not the design, the same deck gives 254.5 e.
 ngspice has no periodic noise analysis, so this is the noise of the channel with its switches
 held in the state in which an event arrives. The baseline holder's fast-settle devices, off in this
 state, add 0.27 e in all.

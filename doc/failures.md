@@ -269,7 +269,7 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 ## Peaking time trimmed at 27 C leaves the band over temperature
 - Seen: with the codes of the 27 C calibration the channel peaks at 888.2 ns at tt and 85 C (code 4), and at code 5 it peaks at 1114.7 ns at tt and -20 C.
 - Cause: every shaper resistor is rhigh, whose -2300 ppm/K moves the peak by 17 % from -20 to 85 C, while a code step is about 6 %. A code that lands within half a step of 1.0 us at 27 C can then leave 900 to 1100 ns at one end.
-- Fix: not made yet. It needs shaper resistors of lower temperature coefficient (the kit's rppd model has +170 ppm/K) or a finer step. The item shaper_corners stays in signoff/pending.
+- Fix: R2 and its segments, the T network, R4 and R3 are rppd (+170 ppm/K) of the same values, 942 um of 0.5 um wide resistor in all against 147 um of rhigh, which is small beside the shaper's capacitors. The gain string stays rhigh, because only its ratio counts. With each process's 27 C code the peak at -20, 27 and 85 C is now 1007.5, 1026.3 and 1055.5 ns at tt, 968.4, 986.3 and 1013.0 ns at ff and 964.4, 1007.5 and 1050.0 ns at ss (first pulse of the gain bench, run by hand at each temperature). ENC at tt and 85 C went from 237.9 to 238.9 e.
 
 ## Fast-settle release kicked the baseline
 - Seen: in a shaper testbench at ff_hot, OUT stepped by +4 mV when fast fell, and decayed with the holder's 3.5 ms time constant.
@@ -294,8 +294,9 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 
 ## Polarity asymmetry at ss
 - Seen: once the slow corners found their operating point, the gain bench at ss and 27 C gave 8.62 mV/fC and a 1325 ns peak for a positive 10 fC pulse against 9.12 mV/fC and 1423 ns for a negative one, and the positive polarity held only 8.86 mV/fC at the top gain code.
-- Cause: not found yet. A linear chain gives both polarities the same gain, so some stage is off its linear range at 3.0 V and ss.
-- Fix: none yet; the gain row stays in signoff/pending.
+- Cause: the VREF1 replica loop in the CSA core oscillates at 11 MHz at ss, 3.0 V and 27 C. The first run of the gain bench, repeated by hand with more nodes saved, shows the pulse kicking it 0.3 us after the event. The oscillation grows to 0.3 V peak to peak on the replica's gate node, 1.4 mV on IN, 18 mV on G and 2.2 mV on VREF1. It is rectified differently for the two polarities, so the mean of G differs by about 5 mV 1 us after the event. Every shaper stage follows G linearly, and both polarities are alike until the oscillation starts. The loop's zero resistor is a PMOS in triode with its gate at vss and its source on rb, which sits at 1.85 V at ss against 2.20 V at tt. The resistance therefore grows at ss, and above the crossover the 1 pF Miller capacitor is cut off from the second stage. tt does not oscillate after the same kick.
+- Tried: in a copy of the extracted core, with that device at 1 um instead of 2.5 um, both polarities peak at 103.1 mV and 1374 ns, and IN stays within 1 uV from 2 to 3 us. That was a diagnosis run, not a design change.
+- Fix: belongs to the CSA core, which is not changed here. The gain row stays in signoff/pending.
 
 ## Supply step at ss_hot
 - Seen: the supply bench at ss_hot gave -11.3 mV at OUT 4.9 us after the 10 mV VDD step, and a tail of several mV that the baseline holder takes back slowly. At tt it is -5.4 mV and at ff_hot -7.0 mV.
@@ -304,8 +305,9 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 
 ## OUT moving before the event at ss_hot in the enc bench
 - Seen: with the calibrated ss codes the enc bench's post refused the run, because OUT moved by 1.01 mV in the 20 us before the 1 fC event. With the nominal gain code the same bench gave 255.6 e.
-- Cause: not found. A converged DC point should not move in the transient that follows it.
-- Fix: none yet; the enc row stays in signoff/pending without its ss_hot figure.
+- Cause: the DC point is an unstable equilibrium. The VREF1 replica loop of the CSA core, the same loop as in "Polarity asymmetry at ss", starts to oscillate by itself about 5 us into the transient at ss_hot (0.3 V peak to peak on its gate node), and the rectified shift of VREF1 steps OUT by -1.6 mV and then drifts by +0.2 mV/us. Neither the nodesets nor the start are at fault.
+- Tried: the enc deck of `sim enc --corner ss_hot` rerun by hand with the replica's zero resistor at 1 um in a copy of the extracted core. OUT then stays within 1 uV before the event, and the post gives 254.5 e. The largest contributions are the leakage compensation's output device (75.2 e), the first shaper stage's R2 (74.5 e), the detector leakage's shot noise (74.4 e), the T network's second resistor (65.4 e) and the bias block's pb sink (62.7 e).
+- Fix: belongs to the CSA core. The enc row stays in signoff/pending without an ss_hot figure from the bench.
 
 ## Power-up run stops on the extracted core
 - Seen: in .ci/run the powerup bench stopped during the supply ramp at tt, ss_cold and ff_cold with "timestep too small" at node vdd (8.5 us into the run at tt), while ss_hot and ff_hot settled within 1.12 ms. On the schematic all five corners had settled within 0.88 ms.
