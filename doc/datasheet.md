@@ -135,7 +135,10 @@ The other searches:
   rhigh times vdd/2, so the code holds from -20 to 85 C: the worst residual over 20 mismatch
   seeds and the three temperatures is -1.13 mV (`sim trim --corner tt`).
 - Peaking time of the shaper alone: shaper_stb searches the code at each corner. After the
-  search the peak lies between 983 and 1038 ns at every corner (`sim shaper_stb`).
+  search the peak lies between 983 and 1038 ns at every corner (`sim shaper_stb`, rhigh
+  resistors). With rppd it gives 1005.2 ns at tt (code 5), 982.0 ns at ss_cold (code 2) and
+  987.5 ns at ff_hot (code 8), the codes of the 27 C calibration. The amplifiers' margins there
+  are 71.0 deg or more and the baseline holder's 89.8 deg (`sim shaper_stb --corner CORNER`).
 
 ## Noise
 
