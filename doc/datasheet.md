@@ -109,7 +109,8 @@ At ss the two polarities differ by about 4 % in gain and 6 % in peak time at the
 (8.69 against 9.02 mV/fC, 1195.6 against 1272.4 ns), and the positive polarity stays under
 9 mV/fC at the top gain code. One code serves both polarities, so the positive polarity's is
 taken. The asymmetry comes from an 11 MHz oscillation of the CSA core's VREF1 replica loop at ss
-and 3.0 V, which the pulse starts (doc/failures.md, signoff/pending row gain).
+and 3.0 V, which the pulse starts (Design failures, "Polarity asymmetry at ss"). The gain row stays open
+in signoff/pending.
 
 The time-constant resistors of the shaper (R2, the T network, R4 and R3) are rppd, whose
 +170 ppm/K moves the peak by about 5 % from -20 to 85 C, so the 27 C code holds the peak within
