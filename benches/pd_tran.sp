@@ -46,6 +46,11 @@ xlsrst vdd vddd 0 rsta vddd rst rstb odepix_ls
 xlsp vdd vddd 0 ph2pa vddd ph2p ph2pb odepix_ls
 xlsn vdd vddd 0 ph2na vddd ph2n ph2nb odepix_ls
 
+* OPERATING POINT
+* At tt Newton, gmin and source stepping all fail from the reset state. 1 TOhm from every node
+* lets gmin stepping finish and costs the held value under 4 uV over the 5 us read delay.
+.option rshunt=1e12
+
 * DETECTORS
 xpdp vdd vddd 0 inp outp ph2p rst pkfp nb pb odepix_pdp
 xpdn vdd vddd 0 inn outn ph2n rst pkfn nb pb odepix_pdn

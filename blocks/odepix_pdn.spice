@@ -18,7 +18,7 @@ cw_out out vss 10f                                     ; wire estimate
 * The series gate resistors are the loop-break points of the pd_stb testbench.
 xrhold hold holdgate vss rhigh w=0.5u l=1u
 xrfb fb fbgate vss rhigh w=0.5u l=1u
-xinp fx holdgate tail vdd sg13_hv_pmos w=32u l=1u ng=8 ; track loop crosses near 2.1 MHz at 50 nA
+xinp fx holdgate tail vdd sg13_hv_pmos w=32u l=1u ng=8 ; track loop crosses near 1.2 MHz at 2 nA
 xinn fy fbgate tail vdd sg13_hv_pmos w=32u l=1u ng=8
 xtail tail pb vdd vdd sg13_hv_pmos w=16u l=2u          ; 20 uA
 
@@ -43,16 +43,24 @@ xpcs pc nb vss vss sg13_hv_nmos w=2u l=2u
 
 * ONE-WAY DEVICE
 * The amplifier sources current into a diode that the one-way device mirrors, so the track loop
-* has one integrator (Ch) whatever the current. The diode is ten fingers of the one-way device
+* has one integrator (Ch) whatever the current. The diode is eleven fingers of the one-way device
 * and pg carries little gate, so the pole of pg stays clear of the crossover down to 2 nA. The
 * source resistor raises the mirror ratio at microamperes, which the steep edge of an 80 fC
 * lobe needs, and does nothing at nanoamperes. No cascode is used, because pg rests within
 * about 0.5 V of vss at the end of tracking and its step to the rail barely moves Ch.
 xswpg pg pgswitch ao vss sg13_hv_nmos w=0.5u l=0.45u
 xpgdown pg outgate vss vss sg13_hv_nmos w=0.5u l=0.45u ; gate to its rail in hold
-xdiode pg pg dsource vss sg13_hv_nmos w=5u l=0.5u ng=10
+xdiode pg pg dsource vss sg13_hv_nmos w=1.5u l=0.5u ng=3
 xrdiode dsource vss vss rhigh w=0.5u l=8u              ; 26 kOhm
 xoneway hold pg vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* LOW-CURRENT DIODE
+* As in odepix_pdp, eight of the eleven fingers run from a 150 nA sink and drop out of the
+* diode above some tens of nA, where the loop then crosses over 1.5 to 1.7 times as high.
+xdiodelow pg pg lowsource vss sg13_hv_nmos w=4u l=0.5u ng=8
+xlowcap lowsource lowbias vss vss sg13_hv_nmos w=5u l=1u
+xlowdiode lowbias lowbias vss vss sg13_hv_nmos w=5u l=1u
+xlowref lowbias pb vdd vdd sg13_hv_pmos w=0.5u l=8u    ; 150 nA
 
 * PEAK FLAG
 * The same chain as in odepix_pdp with the device types swapped and a 0.6 uA threshold.

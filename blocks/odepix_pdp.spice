@@ -18,7 +18,7 @@ cw_out out vss 10f                                     ; wire estimate
 * The series gate resistors are the loop-break points of the pd_stb testbench.
 xrhold hold holdgate vss rhigh w=0.5u l=1u
 xrfb fb fbgate vss rhigh w=0.5u l=1u
-xinp fx holdgate tail vss sg13_hv_nmos w=40u l=1u ng=8 ; track loop crosses near 2.7 MHz at 50 nA
+xinp fx holdgate tail vss sg13_hv_nmos w=40u l=1u ng=8 ; track loop crosses near 1.7 MHz at 2 nA
 xinn fy fbgate tail vss sg13_hv_nmos w=40u l=1u ng=8
 xtail tail nb vss vss sg13_hv_nmos w=8u l=2u           ; 20 uA
 
@@ -45,16 +45,27 @@ xncs nc pb vdd vdd sg13_hv_pmos w=4u l=2u
 
 * ONE-WAY DEVICE
 * The amplifier sinks current from a diode that the one-way device mirrors, so the track loop
-* has one integrator (Ch) whatever the current. The diode is six fingers of the one-way device
+* has one integrator (Ch) whatever the current. The diode is seven fingers of the one-way device
 * and pg carries little gate, so the pole of pg stays clear of the crossover down to 2 nA. The
 * source resistor raises the mirror ratio at microamperes, which the steep edge of an 80 fC
 * lobe needs, and does nothing at nanoamperes. No cascode is used, because pg rests within
 * about 0.5 V of vdd at the end of tracking and its step to the rail barely moves Ch.
 xswpg pg pgswitch ao vdd sg13_hv_pmos w=0.5u l=0.4u
 xpgup pg outgate vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; gate to its rail in hold
-xdiode pg pg dsource vdd sg13_hv_pmos w=3u l=0.5u ng=6
+xdiode pg pg dsource vdd sg13_hv_pmos w=1u l=0.5u ng=2
 xrdiode vdd dsource vss rhigh w=0.5u l=3.6u            ; 12 kOhm
 xoneway hold pg vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+
+* LOW-CURRENT DIODE
+* Five of the diode's fingers run from a 150 nA source, so they take part only while the one-way
+* device carries less than about 30 nA. At 2 nA the diode is all seven fingers, and the pg pole
+* sets the margin. From some tens of nA up only two fingers remain, and the loop crosses over
+* about twice as high, which a 300 ns lobe needs to be held to its top. The source is a wide
+* device in weak inversion, so its knee is sharp and it barely degenerates the fingers at 2 nA.
+xdiodelow pg pg lowsource vdd sg13_hv_pmos w=2.5u l=0.5u ng=5
+xlowcap lowsource lowbias vdd vdd sg13_hv_pmos w=5u l=1u
+xlowdiode lowbias lowbias vdd vdd sg13_hv_pmos w=5u l=1u
+xlowref lowbias nb vss vss sg13_hv_nmos w=0.5u l=16u   ; 150 nA
 
 * PEAK FLAG
 * The sense device carries twice the one-way current and its NMOS mirror about 18 times that,

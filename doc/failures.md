@@ -165,7 +165,7 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 ## PDN short on a 100 mV lobe at ss_hot
 - Seen: pd_tran at ss_hot holds the 100 mV lobe 1.38 mV short in PDN, against a 1 mV allowance. The detectors before the margin fix gave -0.29 mV there.
 - Cause: PDN's track loop crosses near 1.5 MHz at ss_hot, and the well-damped loop now reaches the peak late instead of overshooting onto it.
-- Fix: not found yet. An 8-finger diode gave 0.90 mV but 52 degrees at ff_cold, and a 39 kOhm source resistor gave 1.05 mV with 58 degrees at 3 uA. The hold_error row stays in the pending list with this figure.
+- Fix: an 8-finger diode gave 0.90 mV but 52 degrees at ff_cold, and a 39 kOhm source resistor gave 1.05 mV with 58 degrees at 3 uA. The third attempt splits the diode (see the next note) and gives 0.48 mV there, with 58.96 degrees as the worst margin of pd_stb at ff_cold.
 
 ## Replica loop for VREF1 oscillated
 - Seen: in the first enc transient at tt and 85 C, the replica's gate node swung by 0.3 to 0.44 V and OUT drifted by 100 mV in 20 us.
@@ -209,8 +209,8 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 
 ## Narrow lobe held low after the detector loop was damped
 - Seen: in the chain at tt, the positive lobe of the 20 fC bipolar transient (106.46 mV, about 300 ns wide) was held 1.64 mV low, 1.54 of the allowance, so function_tt counted 2 lobes. Before the detectors' change it was held 0.55 mV low.
-- Cause: the track loop was slowed and damped to give 58 deg at 2 nA, where it gave 25 deg before, and the slower loop reaches the top of a short lobe late.
-- Fix: not found yet. The row stays in signoff/pending with the attempts made on the same cause.
+- Cause: the track loop was slowed and damped to give 58 deg at 2 nA, where it gave 25 deg before, and the slower loop reaches the top of a short lobe late. In pd_tran at ss_hot the loop is a plain first-order lag on the way up: with 343 nA into Ch both detectors trailed the 100 mV lobe by 11 to 13 mV, the amplifier's output and pg moved smoothly with no sign of slew, and pd_stb gave 80 to 85 deg from 20 to 500 nA. A lag of this kind leaves the held top short by about the lobe's curvature over twice the square of the loop bandwidth, so the bandwidth at tens to hundreds of nA decides the error, while the margin only runs short at 2 nA, where the pg pole comes down to the crossover.
+- Fix: most of the diode's fingers now run from a 150 nA source in weak inversion. Below a few nA they are part of the diode, so the 2 nA point sees the same mirror as before, and from some tens of nA up they drop out and the loop crosses over 1.6 to 2.1 times higher (pd_stb at tt, 50 and 500 nA: PDP 4.9 and 8.1 MHz against 2.7 and 3.8 MHz, PDN 3.5 and 7.5 MHz against 2.1 and 4.8 MHz). The diode grew by one finger (PDP 7, PDN 11) to win back the margin that the source's small drop costs at 2 nA. In pd_tran at ss_hot the trailing error at 343 nA fell to 5.6 mV (PDP) and 7.5 mV (PDN). In the chain at tt the positive lobe of the bipolar transient is now held 0.35 mV low (0.31 of the allowance) and all three lobes are counted.
 
 ## Failing corners held the sign-off for half an hour each
 - Seen: in a clean .ci/run, pdh at ss_hot sat in its operating point for over 8 minutes a run and the ss_hot chain for 18 minutes, on the way to their 30 and 40 minute limits.
@@ -312,3 +312,8 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Cause: not found yet. The extracted core adds only capacitance, so the ramp from zero meets a stiff point that the schematic did not have.
 - Tried: a 100 us ramp instead of 10 us. tt and ss_cold then settled (OUT in 1.07 and 0.95 ms), but ff_cold, ss_hot and ff_hot stopped in the same way 47 to 60 us into the ramp, so the ramp's speed is not the cause. The change was not kept.
 - Fix: none yet; the three power-up rows stay in signoff/pending.
+
+## No operating point in pd_tran at tt
+- Seen: pd_tran at tt ended with "Transient op failed, timestep too small" after gmin and source stepping had failed, and printed no figures. The detectors before the split diode did the same, while ss_hot converged.
+- Cause: gmin stepping from the reset state does not finish in this testbench, as pd_stb showed before it had its shunt.
+- Fix: the deck sets rshunt to 1 TOhm, as pd_stb does. Gmin stepping then finishes at tt, and the figures at ss_hot move by 2 uV at most.
