@@ -86,24 +86,24 @@ Limits:
 
 | Crossing | Point | pm_deg | Operating point | Result |
 |---|---|---|---|---|
-| ss_cold_bcs | phase=1.0 pol=1.0 | 56.97 | stepping | meets |
-| ss_cold_bcs | phase=1.0 pol=-1.0 | 66.23 | stepping | meets |
+| ss_cold_bcs | phase=1.0 pol=1.0 | 58.14 | stepping | meets |
+| ss_cold_bcs | phase=1.0 pol=-1.0 | 66.50 | stepping | meets |
 | ss_cold_bcs | phase=2.0 pol=1.0 | 69.52 | stepping | meets |
 | ss_cold_bcs | phase=2.0 pol=-1.0 | 80.78 | stepping | meets |
-| ff_hot_3v0 | phase=1.0 pol=1.0 | 81.65 | stepping | meets |
-| ff_hot_3v0 | phase=1.0 pol=-1.0 | 79.26 | stepping | meets |
+| ff_hot_3v0 | phase=1.0 pol=1.0 | 73.62 | stepping | meets |
+| ff_hot_3v0 | phase=1.0 pol=-1.0 | 75.56 | stepping | meets |
 | ff_hot_3v0 | phase=2.0 pol=1.0 | 76.37 | stepping | meets |
 | ff_hot_3v0 | phase=2.0 pol=-1.0 | 81.18 | stepping | meets |
-| ff_cold_wcs | phase=1.0 pol=1.0 | 66.49 | stepping | meets |
-| ff_cold_wcs | phase=1.0 pol=-1.0 | 61.84 | stepping | meets |
+| ff_cold_wcs | phase=1.0 pol=1.0 | 67.47 | stepping | meets |
+| ff_cold_wcs | phase=1.0 pol=-1.0 | 60.71 | stepping | meets |
 | ff_cold_wcs | phase=2.0 pol=1.0 | 74.72 | stepping | meets |
 | ff_cold_wcs | phase=2.0 pol=-1.0 | 80.29 | stepping | meets |
-| ss_hot_bcs | phase=1.0 pol=1.0 | 69.48 | stepping | meets |
-| ss_hot_bcs | phase=1.0 pol=-1.0 | 71.12 | stepping | meets |
+| ss_hot_bcs | phase=1.0 pol=1.0 | 70.10 | stepping | meets |
+| ss_hot_bcs | phase=1.0 pol=-1.0 | 70.94 | stepping | meets |
 | ss_hot_bcs | phase=2.0 pol=1.0 | 72.76 | stepping | meets |
 | ss_hot_bcs | phase=2.0 pol=-1.0 | 81.15 | stepping | meets |
-| ss_cold_3v6 | phase=1.0 pol=1.0 | 63.41 | stepping | meets |
-| ss_cold_3v6 | phase=1.0 pol=-1.0 | 63.54 | stepping | meets |
+| ss_cold_3v6 | phase=1.0 pol=1.0 | 64.55 | stepping | meets |
+| ss_cold_3v6 | phase=1.0 pol=-1.0 | 62.84 | stepping | meets |
 | ss_cold_3v6 | phase=2.0 pol=1.0 | 72.99 | stepping | meets |
 | ss_cold_3v6 | phase=2.0 pol=-1.0 | 80.53 | stepping | meets |
 

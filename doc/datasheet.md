@@ -157,6 +157,108 @@ estimate from the circuit, not a simulation. VDD itself is rejected: a 10 mV ste
 100 ns edges through 1 ohm moves OUT by -5.4 mV at tt (`sim supply --corner tt`), against
 half of a 15 mV threshold.
 
+## Peak detectors
+
+PDP holds the positive lobes of OUT and PDN the negative ones. Each charges a 2 pF hold
+capacitor (Ch) through a one-way device that mirrors a diode, which the track amplifier
+drives, so Ch can only move toward the peak. The amplifier is a 20 uA folded cascode. It
+closes the track loop around Ch and, in the hold phase, buffers Ch onto HOLDP or HOLDN. The
+peak flag rises when the one-way current has fallen to about 6 nA after the top.
+
+The track loop has one integrator, Ch. Its second pole is the diode node, whose conductance
+follows the one-way current, so at 2 nA (the end of tracking, with leakage alone) that pole
+comes near the crossover and sets the phase margin. On a lobe the loop carries tens of nA to a
+few uA and trails the input like a first-order loop, and the crossover at those currents
+decides how far short of the top the held value stays. Most of the diode's fingers (5 of 7 in
+PDP, 8 of 11 in PDN) therefore run from a source of about 150 nA in weak inversion (135 and
+166 nA at tt, from an operating point of the source alone). At 2 nA they are
+part of the diode, and above some tens of nA they drop out, which raises the mirror ratio and
+the crossover.
+
+| Current into Ch | PDP crossover | PDP margin | PDN crossover | PDN margin |
+|---|---|---|---|---|
+| 2 nA | 1.67 MHz | 64.4 deg | 1.18 MHz | 67.1 deg |
+| 6 nA | 2.42 MHz | 71.1 deg | 1.59 MHz | 75.8 deg |
+| 20 nA | 3.54 MHz | 74.5 deg | 2.37 MHz | 79.1 deg |
+| 50 nA | 4.91 MHz | 73.8 deg | 3.52 MHz | 78.2 deg |
+| 500 nA | 8.11 MHz | 75.3 deg | 7.47 MHz | 75.9 deg |
+| 3 uA | 10.24 MHz | 75.7 deg | 12.38 MHz | 70.2 deg |
+
+The table is the track phase at tt (`sim pd_stb --corner tt`, detectors alone, schematic).
+Before the split diode the loop crossed at 2.70 MHz (PDP) and 2.11 MHz (PDN) at 50 nA. The
+worst margin of each detector and phase over the currents of pd_stb is below, with the row
+pd_pm at 55 deg.
+
+| Corner | PDP track | PDN track | PDP hold | PDN hold |
+|---|---|---|---|---|
+| tt | 64.4 deg | 67.1 deg | 74.2 deg | 80.9 deg |
+| ss_hot | 73.1 deg | 73.1 deg | 72.1 deg | 80.8 deg |
+| ss_cold | 62.1 deg | 62.9 deg | 68.6 deg | 80.2 deg |
+| ff_hot | 74.0 deg | 75.5 deg | 77.6 deg | 81.4 deg |
+| ff_cold | 63.9 deg | 59.0 deg | 75.8 deg | 80.9 deg |
+
+The figures come from `sim pd_stb --corner CORNER` (schematic). At the crossings of
+doc/corners.md the lowest is 58.1 deg (PDP in track at ss_cold_bcs).
+
+The held error is the held value minus the peak, with a lobe held short counted against the
+allowance max(1 mV, 1 % of the peak). pd_tran drives both detectors with ideal CR-RC^3 pulses
+peaking 1 us after their start, and holds 100 ns after each flag.
+
+| Run | Lobe | PDP | PDN |
+|---|---|---|---|
+| pd_tran, tt | 20 mV | +0.16 mV | -0.31 mV |
+| | 100 mV | -0.01 mV | +0.07 mV |
+| | 800 mV | -0.67 mV | +1.97 mV |
+| pd_tran, ss_hot | 20 mV | +0.11 mV | -0.12 mV |
+| | 100 mV | -0.15 mV | +0.48 mV |
+| | 800 mV | -1.10 mV | +3.14 mV |
+
+A positive PDN figure is a negative lobe held short. At ss_hot the detectors before the split
+diode gave -0.59 mV (PDP) and +1.38 mV (PDN) on the 100 mV lobe and -4.50 and +7.45 mV on the
+800 mV lobe (`sim pd_tran --corner ss_hot`). Through the whole channel, on the extracted CSA
+core:
+
+| Run | Charge, polarity | Peak | Held error | Of the allowance | Flag delay |
+|---|---|---|---|---|---|
+| `sim pdh --corner tt` | 2 fC, pol 1 | 21.61 mV | +0.16 mV | 0.16 | 135.1 ns |
+| `sim pdh --corner tt` | 2 fC, pol -1 | -21.03 mV | -0.25 mV | 0.25 | 162.5 ns |
+| `sim pdh --corner tt` | 10 fC, pol 1 | 106.76 mV | -0.02 mV | 0.02 | 148.8 ns |
+| `sim pdh --corner tt` | 10 fC, pol -1 | -106.23 mV | +0.18 mV | 0.17 | 173.7 ns |
+| `sim pdh --corner tt` | 80 fC, pol 1 | 793.92 mV | -0.70 mV | 0.09 | 164.6 ns |
+| `sim pdh --corner tt` | 80 fC, pol -1 | -854.99 mV | +2.33 mV | 0.27 | 175.3 ns |
+| `sim pdh --corner ss_hot` | 2 fC, pol 1 | 22.91 mV | +0.04 mV | 0.04 | 137.2 ns |
+| `sim pdh --corner ss_hot` | 2 fC, pol -1 | -23.16 mV | -0.12 mV | 0.12 | 173.6 ns |
+| `sim pdh --corner ss_hot` | 10 fC, pol 1 | 114.17 mV | -0.26 mV | 0.23 | 148.3 ns |
+| `sim pdh --corner ss_hot` | 10 fC, pol -1 | -115.08 mV | +0.72 mV | 0.63 | 183.3 ns |
+| `sim pdh --corner ss_hot` | 80 fC, pol 1 | 870.85 mV | -1.40 mV | 0.16 | 152.2 ns |
+| `sim pdh --corner ss_hot` | 80 fC, pol -1 | -928.45 mV | +4.47 mV | 0.48 | 174.1 ns |
+| `sim pdh --corner ff_hot` | 2 fC, pol 1 | 19.64 mV | +0.70 mV | 0.70 | 166.7 ns |
+| `sim pdh --corner ff_hot` | 2 fC, pol -1 | -19.22 mV | -0.52 mV | 0.52 | 202.4 ns |
+| `sim pdh --corner ff_hot` | 10 fC, pol 1 | 97.38 mV | +0.29 mV | 0.29 | 174.4 ns |
+| `sim pdh --corner ff_hot` | 10 fC, pol -1 | -96.89 mV | -0.01 mV | 0.01 | 200.0 ns |
+| `sim pdh --corner ff_hot` | 80 fC, pol 1 | 727.80 mV | -0.84 mV | 0.12 | 173.0 ns |
+| `sim pdh --corner ff_hot` | 80 fC, pol -1 | -780.77 mV | +2.52 mV | 0.32 | 179.5 ns |
+| `sim pdh --corner ff_cold` | 10 fC, pol -1 | -96.25 mV | -0.22 mV | 0.22 | 169.6 ns |
+| `sim pdh --corner ff_cold` | 80 fC, pol -1 | -773.17 mV | +1.10 mV | 0.14 | 170.9 ns |
+
+Before the change the same runs gave 0.90 and 1.70 of the allowance at ss_hot and 10 fC
+(pol 1 and -1) and 1.05 at ff_hot and 80 fC, pol -1. The 2 fC lobes are held slightly above
+their peak, as before the change (at ff_hot +0.65 and -0.38 mV before, +0.70 and -0.52 mV now).
+The other points of ff_cold and ss_cold have not been run since the change. The peak flag
+follows the true peak by 135 to 202 ns in these runs (row flag_delay, 0 to
+500 ns). In the chain at tt (`sim chain --corner tt`, extracted CSA core) the 20 fC collected
+pulse, the positive lobe of the bipolar transient (110.55 mV, about 300 ns wide) and its
+negative lobe are held within 0.08, 0.31 and 0.05 of the allowance, flagged 148 to 179 ns after
+their peaks, with no false flag. Before the split diode the positive lobe was held 1.70 mV low
+(1.54 of the allowance).
+
+From 0.5 us after the flag to the end of the pdh runs at tt (5.8 us), HOLDP and HOLDN move by
+at most 3.2 uV. A strobe that resets a detector holding 80 fC moves OUT by -1.23 mV (PDP) and
++0.85 mV (PDN), with no false flag (`sim reset_kick --corner tt`, extracted CSA core), against
+-1.2 and +0.8 mV before the change. In reset the clamp now leaves Ch 53 mV (PDP) and 45 mV (PDN)
+from the input, against 89 and 74 mV, because the one-way device carries more of the diode's
+reset current (the pd_tran deck at ss_hot, run by hand with Ch saved, detectors alone).
+
 ## Power
 
 The analog channel draws 2.993 mW at tt, 3.3 V and 27 C, idle, from VDD, VDDIN and VDDD
