@@ -240,6 +240,8 @@ core:
 | `sim pdh --corner ff_hot` | 80 fC, pol -1 | -780.77 mV | +2.52 mV | 0.32 | 179.5 ns |
 | `sim pdh --corner ff_cold` | 10 fC, pol -1 | -96.25 mV | -0.22 mV | 0.22 | 169.6 ns |
 | `sim pdh --corner ff_cold` | 80 fC, pol -1 | -773.17 mV | +1.10 mV | 0.14 | 170.9 ns |
+| `sim pdh --corner ss_cold` | 10 fC, pol -1 | -120.83 mV | +0.29 mV | 0.24 | 169.5 ns |
+| `sim pdh --corner ss_cold` | 80 fC, pol -1 | -918.42 mV | +2.25 mV | 0.24 | 152.3 ns |
 
 Before the change the same runs gave 0.90 and 1.70 of the allowance at ss_hot and 10 fC
 (pol 1 and -1) and 1.05 at ff_hot and 80 fC, pol -1. The 2 fC lobes are held slightly above
