@@ -184,9 +184,15 @@ Review of the first channel
        puts its source at IN, then filtered. Each process's operating point is found by
        continuation from the typical one (benches/operating_point.py, ``make nodesets``), and
        every bench starts from the table point of its own process and temperature. The leakage
-       loop's transconductor still runs on about 130 pA (pending).
+       loop's transconductor still runs on about 130 pA (pending). The replica's own loop
+       oscillated at 12.7 MHz at ss once anything disturbed it, which bent the gain of one
+       polarity and moved OUT before the event, so its second stage now runs at 20 uA with a
+       3 pF Miller capacitor and a 9 kOhm zero resistor (Design failures, "VREF1 replica loop
+       oscillates at ss").
      - Every channel bench and csa_stb find their operating point at all five corners
-       (``sim csa_stb``, ``sim pdh --corner ss_cold``, ``sim enc --corner ss_hot``).
+       (``sim csa_stb``, ``sim pdh --corner ss_cold``, ``sim enc --corner ss_hot``). Project
+       row replica_swing holds the replica's gate still after a 10 fC step at every corner,
+       and the planted fault tests/faults/replica_zero_resistor.patch must trip it.
    * - CR3
      - major
      - csa_stb replaced S1's virtual ground with an ideal source.
@@ -251,8 +257,10 @@ Review of the first channel
      - Project row peaking_time (shaper_stb, searched at each corner). The gain bench prints
        the held peak time at its codes: 969.7 ns at tt and 994.6 ns at ff and 27 C
        (``sim gain``). Open: a code set at 27 C moves 17 % from -20 to 85 C, so the channel
-       peaks at 888.2 ns at tt and 85 C (``sim pdh --corner tt --at temp=85``); signoff/pending,
-       shaper_corners.
+       peaks at 888.2 ns at tt and 85 C (``sim pdh --corner tt --at temp=85``). The shaper's
+       time-constant resistors are now rppd (+170 ppm/K), and the 27 C code holds 1007.5 to
+       1055.5 ns from -20 to 85 C at tt (the gain bench's first pulse, run by hand at each
+       temperature).
    * - CR11
      - major
      - CI took 83 minutes.
