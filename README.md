@@ -73,10 +73,10 @@ simulates the extracted core with the first shaper stage's schematic:
 |---|---|
 | drc | no violation of the kit's KLayout deck |
 | lvs | matches blocks/odepix_csa.spice |
-| pex | 2585 fF of wiring capacitance |
-| area | 175,680 um2 (796 by 221 um) |
-| csa_pm at tt | 107.8, 119.0 and 121.6 deg at 0.5, 1.5 and 3 pF |
-| csa_pm, other corners | 94.7 deg at ff_hot and 0.5 pF is the lowest of the five corners |
+| pex | 2628 fF of wiring capacitance |
+| area | 175,685 um2 (796 by 221 um) |
+| csa_pm at tt | 107.5, 118.5 and 122.2 deg at 0.5, 1.5 and 3 pF |
+| csa_pm, other corners | 94.4 deg at ff_hot and 0.5 pF is the lowest of the five corners |
 | faults | tests/faults/csa_layout_short.patch is caught by lvs; in the channel configuration tests/faults/replica_zero_resistor.patch must trip replica_swing |
 
 csa_stb includes the first shaper stage's schematic itself, so the row is judged on the
