@@ -96,23 +96,22 @@ test would do, one polarity at a time (`sim gain`):
   brings within 10 % of 1.0 us fails.
 - A held pulse through the whole channel at both codes confirms them.
 
-The codes found at 27 C are below, from the extracted CSA core with the other blocks'
-schematics and rppd shaper resistors. The deck benches take them from
+The codes found at 27 C are below, from the extracted CSA core with the compensated VREF1
+replica, the other blocks' schematics and rppd shaper resistors, with the charge read from the
+simulator's integral of the test current. The deck benches take them from
 benches/channel_codes.inc, which benches/channel_codes.py writes from these runs and which picks
 a process by the corner's vdd. The gain bench itself calibrates at the corner it runs at.
 
 | Process | First pulse, pol 1 | PTRIM | GTRIM | Held, pol 1 | Held, pol -1 | Run |
 |---|---|---|---|---|---|---|
-| tt | 9.77 mV/fC, 1026.3 ns | 5 | 5 | 9.87 mV/fC, 1029.7 ns | 9.79 mV/fC, 1029.8 ns | `sim gain --corner tt` |
-| ff | 10.83 mV/fC, 843.6 ns | 8 | 1 | 9.52 mV/fC, 978.0 ns | 9.84 mV/fC, 980.3 ns (GTRIM 2) | `sim gain --corner ff_cold --at temp=27` |
-| ss | 8.69 mV/fC, 1195.6 ns | 2 | 7 | 8.84 mV/fC, 1011.5 ns | 9.89 mV/fC, 983.9 ns (PTRIM 1) | `sim gain --corner ss_hot --at temp=27` |
+| tt | 9.40 mV/fC, 1026.5 ns | 5 | 6 | 10.03 mV/fC, 1033.5 ns | 9.94 mV/fC, 1033.3 ns | `sim gain --corner tt` |
+| ff | 10.38 mV/fC, 843.8 ns | 8 | 3 | 10.08 mV/fC, 983.2 ns | 9.99 mV/fC, 982.9 ns | `sim gain --corner ff_cold --at temp=27` |
+| ss | 8.60 mV/fC, 1229.0 ns | 2 | 7 | 9.46 mV/fC, 1033.1 ns | 9.38 mV/fC, 1033.6 ns | `sim gain --corner ss_hot --at temp=27` |
 
-At ss the two polarities differ by about 4 % in gain and 6 % in peak time at the first pulse
-(8.69 against 9.02 mV/fC, 1195.6 against 1272.4 ns), and the positive polarity stays under
-9 mV/fC at the top gain code. One code serves both polarities, so the positive polarity's is
-taken. The asymmetry comes from an 11 MHz oscillation of the CSA core's VREF1 replica loop at ss
-and 3.0 V, which the pulse starts (Design failures, "Polarity asymmetry at ss"). The gain row stays open
-in signoff/pending.
+Both polarities now choose the same codes. Before the replica was compensated, its loop
+oscillated at ss once a pulse disturbed it, and the positive polarity held 8.84 mV/fC at the top
+gain code (Design failures, "Polarity asymmetry at ss" and "VREF1 replica loop oscillates at
+ss").
 
 The time-constant resistors of the shaper (R2, the T network, R4 and R3) are rppd, whose
 +170 ppm/K moves the peak by about 5 % from -20 to 85 C, so the 27 C code holds the peak within
@@ -154,11 +153,11 @@ the LC output device (80.3 e) and the detector leakage's shot noise (79.4 e), bo
 noise, then the first shaper stage's R2 (61.5 e), the bias block's pb sink (58.1 e, below
 1 kHz) and the second resistor of the T network (56.0 e).
 
-ff_hot gave 223.3 e in .ci/run at 84232e3, before the rppd change. ss_hot has no figure. The
-CSA core's VREF1 replica loop starts to oscillate by itself about 5 us into the transient, so
-OUT moves by 1.01 mV before the event and the post refuses the run (`sim enc --corner
-ss_hot`). With that loop's zero resistor shortened in a copy of the core, a diagnosis run and
-not the design, the same deck gives 254.5 e.
+In .ci/run on a clean clone of 75a51e0 (extracted core, compensated replica, charge integrated
+in the simulator) ENC is 246.6 e at tt, 232.6 e at ff_hot and 262.3 e at ss_hot, which misses
+the limit (signoff/pending). The figures above this paragraph were taken before the charge
+was integrated in the simulator, which reads the charge about 3 % higher than the trapezoid sum
+of the test current did.
 ngspice has no periodic noise analysis, so this is the noise of the channel with its switches
 held in the state in which an event arrives. The baseline holder's fast-settle devices, off in this
 state, add 0.27 e in all.
