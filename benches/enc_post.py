@@ -9,7 +9,7 @@ sys.path.insert(0, os.getcwd())
 
 from odepix_meas.post import run, run_data  # noqa: E402
 from odepix_meas.chain import delivered_charge, step_edges  # noqa: E402
-from odepix_meas.enc import band_power, device_spectra, enc, largest, peak_per_electron  # noqa: E402
+from odepix_meas.enc import band_power, block_of, by_block, device_spectra, enc, largest, peak_per_electron  # noqa: E402
 from odepix_meas.wave import MeasureError, extremum, mean_over, read_raw, require_settled  # noqa: E402
 
 LOW, HIGH = 10.0, 1e9                  # integration limits, Hz
@@ -42,10 +42,30 @@ def main():
         power = band_power(frequency, noise["onoise_spectrum"], low, high)
         print(f"enc_{name}_e = {enc(power, per_electron):.1f}")
         print(f"share_{name}_pct = {power / mean_square * 100:.1f}")
-    devices = {name: band_power(frequency, density, LOW, HIGH) for name, density in device_spectra(noise.signals).items()}
+    spectra = device_spectra(noise.signals)
+    devices = {name: band_power(frequency, density, LOW, HIGH) for name, density in spectra.items()}
     for rank, (device, power) in enumerate(largest(devices, TOP), 1):
-        label = re.sub(r"[^a-z0-9]+", "_", device.lower()).strip("_")
-        print(f"top{rank}_{label}_e = {enc(power, per_electron):.1f}")
+        print(f"top{rank}_{label(device)}_e = {enc(power, per_electron):.1f}")
+
+    # BLOCKS
+    # Each block's ENC over the whole band and in each band, then its largest devices.
+    in_band = {name: by_block({device: band_power(frequency, density, low, high) for device, density in spectra.items()})
+               for name, (low, high) in BANDS.items()}
+    for block, power in by_block(devices).items():
+        print(f"block_{block}_e = {enc(power, per_electron):.1f}")
+        for name in BANDS:
+            print(f"block_{block}_{name}_e = {enc(in_band[name][block], per_electron):.1f}")
+        members = {device: power for device, power in devices.items() if block_of(device) == block}
+        for rank, (device, power) in enumerate(largest(members, min(TOP, len(members))) if members else [], 1):
+            print(f"{block}_top{rank}_{label(device)}_e = {enc(power, per_electron):.1f}")
+
+
+def label(device):
+    """A device's name as part of a figure's name: n.xchan.xcsa.x89.nsg13_hv_pmos is xcsa_x89.
+    The shaper's core level is dropped."""
+    name = re.sub(r"^[nr]\.xchan\.", "", device.lower()).replace("xshaper.xcore.", "xshaper.")
+    name = re.sub(r"\.(nsg13_hv_[np]mos|nr1|r1)$", "", name)
+    return re.sub(r"[^a-z0-9]+", "_", name).strip("_")
 
 
 if __name__ == "__main__":

@@ -75,3 +75,43 @@ def largest(contributions, count):
     if count < 1 or len(contributions) < count:
         raise MeasureError(f"{len(contributions)} contributions, {count} asked for")
     return sorted(contributions.items(), key=lambda item: (-item[1], item[0]))[:count]
+
+
+# BLOCKS OF THE CHANNEL
+# Instance names under the channel (xchan) and the block each one belongs to. The baseline
+# holder sits inside the shaper, so it is looked for first.
+BLOCKS = (
+    ("blh", (".xshaper.xcore.xblh.", ".xshaper.xblh.")),
+    ("shaper", (".xshaper.",)),
+    ("csa", (".xcsa.",)),
+    ("bias", (".xbias.",)),
+    ("detectors", (".xpdp.", ".xpdn.")),
+    ("discriminators", (".xdiscp.", ".xdiscn.")),
+    ("level_shifters", (".xls",)),
+)
+LEAKAGE_GENERATOR = "rshot"
+
+
+def block_of(device):
+    """The block of a device named as in ngspice's noise plot (n.xchan.xcsa.x89.nsg13_hv_pmos,
+    r.xchan.xbias.xcdec.r1), 'leakage' for the detector leakage's generator, 'rig' for the
+    rest of the testbench."""
+    name = device.lower()
+    if name == LEAKAGE_GENERATOR:
+        return "leakage"
+    if ".xchan." not in f".{name}":
+        return "rig"
+    inside = name[name.index("xchan.") - 1:]
+    for block, markers in BLOCKS:
+        if any(marker in inside for marker in markers):
+            return block
+    raise MeasureError(f"device {device!r} belongs to no block of the channel")
+
+
+def by_block(contributions):
+    """Contributions (device: mean-square noise) summed by block; every block is listed."""
+    totals = {block: 0.0 for block, _ in BLOCKS}
+    totals.update(leakage=0.0, rig=0.0)
+    for device, power in contributions.items():
+        totals[block_of(device)] += power
+    return totals

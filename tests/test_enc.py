@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from odepix_meas.enc import ELECTRON, band_power, device_spectra, enc, integrated_noise, largest, peak_per_electron
+from odepix_meas.enc import ELECTRON, band_power, block_of, by_block, device_spectra, enc, integrated_noise, largest, peak_per_electron
 from odepix_meas.wave import MeasureError
 
 
@@ -94,3 +94,37 @@ def test_largest_in_both_orders(order):
     assert largest(contributions, 2) == [("b", 3.0), ("c", 2.0)]
     with pytest.raises(MeasureError):
         largest(contributions, 4)
+
+
+@pytest.mark.parametrize(
+    "device, block",
+    [
+        ("n.xchan.xcsa.x89.nsg13_hv_pmos", "csa"),
+        ("r.xchan.xbias.xcdec.r1", "bias"),
+        ("n.xchan.xshaper.xcore.xr2.nr1", "shaper"),
+        ("n.xchan.xshaper.xcore.xblh.xm6.nsg13_hv_nmos", "blh"),
+        ("n.xchan.xpdn.xboty.nsg13_hv_nmos", "detectors"),
+        ("n.xchan.xpdp.xinp.nsg13_hv_pmos", "detectors"),
+        ("n.xchan.xdiscn.xm1.nsg13_hv_nmos", "discriminators"),
+        ("n.xchan.xlsfast.xny.nsg13_hv_nmos", "level_shifters"),
+        ("rshot", "leakage"),
+        ("rtp", "rig"),
+        ("rvddin", "rig"),
+    ],
+)
+def test_block_of_known_names(device, block):
+    assert block_of(device) == block
+
+
+def test_block_of_unknown_channel_device_fails():
+    with pytest.raises(MeasureError):
+        block_of("n.xchan.xmystery.xm1.nsg13_hv_nmos")
+
+
+def test_by_block_sums_powers():
+    totals = by_block({"n.xchan.xcsa.x1.nsg13_hv_pmos": 1.0, "n.xchan.xcsa.x2.nsg13_hv_nmos": 2.0,
+                       "n.xchan.xshaper.xcore.xblh.xm1.nsg13_hv_pmos": 4.0, "n.xchan.xshaper.xcore.xa1.xm1.nsg13_hv_nmos": 8.0,
+                       "rshot": 16.0})
+    assert totals["csa"] == 3.0 and totals["blh"] == 4.0 and totals["shaper"] == 8.0 and totals["leakage"] == 16.0
+    assert totals["bias"] == 0.0 and totals["rig"] == 0.0
+    assert sum(totals.values()) == 31.0

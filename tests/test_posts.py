@@ -176,6 +176,26 @@ def test_enc_post_order_of_devices(tmp_path):
     assert tops[0] == "top1_xa_e" and tops[1] == "top2_xb_e"
 
 
+def test_enc_post_blocks(tmp_path):
+    # two CSA devices, one shaper device, one baseline holder device and the leakage generator
+    weights = {"n.xchan.xcsa.x1.nsg13_hv_pmos": 4.0, "n.xchan.xcsa.x2.nsg13_hv_nmos": 1.0,
+               "n.xchan.xshaper.xcore.xr2.nr1": 2.0, "n.xchan.xshaper.xcore.xblh.xm6.nsg13_hv_nmos": 0.5, "rshot": 2.5}
+    write_enc_run(tmp_path, weights=weights)
+    figures = run_post("enc_post.py", tmp_path)
+    total = figures["enc_e"]
+    assert figures["block_csa_e"] == pytest.approx(total * np.sqrt(5.0 / 10.0), rel=3e-3)
+    assert figures["block_shaper_e"] == pytest.approx(total * np.sqrt(2.0 / 10.0), rel=3e-3)
+    assert figures["block_blh_e"] == pytest.approx(total * np.sqrt(0.5 / 10.0), rel=3e-3)
+    assert figures["block_leakage_e"] == pytest.approx(total * np.sqrt(2.5 / 10.0), rel=3e-3)
+    assert figures["block_bias_e"] == 0.0
+    # the bands of a block add up to the block
+    bands = sum(figures[f"block_csa_{band}_e"] ** 2 for band in ("low", "mid", "high"))
+    assert bands == pytest.approx(figures["block_csa_e"] ** 2, rel=1e-3)
+    assert figures["block_csa_mid_e"] == pytest.approx(figures["block_csa_e"] * np.sqrt((1e6 - 30e3) / (1e9 - 10)), rel=3e-3)
+    assert figures["csa_top1_xcsa_x1_e"] > figures["csa_top2_xcsa_x2_e"]
+    assert figures["shaper_top1_xshaper_xr2_e"] == pytest.approx(figures["block_shaper_e"])
+
+
 def test_enc_post_missing_spectrum_fails(tmp_path):
     write_enc_run(tmp_path, spectrum=False)
     assert run_post("enc_post.py", tmp_path) is None
