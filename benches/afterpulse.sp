@@ -1,7 +1,7 @@
 odepix afterpulse: 10 fC event 300 us after an 80 fC one
 
-.param ctest_nominal=200f tp_rest={vdd/2}
-.param dv_large={80e-15/ctest_nominal} dv_small={10e-15/ctest_nominal}
+.param tp_rest={vdd/2}
+.param dv_large={80e-15/ctest} dv_small={10e-15/ctest}
 .param trimp_code=16 trimn_code=16 vth_offset=15m
 .include benches/channel_codes.inc
 .include benches/channel_analog.inc

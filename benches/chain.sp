@@ -1,8 +1,8 @@
 odepix chain: collected pulse, bipolar transient, strobes
 
-.param qfc_collected=20 qfc_bipolar=20 ctest_nominal=200f
+.param qfc_collected=20 qfc_bipolar=20
 .param tp_rest={vdd/2}
-.param dv1={qfc_collected*1e-15/ctest_nominal} dv2={qfc_bipolar*1e-15/ctest_nominal}
+.param dv1={qfc_collected*1e-15/ctest} dv2={qfc_bipolar*1e-15/ctest}
 .param trimp_code=16 trimn_code=16 vth_offset=15m
 .include benches/channel_codes.inc
 .include benches/channel_rig.inc

@@ -22,13 +22,17 @@ cdet in 0 1.5p
 ileak in 0 1n
 rtp tp_source tp_feed 50
 vsense tp_feed tp 0
-* The test charge is integrated by the simulator's own rule onto 1 F, so v(qtp) is the charge
-* in coulombs at any time step. A trapezoid sum of i(vsense) in the post lost 0.4 to 1.1 % of
-* it at the edge's first step. The source is off at the operating point to leave gmin's
-* current out.
-bqtp 0 qtp i=time > 0 ? i(vsense) : 0
-cqtp qtp 0 1
-rqtp qtp 0 1e15
+
+* TEST CHARGE
+* Ctest is two 100 fF cmim units at the corner's capacitance (the kit's area and perimeter terms)
+* and the 2.3 fF of tp to in wiring in the extracted core. The including deck sets its test
+* step from ctest, so a named charge is the charge delivered into IN at every corner.
+* v(qtp) is the charge through Ctest alone, in coulombs. The tp pin also drives about 15 fF of
+* wiring to g, out, pz and the supplies, so the integral of i(vsense) read up to 7 % more than
+* reached IN.
+.param ctest_unit={8.165*8.165*cap_carea + 4*8.165*40e-18}
+.param ctest={2*ctest_unit + 2.3f}
+bqtp qtp 0 v={ctest}*(v(tp)-v(in))
 
 * THRESHOLD AND CODE PINS
 * The thresholds come from DAC outputs at vdd/2 plus or minus the threshold, through 1 kOhm.

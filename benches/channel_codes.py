@@ -1,10 +1,10 @@
 """Write benches/channel_codes.inc from signoff sim runs at 27 C:
 python3 benches/channel_codes.py OUT... > benches/channel_codes.inc
 
-Each OUT is a folder that signoff sim wrote for the gain bench or the shaper_stb bench, at tt,
-ss or ff and --at temp=27. A process takes the codes that the gain bench confirmed with a held
-run at positive polarity. Where it has none, its peaking-time code is the shaper_stb search
-and its gain code stays at the nominal 4."""
+Each OUT is a folder that signoff sim wrote for the calibrate bench or the shaper_stb bench, at
+tt, ss or ff and --at temp=27. A process takes the codes that the calibrate bench confirmed with
+a held run at positive polarity. Where it has none, its peaking-time code is the shaper_stb
+search and its gain code stays at the nominal 4."""
 
 import glob
 import os
@@ -49,13 +49,13 @@ def figures(text, where):
 
 
 def read_runs(folders):
-    """Per process: the gain bench's figures by polarity, and the shaper_stb codes."""
+    """Per process: the calibrate bench's figures by polarity, and the shaper_stb codes."""
     gain, search = {}, {}
     for folder in folders:
-        runs = sorted(glob.glob(os.path.join(folder, "spec", "gain", "*", "header.spice")))
+        runs = sorted(glob.glob(os.path.join(folder, "spec", "calibrate", "*", "header.spice")))
         runs += sorted(glob.glob(os.path.join(folder, "spec", "shaper_stb", "*", "run.sp")))
         if not runs:
-            raise CodeError(f"{folder}: no gain or shaper_stb run")
+            raise CodeError(f"{folder}: no calibrate or shaper_stb run")
         for path in runs:
             run = os.path.dirname(path)
             with open(path) as handle:
@@ -68,7 +68,7 @@ def read_runs(folders):
                 with open(os.path.join(run, "command.log")) as handle:
                     log = handle.read()
                 found = figures(log, run)
-                error = re.findall(r"^gain: (.*)$", log, flags=re.M)
+                error = re.findall(r"^calibrate: (.*)$", log, flags=re.M)
                 if error:
                     reason = error[-1].split("; see ")[0]
                     found["error"] = re.sub(r" \(\d+\): \['Error: ([^']*)'.*", r": \1", reason)
@@ -91,7 +91,7 @@ def choose(gain, search):
         if 1 in confirmed:
             positive = confirmed[1]
             peaking, gain_code = int(positive["ptrim_code"]), int(positive["gain_code"])
-            note = f"Gain bench, pol 1: {positive['gain_mv_fc']:.2f} mV/fC held, peak at {positive['tpeak_ns']:.0f} ns."
+            note = f"Calibration, pol 1: {positive['gain_mv_fc']:.2f} mV/fC held, peak at {positive['tpeak_ns']:.0f} ns."
             negative = confirmed.get(-1)
             if negative is None:
                 note += " Pol -1 confirmed no codes."
@@ -104,11 +104,11 @@ def choose(gain, search):
             gain_code = NOMINAL_GAIN_CODE
             reasons = sorted({run.get("error", "no figures") for run in runs.values()})
             failed = f" ({'; '.join(reasons)})" if reasons else ""
-            note = f"The gain bench confirmed no codes{failed}, so ptrim is the shaper_stb search and gtrim the nominal."
+            note = f"The calibration confirmed no codes{failed}, so ptrim is the shaper_stb search and gtrim the nominal."
         elif process in search:
             raise CodeError(f"{process}: the shaper_stb runs chose {sorted(search[process])}")
         else:
-            raise CodeError(f"{process}: neither a confirmed gain run nor a shaper_stb search at 27 C")
+            raise CodeError(f"{process}: neither a confirmed calibrate run nor a shaper_stb search at 27 C")
         codes[process] = (peaking, gain_code, note)
     return codes
 

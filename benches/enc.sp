@@ -1,6 +1,6 @@
 odepix enc: output noise of the channel and a 1 fC transient
 
-.param ctest_nominal=200f tp_rest={vdd/2} dv={1e-15/ctest_nominal}
+.param tp_rest={vdd/2} dv={1e-15/ctest}
 .param trimp_code=16 trimn_code=16 vth_offset=15m
 .include benches/channel_codes.inc
 .include benches/channel_analog.inc

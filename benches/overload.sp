@@ -1,7 +1,7 @@
 odepix overload: 500 fC collected, then a 20 fC pulse
 
-.param ctest_nominal=200f tp_rest={vdd/2}
-.param dv_overload={500e-15/ctest_nominal} dv_probe={20e-15/ctest_nominal}
+.param tp_rest={vdd/2}
+.param dv_overload={500e-15/ctest} dv_probe={20e-15/ctest}
 .param trimp_code=16 trimn_code=16 vth_offset=15m
 .include benches/channel_codes.inc
 .include benches/channel_analog.inc

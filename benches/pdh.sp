@@ -1,7 +1,7 @@
 odepix pdh: one event through the whole channel
 
-.param ctest_nominal=200f tp_rest={vdd/2}
-.param dv={pol*qfc*1e-15/ctest_nominal}
+.param tp_rest={vdd/2}
+.param dv={pol*qfc*1e-15/ctest}
 .param trimp_code=16 trimn_code=16 vth_offset=15m
 .include benches/channel_codes.inc
 .include benches/channel_rig.inc

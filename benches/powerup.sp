@@ -1,6 +1,6 @@
 odepix power-up: supplies ramped from zero, no operating point
 
-.param ctest_nominal=200f tp_rest={vdd/2}
+.param tp_rest={vdd/2}
 .param trimp_code=16 trimn_code=16 vth_offset=15m
 .param rst_release=2m
 .include benches/channel_codes.inc

@@ -1,6 +1,6 @@
 odepix supply: OUT's disturbance for a 10 mV step on VDD
 
-.param ctest_nominal=200f tp_rest={vdd/2}
+.param tp_rest={vdd/2}
 .param trimp_code=16 trimn_code=16 vth_offset=15m
 .include benches/channel_codes.inc
 .include benches/channel_analog.inc

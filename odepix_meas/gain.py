@@ -25,3 +25,10 @@ def predicted_gains(measured, code):
 def choose_code(measured, code, target):
     """The code whose predicted gain lies nearest the target, and that gain."""
     return gain_code_search(predicted_gains(measured, code), target)
+
+
+def drift_pct(gain, reference):
+    """Drift of a gain from its value at the calibration temperature, in %."""
+    if not (gain > 0 and reference > 0):
+        raise MeasureError(f"gains of {gain!r} and {reference!r}")
+    return (gain / reference - 1) * 100

@@ -1,6 +1,7 @@
 """Running ngspice from a command bench, in the folder that signoff gives it."""
 
 import os
+import re
 import subprocess
 
 from .wave import MeasureError
@@ -15,6 +16,24 @@ def write_spiceinit(folder):
         handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
         for name in OSDI:
             handle.write(f"osdi {os.path.join(osdi, name)}\n")
+
+
+def resolved(root, text):
+    """Bench text with its includes inlined and its paths made absolute, as signoff does for a
+    deck bench."""
+    text = text.replace("$ROOT", root)
+    for included in re.findall(r"^\.include benches/(\S+)", text, flags=re.M):
+        with open(os.path.join(root, "benches", included)) as handle:
+            text = text.replace(f".include benches/{included}", resolved(root, handle.read()))
+    return re.sub(r"^\.include blocks/", f".include {root}/blocks/", text, flags=re.M)
+
+
+def at_temperature(header, temp):
+    """A model header's text with its one .temp line set to temp."""
+    lines = re.findall(r"(?m)^\.temp\s+\S+\s*$", header)
+    if len(lines) != 1:
+        raise MeasureError(f"the model header has {len(lines)} .temp lines, one expected")
+    return re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", header)
 
 
 def run_deck(folder, name, deck):
@@ -56,7 +75,8 @@ class Run:
     def project(self, name):
         return os.path.join(self.root, name)
 
-    def simulate(self, name, body):
-        """Write NAME.sp with the header, the cells and body, run it, and
-        fail on any ngspice error."""
-        return run_deck(self.folder, name, f"* {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+    def simulate(self, name, body, header=None):
+        """Write NAME.sp with the header (the corner's, or another model header file), the
+        cells and body, run it, and fail on any ngspice error."""
+        header = header or self.header
+        return run_deck(self.folder, name, f"* {name}\n.include {header}\n.include {self.netlist}\n{body}\n.end\n")

@@ -23,12 +23,12 @@ def header(process, temp=27, polarity=None):
 
 
 def gain_run(folder, process, polarity, ptrim, gtrim, temp=27, held=True, log=None):
-    run = folder / "spec" / "gain" / f"{process}_pol_{polarity}"
+    run = folder / "spec" / "calibrate" / f"{process}_pol_{polarity}"
     run.mkdir(parents=True)
     (run / "header.spice").write_text(header(process, temp, polarity))
     if log is None:
         log = f"first_gain_mv_fc = 10.45\nfirst_tpeak_ns = 1029.1\nptrim_code = {ptrim}\ngain_code = {gtrim}\n"
-        log += "tpeak_ns = 1026.1\nheld_mv = 98.7\ngain_mv_fc = 9.89\n" if held else "gain: the flag never rose\n"
+        log += "tpeak_ns = 1026.1\nheld_mv = 98.7\ngain_mv_fc = 9.89\n" if held else "calibrate: the flag never rose\n"
     (run / "command.log").write_text(log)
 
 
@@ -72,7 +72,7 @@ def test_failed_process_takes_the_search(tmp_path):
         for polarity in (1, -1):
             gain_run(tmp_path / process, process, polarity, ptrim, gtrim)
     for polarity in (1, -1):
-        gain_run(tmp_path / "ss", "ss", polarity, 0, 0, log="gain: OUT moves by 180.00 mV before the event: not settled\n")
+        gain_run(tmp_path / "ss", "ss", polarity, 0, 0, log="calibrate: OUT moves by 180.00 mV before the event: not settled\n")
     for stage in (1, 2, 3):
         search_run(tmp_path / "search", "ss", 2, stage)
     text = generate(tmp_path / "tt", tmp_path / "ss", tmp_path / "ff", tmp_path / "search")

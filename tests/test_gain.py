@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from odepix_meas.gain import choose_code, predicted_gains, stage_gain
+from odepix_meas.gain import choose_code, drift_pct, predicted_gains, stage_gain
+from odepix_meas.ngspice import at_temperature
 from odepix_meas.wave import MeasureError
 
 
@@ -34,3 +35,28 @@ def test_measured_at_another_code():
 def test_garbled_fails(measured, code):
     with pytest.raises(MeasureError):
         predicted_gains(measured, code)
+
+
+def test_drift_known_answer_and_sign():
+    assert drift_pct(9.9, 10.0) == pytest.approx(-1.0)
+    assert drift_pct(10.0, 9.9) == pytest.approx(100 * (10.0 / 9.9 - 1))
+    assert drift_pct(10.0, 10.0) == 0.0
+
+
+@pytest.mark.parametrize("gain, reference", [(0.0, 10.0), (10.0, 0.0), (-9.0, 10.0), (math.nan, 10.0)])
+def test_drift_garbled_fails(gain, reference):
+    with pytest.raises(MeasureError):
+        drift_pct(gain, reference)
+
+
+def test_header_at_temperature():
+    header = ".lib models.lib mos_ss\n.option seed=1\n.temp 85\n.param vdd=3.0\n"
+    moved = at_temperature(header, 27)
+    assert ".temp 27\n" in moved and ".temp 85" not in moved
+    assert moved.replace(".temp 27", ".temp 85") == header
+
+
+@pytest.mark.parametrize("header", [".lib models.lib mos_ss\n", ".temp 85\n.temp -20\n"])
+def test_header_without_one_temperature_fails(header):
+    with pytest.raises(MeasureError):
+        at_temperature(header, 27)
