@@ -1,6 +1,7 @@
 """Gain at 10 fC for one polarity as the part is trimmed: the held amplitude through the whole
-channel with the codes of the calibration made once at 27 C (benches/channel_codes.inc), and the
-drift of the shaper's own gain at those codes from 27 C to the corner's temperature."""
+channel with the codes of the calibration made once at 27 C (benches/channel_codes.inc), its
+compression at 80 fC, and the drift of the shaper's own gain at those codes from 27 C to the
+corner's temperature."""
 
 import os
 import sys
@@ -11,11 +12,12 @@ from odepix_meas.post import run  # noqa: E402
 from odepix_meas.chain import analyse_chain  # noqa: E402
 from odepix_meas.ngspice import Run, at_temperature, resolved  # noqa: E402
 from odepix_meas import peaking  # noqa: E402
-from odepix_meas.gain import drift_pct  # noqa: E402
+from odepix_meas.gain import compression_pct, drift_pct  # noqa: E402
 from benches.calibrate import shaper_pulse  # noqa: E402
 from odepix_meas.wave import MeasureError, read_wrdata, require_settled  # noqa: E402
 
 CHARGE_FC = 10
+FULL_SCALE_FC = 80
 CALIBRATION_TEMP = 27
 IDLE = (1.5e-6, 1.95e-6)    # after reset release
 SETTLED = 1e-3              # V, OUT's spread before the event
@@ -23,7 +25,7 @@ SETTLED = 1e-3              # V, OUT's spread before the event
 
 def held_gain(run, name, header, polarity):
     """Held gain (mV/fC), held amplitude (V), delivered charge (C) and peak time (s) of one
-    10 fC event through the pdh bench's deck."""
+    event through the pdh bench's deck, at the charge that header names."""
     with open(run.project("benches/pdh.sp")) as handle:
         deck = handle.read().split("\n", 1)[1]
     if ".include benches/channel_codes.inc" not in deck:
@@ -51,6 +53,14 @@ def main():
     print(f"held_mv = {held * 1e3:.3f}")
     print(f"charge_fc = {abs(charge) * 1e15:.4f}")
     print(f"gain_mv_fc = {gain:.4f}")
+
+    # COMPRESSION AT FULL SCALE
+    full_scale = f".param qfc={FULL_SCALE_FC} pol={polarity}\n"
+    gain_80, held_80, charge_80, _ = held_gain(run, "gain_held_80fc", full_scale, polarity)
+    print(f"held_80fc_mv = {held_80 * 1e3:.3f}")
+    print(f"charge_80fc_fc = {abs(charge_80) * 1e15:.4f}")
+    print(f"gain_80fc_mv_fc = {gain_80:.4f}")
+    print(f"compression_pct = {compression_pct(gain_80, gain):.3f}")
 
     # DRIFT FROM THE CALIBRATION TEMPERATURE
     # Shaper pulses without the sequencer at the corner's temperature and at 27 C, the same

@@ -32,3 +32,11 @@ def drift_pct(gain, reference):
     if not (gain > 0 and reference > 0):
         raise MeasureError(f"gains of {gain!r} and {reference!r}")
     return (gain / reference - 1) * 100
+
+
+def compression_pct(full_scale, small):
+    """Held gain at full scale against the held gain at a small charge, in % (negative when
+    the large pulse is held short)."""
+    if not (full_scale > 0 and small > 0):
+        raise MeasureError(f"gains of {full_scale!r} and {small!r}")
+    return (full_scale / small - 1) * 100

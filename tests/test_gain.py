@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from odepix_meas.gain import choose_code, drift_pct, predicted_gains, stage_gain
+from odepix_meas.gain import choose_code, compression_pct, drift_pct, predicted_gains, stage_gain
 from odepix_meas.ngspice import at_temperature
 from odepix_meas.wave import MeasureError
 
@@ -60,3 +60,16 @@ def test_header_at_temperature():
 def test_header_without_one_temperature_fails(header):
     with pytest.raises(MeasureError):
         at_temperature(header, 27)
+
+
+def test_compression_known_answer_and_order():
+    # 8.65 mV/fC at 80 fC against 9.47 at 10 fC is 8.66 % short
+    assert compression_pct(8.65, 9.47) == pytest.approx(100 * (8.65 / 9.47 - 1))
+    assert compression_pct(8.65, 9.47) < 0 < compression_pct(9.47, 8.65)
+    assert compression_pct(10.0, 10.0) == 0.0
+
+
+@pytest.mark.parametrize("full_scale, small", [(0.0, 10.0), (10.0, -1.0), (math.nan, 10.0)])
+def test_compression_garbled_fails(full_scale, small):
+    with pytest.raises(MeasureError):
+        compression_pct(full_scale, small)
