@@ -2,11 +2,11 @@
 
 CONFIG  := signoff/odepix.toml
 CORNER  ?= tt
-BENCHES := chain pdh gain enc trim csa_stb pd_stb shaper_stb overload afterpulse supply reset_kick disc_delay powerup pd_tran
+BENCHES := chain pdh gain calibrate enc trim csa_stb pd_stb shaper_stb overload afterpulse supply reset_kick disc_delay powerup pd_tran
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup main check rtl layout layout-plot nodesets signoff signoff-csa corners corner-runs $(BENCHES) clean
+.PHONY: all setup main check rtl layout layout-plot nodesets codes signoff signoff-csa corners corner-runs $(BENCHES) clean
 
 all: rtl
 
@@ -34,6 +34,17 @@ nodesets:
 	$(PYTHON) benches/operating_point.py channel
 	$(PYTHON) benches/operating_point.py sequenced
 	$(PYTHON) benches/operating_point.py csa
+
+# Trim at test, made once at 27 C: the calibrate bench at each process, both polarities, then
+# the codes table that every other bench reads; rerun and commit after any change to a circuit
+CODE_CORNERS := tt ss_hot ff_hot
+codes: rtl layout
+	rm -rf build/codes
+	for corner in $(CODE_CORNERS); do \
+	  signoff sim $(CONFIG) calibrate --corner $$corner --at temp=27 --at pol=1,-1 -j 2 --out build/codes/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/channel_codes.py build/codes/* > build/codes/channel_codes.inc
+	mv build/codes/channel_codes.inc benches/channel_codes.inc
 
 # Charge amplifier core, drawn with the kit's PCells
 layout: build/gds/odepix_csa.gds
