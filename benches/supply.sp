@@ -41,8 +41,8 @@ set wr_vecnames
 alterparam supply_step = 10m
 alterparam step_time = 15u
 reset
-save v(xchan.out) v(vdd) v(vbl) v(vthp) v(vthn)
+save v(xchan.out) v(vdd) v(vdd_source) v(vbl) v(vthp) v(vthn)
 tran 10n 35u
-wrdata supply.dat v(xchan.out) v(vdd) v(vbl) v(vthp) v(vthn)
+wrdata supply.dat v(xchan.out) v(vdd) v(vdd_source) v(vbl) v(vthp) v(vthn)
 .endc
 .end

@@ -16,12 +16,15 @@ SPAN = 15e-6       # the disturbance is searched this long after it
 
 def main():
     wave = run_data("supply.dat")
-    steps = step_edges(wave.time, wave["v(vdd)"], 2e4)
+    # The step is found on the source, ahead of its 1 ohm: the channel's own current steps
+    # move v(vdd) as well and were once taken for a second supply step.
+    source = wave["v(vdd_source)"]
+    steps = step_edges(wave.time, source, 2e4)
     if len(steps) != 1 or steps[0][1] != 1:
         raise MeasureError(f"{len(steps)} supply steps, one rising step expected")
     start = steps[0][0]
     when, size = largest_excursion(wave.time, wave["v(xchan.out)"], start, LEAD, SPAN)
-    print(f"step_mv = {(wave['v(vdd)'][-1] - wave['v(vdd)'][0]) * 1e3:.2f}")
+    print(f"step_mv = {(source[-1] - source[0]) * 1e3:.2f}")
     print(f"out_disturbance_mv = {size * 1e3:.3f}")
     print(f"out_disturbance_us = {(when - start) * 1e6:.2f}")
 

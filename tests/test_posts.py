@@ -296,11 +296,14 @@ def test_reset_kick_post_missing_file_fails(tmp_path):
     assert run_post("reset_kick_post.py", tmp_path, SIGNOFF_POL="1") is None
 
 
-def supply_run(step=10e-3, dip=-5e-3):
+def supply_run(step=10e-3, dip=-5e-3, load_step=0.0):
     time = np.arange(0, 35e-6, 10e-9)
-    vdd = 3.3 + step * np.clip((time - 15e-6) / 100e-9, 0, 1)
+    source = 3.3 + step * np.clip((time - 15e-6) / 100e-9, 0, 1)
+    # a fast change of the channel's current, seen through the 1 ohm on v(vdd) only
+    vdd = source - load_step * np.clip((time - 25e-6) / 20e-9, 0, 1)
     out = VBL + dip * np.clip((time - 15e-6) / 2e-6, 0, 1)
-    return time, {"v(xchan.out)": out, "v(vdd)": vdd, "v(vbl)": VBL + vdd / 2 - 1.65, "v(vthp)": 0 * time + 1.665, "v(vthn)": 0 * time + 1.635}
+    return time, {"v(xchan.out)": out, "v(vdd)": vdd, "v(vdd_source)": source, "v(vbl)": VBL + vdd / 2 - 1.65,
+                  "v(vthp)": 0 * time + 1.665, "v(vthn)": 0 * time + 1.635}
 
 
 @pytest.mark.parametrize("dip", [-5e-3, 3e-3])
@@ -310,6 +313,20 @@ def test_supply_post_known_disturbance(tmp_path, dip):
     assert figures["step_mv"] == pytest.approx(10.0, abs=0.01)
     assert figures["out_disturbance_mv"] == pytest.approx(dip * 1e3, abs=0.01)
     assert figures["out_disturbance_us"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_supply_post_load_step_is_not_a_supply_step(tmp_path):
+    write_wrdata(tmp_path / "supply.dat", *supply_run(dip=-5e-3, load_step=1e-3))
+    figures = run_post("supply_post.py", tmp_path)
+    assert figures["step_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["out_disturbance_mv"] == pytest.approx(-5.0, abs=0.01)
+
+
+def test_supply_post_without_the_source_fails(tmp_path):
+    time, columns = supply_run()
+    del columns["v(vdd_source)"]
+    write_wrdata(tmp_path / "supply.dat", time, columns)
+    assert run_post("supply_post.py", tmp_path) is None
 
 
 def test_supply_post_without_a_step_fails(tmp_path):
