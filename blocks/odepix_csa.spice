@@ -4,33 +4,56 @@
 * The input device has its own supply pin. IN sits one Vsg below it and the pixel's
 * capacitance returns to a quiet bias, so every millivolt on this pin is 1.5 fC at the input.
 xm1 fold in vddin vddin sg13_hv_pmos w=480u l=0.4u ng=24          ; 0.5 pF of gate for Cdet/3, gm about 3.3 mS at 250 uA
-xmsink fold nbf vss vss sg13_hv_nmos w=116u l=2u ng=8           ; 58 nb units, 290 uA
+xmsink fold nsg sinks vss sg13_hv_nmos w=224u l=1u ng=8          ; 56 sink references, 290 uA
+xrs1 sinks vss vss rppd w=1u l=31.5u                            ; eight in parallel, 1 kOhm and 0.3 V
+xrs2 sinks vss vss rppd w=1u l=31.5u
+xrs3 sinks vss vss rppd w=1u l=31.5u
+xrs4 sinks vss vss rppd w=1u l=31.5u
+xrs5 sinks vss vss rppd w=1u l=31.5u
+xrs6 sinks vss vss rppd w=1u l=31.5u
+xrs7 sinks vss vss rppd w=1u l=31.5u
+xrs8 sinks vss vss rppd w=1u l=31.5u
 xmcn g vcn fold vss sg13_hv_nmos w=20u l=0.5u ng=2              ; 40 uA, wide for a high fold-node pole
 xmcp g vcp loadp vdd sg13_hv_pmos w=16u l=0.5u ng=2
 xmload loadp pbf vdd vdd sg13_hv_pmos w=32u l=2u ng=2           ; 8 pb units, 40 uA
 
+* SINK REFERENCE
+* The degeneration takes the sink's noise below a quarter of the input device's. The sink's
+* gate comes from a degenerated replica at 1/56 of its width and resistor, fed by one pb unit,
+* so the current holds over the resistor's corners. rppd moves 10 % over the corners where
+* rhigh moves 35 %, which would take the sink out of saturation at ss_cold.
+xmsr nsr pbf vdd vdd sg13_hv_pmos w=4u l=2u
+xmsd nsr nsr sr1 vss sg13_hv_nmos w=4u l=1u
+xrsd1 sr1 sr2 vss rppd w=1u l=31.5u                             ; seven in series
+xrsd2 sr2 sr3 vss rppd w=1u l=31.5u
+xrsd3 sr3 sr4 vss rppd w=1u l=31.5u
+xrsd4 sr4 sr5 vss rppd w=1u l=31.5u
+xrsd5 sr5 sr6 vss rppd w=1u l=31.5u
+xrsd6 sr6 sr7 vss rppd w=1u l=31.5u
+xrsd7 sr7 vss vss rppd w=1u l=31.5u
+
 * QUIET BIAS LINES
-* The sink and the cascode load put their gate noise straight onto the signal path, and the
-* shared nb and pb lines carry the bias block's noise across the whole band. Each line is
-* filtered here to a few kHz, well below the shaper's band, and the pb filter returns to vdd
-* so that the load's Vsg holds through a supply step.
+* The sink and the cascode load put their gate noise straight onto the signal path. Both
+* gates are filtered here to a few kHz, well below the shaper's band, and the pb filter returns
+* to vdd so that the load's Vsg holds through a supply step. The nb line is used unfiltered:
+* its devices reach G only through a cascode or through VREF1's own filter.
 * The filter resistors carry no DC current. They are long MOS devices in deep triode rather
 * than rhigh, because the rhigh model needs three times the Newton iterations a timestep
 * when it carries no current, which made every channel transient several times slower.
-xrnbf nb vdd nbf vss sg13_hv_nmos w=0.5u l=200u                 ; 2.3 MOhm in triode at tt, corner 3.5 kHz
-xcnbf1 nbf vss cap_cmim w=57.7u l=57.7u                         ; four of these, 20 pF
-xcnbf2 nbf vss cap_cmim w=57.7u l=57.7u
-xcnbf3 nbf vss cap_cmim w=57.7u l=57.7u
-xcnbf4 nbf vss cap_cmim w=57.7u l=57.7u
+xrnsg nsr vdd nsg vss sg13_hv_nmos w=0.5u l=200u                ; 3.4 MOhm in triode at tt, corner 2.3 kHz
+xcnsg1 nsg vss cap_cmim w=57.7u l=57.7u                         ; four of these, 20 pF
+xcnsg2 nsg vss cap_cmim w=57.7u l=57.7u
+xcnsg3 nsg vss cap_cmim w=57.7u l=57.7u
+xcnsg4 nsg vss cap_cmim w=57.7u l=57.7u
 xrpbf pb vss pbf vdd sg13_hv_pmos w=0.5u l=200u                 ; 9.4 MOhm in triode at tt, corner 1.7 kHz
 xcpbf1 vdd pbf cap_cmim w=57.7u l=57.7u                         ; two of these, 10 pF
 xcpbf2 vdd pbf cap_cmim w=57.7u l=57.7u
 
 * cascode gate bias
 xmbp vcn pbf vdd vdd sg13_hv_pmos w=4u l=2u
-xmbn vcn vcn vss vss sg13_hv_nmos w=1u l=4u                     ; sets fold near 0.5 V
+xmbn vcn vcn vss vss sg13_hv_nmos w=1u l=9u                     ; fold near 0.8 V, 0.66 V at ss_cold
 xmbp2 vcp vcp vdd vdd sg13_hv_pmos w=1u l=2u                    ; leaves about 0.4 V on the load source
-xmbn2 vcp nbf vss vss sg13_hv_nmos w=2u l=2u
+xmbn2 vcp nb vss vss sg13_hv_nmos w=2u l=2u
 
 * FOLLOWER
 * The series gate resistor is also the loop-gain break point of the csa_stb testbench.
@@ -138,7 +161,7 @@ xmbf1 bufd in tailf vss sg13_hv_nmos w=4u l=2u
 xmbf2 srcf srcf tailf vss sg13_hv_nmos w=4u l=2u
 xmbf3 bufd bufd vdd vdd sg13_hv_pmos w=2u l=4u
 xmbf4 srcf bufd vdd vdd sg13_hv_pmos w=2u l=4u
-xmbf5 tailf nbf vss vss sg13_hv_nmos w=1u l=10u                  ; about 0.5 uA
+xmbf5 tailf nb vss vss sg13_hv_nmos w=1u l=10u                  ; about 0.5 uA
 
 xmrz vgz vgz srcz srcz sg13_hv_pmos w=40u l=10u ng=4
 xmrzs vgz nn vss vss sg13_hv_nmos w=1u l=5u
@@ -146,7 +169,7 @@ xmbz1 bufzd vref1 tailz vss sg13_hv_nmos w=4u l=2u
 xmbz2 srcz srcz tailz vss sg13_hv_nmos w=4u l=2u
 xmbz3 bufzd bufzd vdd vdd sg13_hv_pmos w=2u l=4u
 xmbz4 srcz bufzd vdd vdd sg13_hv_pmos w=2u l=4u
-xmbz5 tailz nbf vss vss sg13_hv_nmos w=1u l=10u
+xmbz5 tailz nb vss vss sg13_hv_nmos w=1u l=10u
 
 * NANOAMPERE LADDER
 xmladder nn pbf vdd vdd sg13_hv_pmos w=0.5u l=20u                    ; about 60 nA
@@ -178,11 +201,11 @@ xmrep vss rgate rsrc rsrc sg13_hv_pmos w=20u l=0.5u ng=2       ; half the follow
 xmreps rsrc pbf vdd vdd sg13_hv_pmos w=16u l=2u ng=2            ; four pb units, 20 uA
 xmra ra rsrc rtail vss sg13_hv_nmos w=20u l=2u ng=2             ; 40 um2 for about 1 mV of offset
 xmrb rb in rtail vss sg13_hv_nmos w=20u l=2u ng=2
-xmrt rtail nbf vss vss sg13_hv_nmos w=1u l=2u                   ; 2.5 uA, gm1 sets the crossover
+xmrt rtail nb vss vss sg13_hv_nmos w=1u l=2u                   ; 2.5 uA, gm1 sets the crossover
 xmrla ra ra vdd vdd sg13_hv_pmos w=4u l=4u
 xmrlb rb ra vdd vdd sg13_hv_pmos w=4u l=4u
 xmr2 rgate rb vdd vdd sg13_hv_pmos w=32u l=4u ng=4              ; second stage, about 20 uA
-xmr2s rgate nbf vss vss sg13_hv_nmos w=8u l=2u ng=2
+xmr2s rgate nb vss vss sg13_hv_nmos w=8u l=2u ng=2
 * The zero resistor must lie between 1/gm2 and 1/gm1: above 1/gm1 the loop gain levels off
 * at gm1 Rz past the zero and crosses over among the parasitic poles. The triode resistor moves
 * by about 2.5 times over the corners, so gm2 is eight times gm1 to leave that range wide, and

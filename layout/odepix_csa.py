@@ -8,7 +8,7 @@ LAYERS = {
 }
 OUTPUT = "build/gds/odepix_csa.gds"
 # Channel tracks from the top: each signal net between quiet ones where the nets allow
-TRACKS = ["vdd", "in", "vss", "out", "vddin", "g", "nbf", "fg", "pbf", "pz", "vref1", "tp", "ctl", "nn", "nb", "pb"]
+TRACKS = ["vdd", "in", "vss", "out", "vddin", "g", "nsg", "fg", "pbf", "pz", "vref1", "tp", "ctl", "nn", "nb", "pb"]
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -42,8 +42,8 @@ class Mos:
 
 
 class Res:
-    def __init__(self, name, a, b, l):
-        self.name, self.a, self.b, self.l = name, a, b, l
+    def __init__(self, name, a, b, l, w=0.5, kind="rhigh"):
+        self.name, self.a, self.b, self.l, self.w, self.kind = name, a, b, l, w, kind
         self.turn = True
 
 
@@ -78,14 +78,15 @@ def mos_wiring(dev):
 
 
 def res_wiring(dev):
-    shapes = [("Metal1", 0.03, -0.6, 0.47, -0.15), ("Metal1", 0.03, dev.l + 0.15, 0.47, dev.l + 0.6)]
+    right = dev.w - 0.03
+    shapes = [("Metal1", 0.03, -0.6, right, -0.15), ("Metal1", 0.03, dev.l + 0.15, right, dev.l + 0.6)]
     return shapes, [(dev.a, 0.25, -0.375), (dev.b, 0.25, dev.l + 0.375)]
 
 
 def device(dev, kind):
     """The device in its own frame, turned if asked: (PCell, wiring, pins, box)."""
     if isinstance(dev, Res):
-        cell = kit_cell("rhigh", w="0.5u", l=f"{dev.l}u")
+        cell = kit_cell(dev.kind, w=f"{dev.w}u", l=f"{dev.l}u")
         shapes, pins = res_wiring(dev)
     else:
         cell = kit_cell(kind + "mosHV", w=f"{dev.w}u", l=f"{dev.l}u", ng=dev.ng)
@@ -255,16 +256,19 @@ def channel(y):
 
 # CORE
 input_side = [
-    ("vss", "n", [Mos("xmsink", "fold", "nbf", "vss", 116, 2, 8), Mos("xmcn", "g", "vcn", "fold", 20, 0.5, 2),
-                  Mos("xmbn", "vcn", "vcn", "vss", 1, 4), Mos("xmbn2", "vcp", "nbf", "vss", 2, 2),
+    ("vss", "n", [Mos("xmsink", "fold", "nsg", "sinks", 224, 1, 8), Mos("xmsd", "nsr", "nsr", "sr1", 4, 1),
+                  Mos("xmcn", "g", "vcn", "fold", 20, 0.5, 2),
+                  Mos("xmbn", "vcn", "vcn", "vss", 1, 9), Mos("xmbn2", "vcp", "nb", "vss", 2, 2),
                   Mos("xmnn", "nn", "nn", "vss", 20, 2, 2), Mos("xmrfs", "vgf", "nn", "vss", 1, 5, turn=True),
-                  Mos("xmrzs", "vgz", "nn", "vss", 1, 5, turn=True), Mos("xmbf5", "tailf", "nbf", "vss", 1, 10, turn=True),
-                  Mos("xmbz5", "tailz", "nbf", "vss", 1, 10, turn=True), Mos("xmbz1", "bufzd", "vref1", "tailz", 4, 2),
+                  Mos("xmrzs", "vgz", "nn", "vss", 1, 5, turn=True), Mos("xmbf5", "tailf", "nb", "vss", 1, 10, turn=True),
+                  Mos("xmbz5", "tailz", "nb", "vss", 1, 10, turn=True), Mos("xmbz1", "bufzd", "vref1", "tailz", 4, 2),
                   Mos("xmbz2", "srcz", "srcz", "tailz", 4, 2), Mos("xmbf2", "srcf", "srcf", "tailf", 4, 2)]),
+    [("vss", "r", [Res(f"xrs{k}", "sinks", "vss", 31.5, 1, "rppd") for k in range(1, 9)]
+      + [Res(f"xrsd{k}", f"sr{k}", f"sr{k + 1}" if k < 7 else "vss", 31.5, 1, "rppd") for k in range(1, 8)], "stack")],
     ("vss", "r", [Res("xrg", "g", "fg", 1), Res("xrb", "ctl", "ctlg", 2)]),
     ("vss", "n", [Mos("xmln", "lcn", "lcn", "vss", 4, 2), Mos("xmln2", "lcm", "lcn", "vss", 4, 2),
-                  Mos("xmra", "ra", "rsrc", "rtail", 20, 2, 2), Mos("xmrt", "rtail", "nbf", "vss", 1, 2),
-                  Mos("xmr2s", "rgate", "nbf", "vss", 8, 2, 2), Mos("xms1", "ctl", "out", "lctail", 2, 10, turn=True),
+                  Mos("xmra", "ra", "rsrc", "rtail", 20, 2, 2), Mos("xmrt", "rtail", "nb", "vss", 1, 2),
+                  Mos("xmr2s", "rgate", "nb", "vss", 8, 2, 2), Mos("xms1", "ctl", "out", "lctail", 2, 10, turn=True),
                   Mos("xmbf1", "bufd", "in", "tailf", 4, 2), Mos("xmrb", "rb", "in", "rtail", 20, 2, 2),
                   Mos("xms2", "lcd", "in", "lctail", 2, 10, turn=True)]),
     ("vdd", "p", [Mos("xms3", "lcd", "lcd", "vdd", 2, 10, turn=True), Mos("xms4", "ctl", "lcd", "vdd", 2, 10, turn=True),
@@ -278,6 +282,7 @@ input_side = [
 output_side = [
     ("vdd", "p", [Mos("xmcp", "g", "vcp", "loadp", 16, 0.5, 2), Mos("xmload", "loadp", "pbf", "vdd", 32, 2, 2),
                   Mos("xmbp", "vcn", "pbf", "vdd", 4, 2), Mos("xmbp2", "vcp", "vcp", "vdd", 1, 2),
+                  Mos("xmsr", "nsr", "pbf", "vdd", 4, 2),
                   Mos("xmfs", "out", "pbf", "vdd", 32, 2, 2), Mos("xmbf3", "bufd", "bufd", "vdd", 2, 4),
                   Mos("xmbf4", "srcf", "bufd", "vdd", 2, 4), Mos("xmbz3", "bufzd", "bufzd", "vdd", 2, 4),
                   Mos("xmbz4", "srcz", "bufzd", "vdd", 2, 4), Mos("xmreps", "rsrc", "pbf", "vdd", 16, 2, 2),
@@ -288,7 +293,7 @@ output_side = [
     ("srcz", "p", [Mos("xmrz", "vgz", "vgz", "srcz", 40, 10, 4)]),
     ("rsrc", "p", [Mos("xmrep", "vss", "rgate", "rsrc", 20, 0.5, 2)]),
     [("vss", "r", [Res("xrdeg", "vdd", "lcs", 138)]),
-     ("vss", "n", [Mos("xrnbf", "nb", "vdd", "nbf", 0.5, 200), Mos("xrrefn", "rgate", "vdd", "vref1", 0.5, 200),
+     ("vss", "n", [Mos("xrnsg", "nsr", "vdd", "nsg", 0.5, 200), Mos("xrrefn", "rgate", "vdd", "vref1", 0.5, 200),
                    Mos("xms5", "lctail", "nn", "vss", 0.5, 30)], "stack"),
      ("vdd", "p", [Mos("xrpbf", "pb", "vss", "pbf", 0.5, 200), Mos("xrrefp", "rgate", "vss", "vref1", 0.5, 200),
                    Mos("xmladder", "nn", "pbf", "vdd", 0.5, 20)], "stack")],
@@ -303,7 +308,7 @@ inputs = [x for x, _, net in straps["Metal2"] if net == "in"]
 x = unit_array(round(sum(inputs) / len(inputs) - 7.5 * (UNIT + 4.4), 1), cap_y) + 4.0
 capacitor(x, cap_y, 44.7, "rzc", "rgate", (3.0, 8.0))
 x += 44.7 + 4.0
-filters = [("nbf", "vss")] * 4 + [("vdd", "pbf")] * 2 + [("ctl", "vdd")] * 2 + [("vref1", "vss")] * 4
+filters = [("nsg", "vss")] * 4 + [("vdd", "pbf")] * 2 + [("ctl", "vdd")] * 2 + [("vref1", "vss")] * 4
 for k, (plate, bottom) in enumerate(filters):
     column, level = k % 6, k // 6
     capacitor(x + column * 59.7, cap_y + level * 63.7, 57.7, plate, bottom, (3.0 + 11 * level, 8.0 + 11 * level))
