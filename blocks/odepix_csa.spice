@@ -4,7 +4,7 @@
 * The input device has its own supply pin. IN sits one Vsg below it and the pixel's
 * capacitance returns to a quiet bias, so every millivolt on this pin is 1.5 fC at the input.
 xm1 fold in vddin vddin sg13_hv_pmos w=480u l=0.4u ng=24          ; 0.5 pF of gate for Cdet/3, gm about 3.3 mS at 250 uA
-xmsink fold nsg sinks vss sg13_hv_nmos w=224u l=1u ng=8          ; 56 sink references, 290 uA
+xmsink fold nsg sinks vss sg13_hv_nmos w=224u l=1u ng=8          ; 56 references, 290 uA
 xrs1 sinks vss vss rppd w=1u l=31.5u                            ; eight in parallel, 1 kOhm and 0.3 V
 xrs2 sinks vss vss rppd w=1u l=31.5u
 xrs3 sinks vss vss rppd w=1u l=31.5u
@@ -49,15 +49,21 @@ xrpbf pb vss pbf vdd sg13_hv_pmos w=0.5u l=200u                 ; 9.4 MOhm in tr
 xcpbf1 vdd pbf cap_cmim w=57.7u l=57.7u                         ; two of these, 10 pF
 xcpbf2 vdd pbf cap_cmim w=57.7u l=57.7u
 
-* cascode gate bias
-xmbp vcn pbf vdd vdd sg13_hv_pmos w=4u l=2u
-xmbn vcn vcn vss vss sg13_hv_nmos w=1u l=9u                     ; fold near 0.8 V, 0.66 V at ss_cold
+* CASCODE GATE BIAS
+* vcn moves the fold node, which the input device's and the sink's output conductances turn
+* into current at G, so its diode is filtered like the bias lines. vcp moves only the load's
+* source, against that device's much smaller conductance, and is left as it is.
+xmbp vcnd pbf vdd vdd sg13_hv_pmos w=4u l=2u
+xmbn vcnd vcnd vss vss sg13_hv_nmos w=1u l=9u                   ; fold near 0.8 V, 0.66 V at ss_cold
+xrvcn vcnd vdd vcn vss sg13_hv_nmos w=0.5u l=200u               ; 7 MOhm in triode at tt, corner 4.5 kHz
+xcvcn vcn vss cap_cmim w=57.7u l=57.7u
 xmbp2 vcp vcp vdd vdd sg13_hv_pmos w=1u l=2u                    ; leaves about 0.4 V on the load source
 xmbn2 vcp nb vss vss sg13_hv_nmos w=2u l=2u
 
 * FOLLOWER
-* The series gate resistor is also the loop-gain break point of the csa_stb testbench.
-xrg g fg vss rhigh w=0.5u l=1u
+* The series gate resistor is also the loop-gain break point of the csa_stb testbench. Its
+* thermal noise lands whole on G, so it is a wide square of a few hundred ohms.
+xrg g fg vss rhigh w=4u l=0.5u
 xmfo vss fg out out sg13_hv_pmos w=40u l=0.5u ng=4              ; low Vsg keeps G above the cascode at ss_cold
 xmfs out pbf vdd vdd sg13_hv_pmos w=32u l=2u ng=2               ; 40 uA
 

@@ -258,14 +258,14 @@ def channel(y):
 input_side = [
     ("vss", "n", [Mos("xmsink", "fold", "nsg", "sinks", 224, 1, 8), Mos("xmsd", "nsr", "nsr", "sr1", 4, 1),
                   Mos("xmcn", "g", "vcn", "fold", 20, 0.5, 2),
-                  Mos("xmbn", "vcn", "vcn", "vss", 1, 9), Mos("xmbn2", "vcp", "nb", "vss", 2, 2),
+                  Mos("xmbn", "vcnd", "vcnd", "vss", 1, 9), Mos("xmbn2", "vcp", "nb", "vss", 2, 2),
                   Mos("xmnn", "nn", "nn", "vss", 20, 2, 2), Mos("xmrfs", "vgf", "nn", "vss", 1, 5, turn=True),
                   Mos("xmrzs", "vgz", "nn", "vss", 1, 5, turn=True), Mos("xmbf5", "tailf", "nb", "vss", 1, 10, turn=True),
                   Mos("xmbz5", "tailz", "nb", "vss", 1, 10, turn=True), Mos("xmbz1", "bufzd", "vref1", "tailz", 4, 2),
                   Mos("xmbz2", "srcz", "srcz", "tailz", 4, 2), Mos("xmbf2", "srcf", "srcf", "tailf", 4, 2)]),
     [("vss", "r", [Res(f"xrs{k}", "sinks", "vss", 31.5, 1, "rppd") for k in range(1, 9)]
       + [Res(f"xrsd{k}", f"sr{k}", f"sr{k + 1}" if k < 7 else "vss", 31.5, 1, "rppd") for k in range(1, 8)], "stack")],
-    ("vss", "r", [Res("xrg", "g", "fg", 1), Res("xrb", "ctl", "ctlg", 2)]),
+    ("vss", "r", [Res("xrg", "g", "fg", 0.5, 4), Res("xrb", "ctl", "ctlg", 2)]),
     ("vss", "n", [Mos("xmln", "lcn", "lcn", "vss", 4, 2), Mos("xmln2", "lcm", "lcn", "vss", 4, 2),
                   Mos("xmra", "ra", "rsrc", "rtail", 20, 2, 2), Mos("xmrt", "rtail", "nb", "vss", 1, 2),
                   Mos("xmr2s", "rgate", "nb", "vss", 8, 2, 2), Mos("xms1", "ctl", "out", "lctail", 2, 10, turn=True),
@@ -281,7 +281,7 @@ input_side = [
 ]
 output_side = [
     ("vdd", "p", [Mos("xmcp", "g", "vcp", "loadp", 16, 0.5, 2), Mos("xmload", "loadp", "pbf", "vdd", 32, 2, 2),
-                  Mos("xmbp", "vcn", "pbf", "vdd", 4, 2), Mos("xmbp2", "vcp", "vcp", "vdd", 1, 2),
+                  Mos("xmbp", "vcnd", "pbf", "vdd", 4, 2), Mos("xmbp2", "vcp", "vcp", "vdd", 1, 2),
                   Mos("xmsr", "nsr", "pbf", "vdd", 4, 2),
                   Mos("xmfs", "out", "pbf", "vdd", 32, 2, 2), Mos("xmbf3", "bufd", "bufd", "vdd", 2, 4),
                   Mos("xmbf4", "srcf", "bufd", "vdd", 2, 4), Mos("xmbz3", "bufzd", "bufzd", "vdd", 2, 4),
@@ -293,7 +293,7 @@ output_side = [
     ("srcz", "p", [Mos("xmrz", "vgz", "vgz", "srcz", 40, 10, 4)]),
     ("rsrc", "p", [Mos("xmrep", "vss", "rgate", "rsrc", 20, 0.5, 2)]),
     [("vss", "r", [Res("xrdeg", "vdd", "lcs", 138)]),
-     ("vss", "n", [Mos("xrnsg", "nsr", "vdd", "nsg", 0.5, 200), Mos("xrrefn", "rgate", "vdd", "vref1", 0.5, 200),
+     ("vss", "n", [Mos("xrnsg", "nsr", "vdd", "nsg", 0.5, 200), Mos("xrvcn", "vcnd", "vdd", "vcn", 0.5, 200), Mos("xrrefn", "rgate", "vdd", "vref1", 0.5, 200),
                    Mos("xms5", "lctail", "nn", "vss", 0.5, 30)], "stack"),
      ("vdd", "p", [Mos("xrpbf", "pb", "vss", "pbf", 0.5, 200), Mos("xrrefp", "rgate", "vss", "vref1", 0.5, 200),
                    Mos("xmladder", "nn", "pbf", "vdd", 0.5, 20)], "stack")],
@@ -302,15 +302,15 @@ output_side = [
 row(output_side, row(input_side, 0.0, 0.0), 0.0)
 row_top = top.dbbox().top
 
-# Cf, Ctest and C1 above the input device; the filter caps in two rows of six to their right.
+# Cf, Ctest and C1 above the input device; the filter caps in two rows of seven to their right.
 cap_y = row_top + 8.0
 inputs = [x for x, _, net in straps["Metal2"] if net == "in"]
 x = unit_array(round(sum(inputs) / len(inputs) - 7.5 * (UNIT + 4.4), 1), cap_y) + 4.0
 capacitor(x, cap_y, 44.7, "rzc", "rgate", (3.0, 8.0))
 x += 44.7 + 4.0
-filters = [("nsg", "vss")] * 4 + [("vdd", "pbf")] * 2 + [("ctl", "vdd")] * 2 + [("vref1", "vss")] * 4
+filters = [("nsg", "vss")] * 4 + [("vdd", "pbf")] * 2 + [("ctl", "vdd")] * 2 + [("vref1", "vss")] * 4 + [("vcn", "vss")]
 for k, (plate, bottom) in enumerate(filters):
-    column, level = k % 6, k // 6
+    column, level = k % 7, k // 7
     capacitor(x + column * 59.7, cap_y + level * 63.7, 57.7, plate, bottom, (3.0 + 11 * level, 8.0 + 11 * level))
 
 channel(top.dbbox().bottom - 1.5)
