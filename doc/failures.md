@@ -335,3 +335,27 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: pd_tran at tt ended with "Transient op failed, timestep too small" after gmin and source stepping had failed, and printed no figures. The detectors before the split diode did the same, while ss_hot converged.
 - Cause: gmin stepping from the reset state does not finish in this testbench, as pd_stb showed before it had its shunt.
 - Fix: the deck sets rshunt to 1 TOhm, as pd_stb does. Gmin stepping then finishes at tt, and the figures at ss_hot move by 2 uV at most.
+
+## Test charge read high through the tp pin's wiring
+- Seen: the enc bench at tt read 1.0975 fC for the 5 mV step meant to deliver 1 fC, and the gain and pdh benches 7 to 9 % more than the named charge at every corner. At ss and ff the step itself was off by the cmim corner, so the 80 fC point was 88 fC at ss and 72 fC at ff.
+- Cause: the rig integrated the tp pin's current. In the extracted core tp also drives about 15 fF of wiring to g, out, pz and the supplies, whose charge never reaches IN, and the decks set the step from the nominal 200 fF.
+- Fix: the rig computes Ctest from the kit's cmim formula at the corner (area and perimeter of the two 100 fF units, plus the 2.3 fF of tp to in wiring in the extraction), the decks set the step from it, and v(qtp) is Ctest (v(tp) - v(in)), the charge through Ctest alone. The enc bench at tt now reads 0.9992 fC, and ENC fell from 246.6 to 230.0 e with the same noise. The gain at the 27 C codes reads 10.8 mV/fC at tt, so the calibration has to be made again.
+
+## Sink degeneration in rhigh
+- Seen: the first degenerated fold-node sink, on rhigh, sat 0.1 V in triode at ss_cold.
+- Cause: one rhigh resistor went from 7.7 kOhm (bcs, 85 C) to 16.1 kOhm (wcs, -20 C), and the drop across it moved with it.
+- Fix: rppd, which moves by about 10 %, and a replica of the sink at 1/56 over the same resistor type biases its gate.
+
+## A removed node breaks the nodeset tables
+- Seen: with the nb filter node of the CSA core gone, every channel bench stopped with a ".nodeset syntax error".
+- Cause: the tables name each node inside a {} expression, and ngspice rejects the expression for a node that no longer exists.
+- Fix: the tables are regenerated in the same commit as the circuit (`make nodesets`).
+
+## Series triode filter resistors
+- Seen: four 200 um triode devices in series filtered the nb line no better above 30 kHz than one.
+- Cause: each device has about 0.4 pF of gate capacitance to vdd, which grounds the nodes between them, so only the device next to the capacitor counts.
+- Fix: one device; more attenuation needs more capacitance.
+
+## Large collected pulses held short
+- Seen: the gain bench held 80 fC of pol 1 6.8 % (tt), 7.6 % (ss_cold) and 12.0 % (ff_cold) below eight times 10 fC, and at ss_cold OUT undershot by -13 mV 2.6 us after the peak, which raised a false FLAGN in reset_kick.
+- Cause: traced on the reset_kick deck at ss_cold. For a rising CSA output Mf's physical source is out, so its current grows exponentially with the step (Vsg from 0.60 to 0.84 V at 0.24 V), and the CSA output decays with about 2 us instead of 100 us. The Mpz copies should carry 20 times that current, but their gate vgz, a replica node biased at about 1 nA, is lifted by 60 mV when G steps up 0.24 V (47.5 fF of wiring from g and the 20 gates' overlap, a coupling of about 0.25), while vgf moves 9 mV. Mpz then carries about a tenth of what it should, and S1 sees the CSA's fast decay. Removing one of the 20 copies moved the waveforms by under 0.5 %, so the copies' ratio is not the cause.
