@@ -38,10 +38,34 @@ xpi2 vdd vss ptrim2 pt2b odepix_shaper_inv
 xpi1 vdd vss ptrim1 pt1b odepix_shaper_inv
 xpi0 vdd vss ptrim0 pt0b odepix_shaper_inv
 
+* VREF1 FILTER
+* S1's reference passes below the band at a gain of 4 to out, and above the holder's crossover
+* nothing takes its noise away, so it is filtered to about 1 Hz. The resistor is a PMOS in weak
+* inversion whose conductance is set by the diode's current and the W/L ratio. The diode hangs
+* from a buffered copy of VREF1, so that the CSA's VREF1 filter carries no DC current.
+xfn1 ffd vref1 fft vss sg13_hv_nmos w=4u l=4u
+xfn2 fcopy fcopy fft vss sg13_hv_nmos w=4u l=4u
+xfp1 ffd ffd vdd vdd sg13_hv_pmos w=2u l=4u
+xfp2 fcopy ffd vdd vdd sg13_hv_pmos w=2u l=4u
+xft fft nb vss vss sg13_hv_nmos w=2u l=8u                ; about 1.2 uA
+xfcc fcopy vss cap_cmim w=18u l=18u                     ; 0.5 pF
+xfd fcopy fg fg fcopy sg13_hv_pmos w=40u l=1u
+xfs fg nb vss vss sg13_hv_nmos w=0.4u l=50u              ; 36 nA
+xfr vref1 fg ref1f vref1 sg13_hv_pmos w=0.4u l=40u       ; 3.3 GOhm at tt, 85 C
+xfc1 ref1f vss cap_cmim w=70u l=70u                      ; six of these, 44 pF
+xfc2 ref1f vss cap_cmim w=70u l=70u
+xfc3 ref1f vss cap_cmim w=70u l=70u
+xfc4 ref1f vss cap_cmim w=70u l=70u
+xfc5 ref1f vss cap_cmim w=70u l=70u
+xfc6 ref1f vss cap_cmim w=70u l=70u
+
+* The bypass is an NMOS, so that only its junction to the substrate reaches ref1f when off
+xfb vref1 fast ref1f vss sg13_hv_nmos w=1u l=0.45u
+
 * STAGE 1, CR
 * R2 is a 111 kOhm base and four binary segments on the pz side, where the bypass gates see
 * no signal. A segment is shorted while its bit is low.
-xa1 vdd vss vref1 pz a1 nb pb odepix_samp
+xa1 vdd vss ref1f pz a1 nb pb odepix_samp
 xr2 f1 r2s3 vss rppd w=0.5u l=219.01u                  ; 111 kOhm base
 xr2s3 r2s3 r2s2 vss rppd w=0.5u l=175.14u              ; 89 kOhm
 xr2s2 r2s2 r2s1 vss rppd w=0.5u l=87.46u               ; 44.5 kOhm
