@@ -59,13 +59,18 @@ xfc4 ref1f vss cap_cmim w=70u l=70u
 xfc5 ref1f vss cap_cmim w=70u l=70u
 xfc6 ref1f vss cap_cmim w=70u l=70u
 
+* Two diodes hold ref1f within a threshold of VREF1 while the operating point is searched.
+* Without them, gmin stepping pulls ref1f to ground and the solution never returns.
+xfup vref1 ref1f ref1f vref1 sg13_hv_pmos w=0.4u l=5u
+xfdn ref1f ref1f vref1 vss sg13_hv_nmos w=0.4u l=5u
+
 * The bypass is an NMOS, so that only its junction to the substrate reaches ref1f when off
 xfb vref1 fast ref1f vss sg13_hv_nmos w=1u l=0.45u
 
 * STAGE 1, CR
 * R2 is a 111 kOhm base and four binary segments on the pz side, where the bypass gates see
 * no signal. A segment is shorted while its bit is low.
-xa1 vdd vss ref1f pz a1 nb pb odepix_samp
+xa1 vdd vss ref1f pz a1 nb pb odepix_samp sinkunits=16
 xr2 f1 r2s3 vss rppd w=0.5u l=219.01u                  ; 111 kOhm base
 xr2s3 r2s3 r2s2 vss rppd w=0.5u l=175.14u              ; 89 kOhm
 xr2s2 r2s2 r2s1 vss rppd w=0.5u l=87.46u               ; 44.5 kOhm
@@ -88,37 +93,50 @@ cw_f1 f1 vss 10f                                       ; wire estimate
 * 20 ns to this pole, and the fitted poles and the 1.0 us peak come out right with it.
 * The code switches capacitors only, so G2 stays R4/(2 R). A trim capacitor whose bit is low
 * has its free plate tied back to its signal node, so no plate floats.
-xrt1 f1 tee vss rppd w=0.5u l=58.82u                   ; 30 kOhm
-xrt2 tee s2n vss rppd w=0.5u l=58.82u                  ; 30 kOhm
-xct1 tee vss cap_cmim w=69.8u l=69.8u                  ; two of these, 14.6 pF base
+* Stages 2 and 3 run at half the impedance of the first plan, to halve the resistors' noise
+* power. Each resistor is a pair of equal rppd in parallel and each capacitor a pair of equal
+* cmim, so every ratio and the temperature drift are those of the single units.
+xrt1a f1 tee vss rppd w=0.5u l=58.82u                  ; two of these, 15 kOhm
+xrt1b f1 tee vss rppd w=0.5u l=58.82u
+xrt2a tee s2n vss rppd w=0.5u l=58.82u                 ; two of these, 15 kOhm
+xrt2b tee s2n vss rppd w=0.5u l=58.82u
+xct1 tee vss cap_cmim w=69.8u l=69.8u                  ; four of these, 29.2 pF base
 xct2 tee vss cap_cmim w=69.8u l=69.8u
-xcta0 tee ctp0 cap_cmim w=31.2u l=31.2u                ; 1.46 pF
-xcta1 tee ctp1 cap_cmim w=44.1u l=44.1u                ; 2.92 pF
-xcta2 tee ctp2 cap_cmim w=62.4u l=62.4u                ; 5.84 pF
-xct3 tee ctp3 cap_cmim w=88.2u l=88.2u                 ; 11.7 pF, 21.9 pF at code 5
-xctg0 ctp0 ptrim0 vss vss sg13_hv_nmos w=4u l=0.45u
-xctg1 ctp1 ptrim1 vss vss sg13_hv_nmos w=4u l=0.45u
-xctg2 ctp2 ptrim2 vss vss sg13_hv_nmos w=4u l=0.45u
-xctg3 ctp3 ptrim3 vss vss sg13_hv_nmos w=4u l=0.45u
+xct3 tee vss cap_cmim w=69.8u l=69.8u
+xct4 tee vss cap_cmim w=69.8u l=69.8u
+xcta0 tee ctp0 cap_cmim w=44.1u l=44.1u                ; 2.92 pF
+xcta1a tee ctp1 cap_cmim w=44.1u l=44.1u               ; two of these, 5.84 pF
+xcta1b tee ctp1 cap_cmim w=44.1u l=44.1u
+xcta2a tee ctp2 cap_cmim w=62.4u l=62.4u               ; two of these, 11.7 pF
+xcta2b tee ctp2 cap_cmim w=62.4u l=62.4u
+xcta3a tee ctp3 cap_cmim w=88.2u l=88.2u               ; two of these, 23.4 pF, 43.8 pF at code 5
+xcta3b tee ctp3 cap_cmim w=88.2u l=88.2u
+xctg0 ctp0 ptrim0 vss vss sg13_hv_nmos w=8u l=0.45u
+xctg1 ctp1 ptrim1 vss vss sg13_hv_nmos w=8u l=0.45u
+xctg2 ctp2 ptrim2 vss vss sg13_hv_nmos w=8u l=0.45u
+xctg3 ctp3 ptrim3 vss vss sg13_hv_nmos w=8u l=0.45u
 xctb0 ctp0 pt0b tee vss sg13_hv_nmos w=1u l=0.45u
 xctb1 ctp1 pt1b tee vss sg13_hv_nmos w=1u l=0.45u
 xctb2 ctp2 pt2b tee vss sg13_hv_nmos w=1u l=0.45u
 xctb3 ctp3 pt3b tee vss sg13_hv_nmos w=1u l=0.45u
 xa2 vdd vss r2b s2n a2 nb pb odepix_samp
-xr4 f2 s2n vss rppd w=0.5u l=236.04u                   ; 120 kOhm, G2 = R4/(2 R) = 2
-xc4 f2 s2n cap_cmim w=33.6u l=33.6u                    ; 1.70 pF base, 2.55 pF at code 5
-xc4t0 f2 c4p0 cap_cmim w=10.6u l=10.6u                 ; 0.17 pF
-xc4t1 f2 c4p1 cap_cmim w=15.1u l=15.1u                 ; 0.34 pF
-xc4t2 f2 c4p2 cap_cmim w=21.3u l=21.3u                 ; 0.68 pF
-xc4t3 f2 c4p3 cap_cmim w=30.1u l=30.1u                 ; 1.36 pF
-xc4n0 c4p0 ptrim0 s2n vss sg13_hv_nmos w=1u l=0.45u
-xc4p0 c4p0 pt0b s2n vdd sg13_hv_pmos w=2u l=0.4u
-xc4n1 c4p1 ptrim1 s2n vss sg13_hv_nmos w=1u l=0.45u
-xc4p1 c4p1 pt1b s2n vdd sg13_hv_pmos w=2u l=0.4u
-xc4n2 c4p2 ptrim2 s2n vss sg13_hv_nmos w=1u l=0.45u
-xc4p2 c4p2 pt2b s2n vdd sg13_hv_pmos w=2u l=0.4u
-xc4n3 c4p3 ptrim3 s2n vss sg13_hv_nmos w=1u l=0.45u
-xc4p3 c4p3 pt3b s2n vdd sg13_hv_pmos w=2u l=0.4u
+xr4a f2 s2n vss rppd w=0.5u l=236.04u                  ; two of these, 60 kOhm, G2 = R4/(2 R) = 2
+xr4b f2 s2n vss rppd w=0.5u l=236.04u
+xc4a f2 s2n cap_cmim w=33.6u l=33.6u                   ; two of these, 3.40 pF base, 5.10 pF at code 5
+xc4b f2 s2n cap_cmim w=33.6u l=33.6u
+xc4t0 f2 c4p0 cap_cmim w=15.1u l=15.1u                 ; 0.34 pF
+xc4t1 f2 c4p1 cap_cmim w=21.3u l=21.3u                 ; 0.68 pF
+xc4t2 f2 c4p2 cap_cmim w=30.1u l=30.1u                 ; 1.36 pF
+xc4t3a f2 c4p3 cap_cmim w=30.1u l=30.1u                ; two of these, 2.72 pF
+xc4t3b f2 c4p3 cap_cmim w=30.1u l=30.1u
+xc4n0 c4p0 ptrim0 s2n vss sg13_hv_nmos w=2u l=0.45u
+xc4p0 c4p0 pt0b s2n vdd sg13_hv_pmos w=4u l=0.4u
+xc4n1 c4p1 ptrim1 s2n vss sg13_hv_nmos w=2u l=0.45u
+xc4p1 c4p1 pt1b s2n vdd sg13_hv_pmos w=4u l=0.4u
+xc4n2 c4p2 ptrim2 s2n vss sg13_hv_nmos w=2u l=0.45u
+xc4p2 c4p2 pt2b s2n vdd sg13_hv_pmos w=4u l=0.4u
+xc4n3 c4p3 ptrim3 s2n vss sg13_hv_nmos w=2u l=0.45u
+xc4p3 c4p3 pt3b s2n vdd sg13_hv_pmos w=4u l=0.4u
 xc4bn0 c4p0 pt0b f2 vss sg13_hv_nmos w=1u l=0.45u
 xc4bp0 c4p0 ptrim0 f2 vdd sg13_hv_pmos w=2u l=0.4u
 xc4bn1 c4p1 pt1b f2 vss sg13_hv_nmos w=1u l=0.45u
@@ -137,21 +155,24 @@ cw_ref2 r2b vss 10f                                    ; wire estimate
 * The closed loop adds a pole of about 60 ns, so the input RC is 210 ns for a 1.0 us peak.
 * Its sink runs at 75 uA, because a falling 80 fC pulse at full speed needs about 45 uA for
 * the output capacitor and the string together.
-xr3 f2 s3p vss rppd w=0.5u l=41.48u                    ; 21 kOhm
-xc3 s3p vss cap_cmim w=66.6u l=66.6u                   ; 6.7 pF base, 10 pF at code 5
-xc3t0 s3p c3p0 cap_cmim w=21.1u l=21.1u                ; 0.67 pF
-xc3t1 s3p c3p1 cap_cmim w=29.8u l=29.8u                ; 1.33 pF
-xc3t2 s3p c3p2 cap_cmim w=42.1u l=42.1u                ; 2.66 pF
-xc3t3 s3p c3p3 cap_cmim w=59.6u l=59.6u                ; 5.33 pF
-xc3g0 c3p0 ptrim0 vss vss sg13_hv_nmos w=4u l=0.45u
-xc3g1 c3p1 ptrim1 vss vss sg13_hv_nmos w=4u l=0.45u
-xc3g2 c3p2 ptrim2 vss vss sg13_hv_nmos w=4u l=0.45u
-xc3g3 c3p3 ptrim3 vss vss sg13_hv_nmos w=4u l=0.45u
+xr3a f2 s3p vss rppd w=0.5u l=33.2u                    ; two of these, 8.4 kOhm
+xr3b f2 s3p vss rppd w=0.5u l=33.2u
+xc3a s3p vss cap_cmim w=66.6u l=66.6u                  ; two of these, 13.4 pF base, 20 pF at code 5
+xc3b s3p vss cap_cmim w=66.6u l=66.6u
+xc3t0 s3p c3p0 cap_cmim w=29.8u l=29.8u                ; 1.33 pF
+xc3t1 s3p c3p1 cap_cmim w=42.1u l=42.1u                ; 2.66 pF
+xc3t2 s3p c3p2 cap_cmim w=59.6u l=59.6u                ; 5.33 pF
+xc3t3a s3p c3p3 cap_cmim w=59.6u l=59.6u               ; two of these, 10.7 pF
+xc3t3b s3p c3p3 cap_cmim w=59.6u l=59.6u
+xc3g0 c3p0 ptrim0 vss vss sg13_hv_nmos w=8u l=0.45u
+xc3g1 c3p1 ptrim1 vss vss sg13_hv_nmos w=8u l=0.45u
+xc3g2 c3p2 ptrim2 vss vss sg13_hv_nmos w=8u l=0.45u
+xc3g3 c3p3 ptrim3 vss vss sg13_hv_nmos w=8u l=0.45u
 xc3b0 c3p0 pt0b s3p vss sg13_hv_nmos w=1u l=0.45u
 xc3b1 c3p1 pt1b s3p vss sg13_hv_nmos w=1u l=0.45u
 xc3b2 c3p2 pt2b s3p vss sg13_hv_nmos w=1u l=0.45u
 xc3b3 c3p3 pt3b s3p vss sg13_hv_nmos w=1u l=0.45u
-xa3 vdd vss s3p sense a3 nb pb odepix_samp ccside=78u sinkunits=15
+xa3 vdd vss s3p sense a3 nb pb odepix_samp ccside=90u sinkunits=15 pairw=96u pairl=4u pairng=8
 xcout out vss cap_cmim w=100u l=100u                   ; 15 pF
 cw_sense sense vss 5f                                  ; wire estimate
 cw_out out vss 20f                                     ; wire estimate
