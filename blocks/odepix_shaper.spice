@@ -149,10 +149,10 @@ cw_f2 f2 vss 10f                                       ; wire estimate
 cw_ref2 r2b vss 10f                                    ; wire estimate
 
 * STAGE 3, RC NON-INVERTING
-* Stage 3 has a 9.1 pF Miller capacitor and drives 15 pF at out, so its loop crosses near
-* 1.8 MHz. Its own noise, the string's, the tap switch's and VBL's are then shaped with the
+* Stage 3 has a 12 pF Miller capacitor and drives 15 pF at out, so its loop crosses near
+* 1.5 MHz. Its own noise, the string's, the tap switch's and VBL's are then shaped with the
 * pulse, and the output capacitor takes what the detectors and discriminators put back on out.
-* The closed loop adds a pole of about 60 ns, so the input RC is 210 ns for a 1.0 us peak.
+* The closed loop adds a pole of about 95 ns, so the input RC is 170 ns for a 1.0 us peak.
 * Its sink runs at 75 uA, because a falling 80 fC pulse at full speed needs about 45 uA for
 * the output capacitor and the string together.
 xr3a f2 s3p vss rppd w=0.5u l=33.2u                    ; two of these, 8.4 kOhm
