@@ -70,7 +70,7 @@ xfb vref1 fast ref1f vss sg13_hv_nmos w=1u l=0.45u
 * STAGE 1, CR
 * R2 is a 111 kOhm base and four binary segments on the pz side, where the bypass gates see
 * no signal. A segment is shorted while its bit is low.
-xa1 vdd vss ref1f pz a1 nb pb odepix_samp sinkunits=16
+xa1 vdd vss ref1f pz a1 nb pb odepix_samp sinkunits=16 ; 80 uA sink, the 15 kOhm T network takes 53 uA at 80 fC
 xr2 f1 r2s3 vss rppd w=0.5u l=219.01u                  ; 111 kOhm base
 xr2s3 r2s3 r2s2 vss rppd w=0.5u l=175.14u              ; 89 kOhm
 xr2s2 r2s2 r2s1 vss rppd w=0.5u l=87.46u               ; 44.5 kOhm
