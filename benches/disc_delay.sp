@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vhalf half 0 {vddd/2}
 iref vdd iref 10u
-xbias vdd 0 iref vbl nb pb odepix_bias
+xbias vdd 0 iref vbl nb pb 0 odepix_bias
 
 * THRESHOLD AND INPUT
 * The input rests 15 mV below the trip point, as OUT does at the baseline, and

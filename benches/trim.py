@@ -25,7 +25,7 @@ NETLIST = """
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdd iref 10u
-xbias vdd 0 iref vbl nb pb odepix_bias
+xbias vdd 0 iref vbl nb pb 0 odepix_bias
 vthp vthp 0 {vdd/2 + threshold}
 vthn vthn 0 {vdd/2 - threshold}
 vsweep sweep 0 {vdd/2}

@@ -3,7 +3,7 @@
 + ptrim3 ptrim2 ptrim1 ptrim0 holdp holdn vbl rst_n ph2p rstp ph2n rstn discp discn pkfp pkfn
 
 * BIAS
-xbias vdd vss iref vbl nb pb odepix_bias
+xbias vdd vss iref vbl nb pb fast odepix_bias
 
 * FRONT END
 xcsa vdd vddin vss in tp pz vref1 nb pb odepix_csa
