@@ -225,15 +225,22 @@ def shifted(values, vdd):
     return {node: value + rail_share(value) * (vdd - START_VDD) for node, value in values.items()}
 
 
-def process_points(rig, process, start, body, base):
+def process_points(rig, process, start, body, base, own=None):
     """The three temperatures at one process. Newton is tried first at the process's own
-    supply from the typical point moved to it, then at 3.3 V with a supply sweep, and last
-    with the fallbacks of the ladder."""
+    supply from the last table's point of that process, where the table has one, then from
+    the typical point moved to it, then at 3.3 V with a supply sweep, and last with the
+    fallbacks of the ladder."""
     _, _, vdd, _ = PROCESSES[process]
     folder = os.path.join(base, process)
     top = header(process, 27, vdd)
+    room = None
+    if own:
+        try:
+            room = solve(rig, folder, "t27_own", top, body, own, None)
+        except MeasureError:
+            room = None
     try:
-        room = solve(rig, folder, "t27", top, body, shifted(start, vdd), None)
+        room = room or solve(rig, folder, "t27", top, body, shifted(start, vdd), None)
     except MeasureError:
         guess = solve(rig, folder, "start", header(process, 27, START_VDD), body, start, None, ladder=True)
         step = 0.02 if vdd > START_VDD else -0.02
@@ -299,13 +306,13 @@ def write_include(rig, path):
             handle.writelines(f".nodeset {guess}\n" for guess in code_guesses())
 
 
-def typical_start(table):
-    """The typical point at 27 C from the last table, the start of every continuation."""
+def typical_start(table, process="tt"):
+    """A process's point at 27 C from the last table; the typical one starts every continuation."""
     path = table.replace(".inc", ".csv")
     if not os.path.exists(path):
         raise MeasureError(f"{path} is missing: no typical point to start from")
     with open(path) as handle:
-        return {row["node"]: float(row["tt_27"]) for row in csv.DictReader(handle)}
+        return {row["node"]: float(row[f"{process}_27"]) for row in csv.DictReader(handle)}
 
 
 def main():
@@ -322,8 +329,9 @@ def main():
     base = os.path.join(ROOT, "build", "operating_point", arguments.rig)
     body = rig_body(rig)
     start = typical_start(table)
+    own = {process: typical_start(table, process) for process in PROCESSES}
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        points = dict(pool.map(lambda process: process_points(rig, process, start, body, base), PROCESSES))
+        points = dict(pool.map(lambda process: process_points(rig, process, start, body, base, own[process]), PROCESSES))
     write_table(rig, points, table)
     for process in PROCESSES:
         for temperature in TEMPERATURES:
