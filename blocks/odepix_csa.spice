@@ -161,16 +161,24 @@ xmpz20 g vgz pz pz sg13_hv_pmos w=1u l=10u
 * GATE REPLICAS
 * Each buffer copies its reference (IN for Mf, VREF1 for Mpz) onto the source of a diode
 * replica, so that the gate sits a fixed Vsg below the fixed end of its device.
-xmrf vgf vgf srcf srcf sg13_hv_pmos w=40u l=10u ng=4            ; 40 x Mf
+xmrf vgf vgf srcf srcf sg13_hv_pmos w=40u l=10u ng=2            ; 40 x Mf
 xmrfs vgf nn vss vss sg13_hv_nmos w=1u l=5u
+xmrfb srcf nn vss vss sg13_hv_nmos w=19u l=5u ng=10              ; loads srcf like srcz
 xmbf1 bufd in tailf vss sg13_hv_nmos w=4u l=2u
 xmbf2 srcf srcf tailf vss sg13_hv_nmos w=4u l=2u
 xmbf3 bufd bufd vdd vdd sg13_hv_pmos w=2u l=4u
 xmbf4 srcf bufd vdd vdd sg13_hv_pmos w=2u l=4u
 xmbf5 tailf nb vss vss sg13_hv_nmos w=1u l=10u                  ; about 0.5 uA
 
-xmrz vgz vgz srcz srcz sg13_hv_pmos w=40u l=10u ng=4
-xmrzs vgz nn vss vss sg13_hv_nmos w=1u l=5u
+* The Mpz side is the Mf side scaled by 20 in every device: replica, current and gate load.
+* Its drains couple 20 times Mf's gate-drain capacitance onto vgz, so vgz and vgf then move
+* by the same fraction of their drain steps and recover with the same time constant, and the
+* copies keep 20 times Mf's current through a full-scale pulse. xmrfb gives srcf the same
+* load current as srcz, so both buffers keep the same offset.
+xmrz1 vgz vgz srcz srcz sg13_hv_pmos w=400u l=10u ng=20          ; two of these, 20 x xmrf
+xmrz2 vgz vgz srcz srcz sg13_hv_pmos w=400u l=10u ng=20
+xmrzs vgz nn vss vss sg13_hv_nmos w=20u l=5u ng=10              ; 20 x xmrfs, about 24 nA
+xcgz vgz vss cap_cmim w=35u l=35u                              ; 1.8 pF, makes up vgz's wiring to 20 x vgf's
 xmbz1 bufzd vref1 tailz vss sg13_hv_nmos w=4u l=2u
 xmbz2 srcz srcz tailz vss sg13_hv_nmos w=4u l=2u
 xmbz3 bufzd bufzd vdd vdd sg13_hv_pmos w=2u l=4u

@@ -260,7 +260,7 @@ input_side = [
                   Mos("xmcn", "g", "vcn", "fold", 20, 0.5, 2),
                   Mos("xmbn", "vcnd", "vcnd", "vss", 1, 9), Mos("xmbn2", "vcp", "nb", "vss", 2, 2),
                   Mos("xmnn", "nn", "nn", "vss", 20, 2, 2), Mos("xmrfs", "vgf", "nn", "vss", 1, 5, turn=True),
-                  Mos("xmrzs", "vgz", "nn", "vss", 1, 5, turn=True), Mos("xmbf5", "tailf", "nb", "vss", 1, 10, turn=True),
+                  Mos("xmrzs", "vgz", "nn", "vss", 20, 5, 10), Mos("xmrfb", "srcf", "nn", "vss", 19, 5, 10), Mos("xmbf5", "tailf", "nb", "vss", 1, 10, turn=True),
                   Mos("xmbz5", "tailz", "nb", "vss", 1, 10, turn=True), Mos("xmbz1", "bufzd", "vref1", "tailz", 4, 2),
                   Mos("xmbz2", "srcz", "srcz", "tailz", 4, 2), Mos("xmbf2", "srcf", "srcf", "tailf", 4, 2)]),
     [("vss", "r", [Res(f"xrs{k}", "sinks", "vss", 31.5, 1, "rppd") for k in range(1, 9)]
@@ -289,8 +289,8 @@ output_side = [
                   Mos("xmrla", "ra", "ra", "vdd", 4, 4), Mos("xmrlb", "rb", "ra", "vdd", 4, 4),
                   Mos("xmr2", "rgate", "rb", "vdd", 32, 4, 4), Mos("xrrz", "rb", "vss", "rzc", 2, 0.8)]),
     ("out", "p", [Mos("xmfo", "vss", "fg", "out", 40, 0.5, 4)]),
-    ("srcf", "p", [Mos("xmrf", "vgf", "vgf", "srcf", 40, 10, 4)]),
-    ("srcz", "p", [Mos("xmrz", "vgz", "vgz", "srcz", 40, 10, 4)]),
+    ("srcf", "p", [Mos("xmrf", "vgf", "vgf", "srcf", 40, 10, 2)]),
+    [("srcz", "p", [Mos(f"xmrz{k}", "vgz", "vgz", "srcz", 400, 10, 20)]) for k in (1, 2)],
     ("rsrc", "p", [Mos("xmrep", "vss", "rgate", "rsrc", 20, 0.5, 2)]),
     [("vss", "r", [Res("xrdeg", "vdd", "lcs", 138)]),
      ("vss", "n", [Mos("xrnsg", "nsr", "vdd", "nsg", 0.5, 200), Mos("xrvcn", "vcnd", "vdd", "vcn", 0.5, 200), Mos("xrrefn", "rgate", "vdd", "vref1", 0.5, 200),
@@ -312,6 +312,7 @@ filters = [("nsg", "vss")] * 4 + [("vdd", "pbf")] * 2 + [("ctl", "vdd")] * 2 + [
 for k, (plate, bottom) in enumerate(filters):
     column, level = k % 7, k // 7
     capacitor(x + column * 59.7, cap_y + level * 63.7, 57.7, plate, bottom, (3.0 + 11 * level, 8.0 + 11 * level))
+capacitor(x + 6 * 59.7, cap_y + 63.7, 35.0, "vgz", "vss", (14.0, 19.0))
 
 channel(top.dbbox().bottom - 1.5)
 layout.write(OUTPUT)
