@@ -290,7 +290,6 @@ output_side = [
                   Mos("xmr2", "rgate", "rb", "vdd", 32, 4, 4), Mos("xrrz", "rb", "vss", "rzc", 2, 0.8)]),
     ("out", "p", [Mos("xmfo", "vss", "fg", "out", 40, 0.5, 4)]),
     ("srcf", "p", [Mos("xmrf", "vgf", "vgf", "srcf", 40, 10, 2)]),
-    [("srcz", "p", [Mos(f"xmrz{k}", "vgz", "vgz", "srcz", 400, 10, 20)]) for k in (1, 2)],
     ("rsrc", "p", [Mos("xmrep", "vss", "rgate", "rsrc", 20, 0.5, 2)]),
     [("vss", "r", [Res("xrdeg", "vdd", "lcs", 138)]),
      ("vss", "n", [Mos("xrnsg", "nsr", "vdd", "nsg", 0.5, 200), Mos("xrvcn", "vcnd", "vdd", "vcn", 0.5, 200), Mos("xrrefn", "rgate", "vdd", "vref1", 0.5, 200),
@@ -301,6 +300,11 @@ output_side = [
 
 row(output_side, row(input_side, 0.0, 0.0), 0.0)
 row_top = top.dbbox().top
+
+# The Mpz replica sits above the input side, left of the capacitors.
+replica_y = row_top + 8.0
+for k in (1, 2):
+    replica_y = group(0.0, replica_y, "srcz", "p", [Mos(f"xmrz{k}", "vgz", "vgz", "srcz", 400, 10, 20)]).top + 2.0
 
 # Cf, Ctest and C1 above the input device; the filter caps in two rows of seven to their right.
 cap_y = row_top + 8.0
