@@ -80,38 +80,33 @@ estimate from the slew rate, not simulated).
 
 ## Calibration
 
-The gain and the peaking time are trimmed together, once, at 27 C. The gain bench does what a
-test would do, one polarity at a time (`sim gain`):
+The gain and the peaking time are trimmed together, once, at 27 C. The calibrate bench does what
+a test would do, one polarity at a time (`sim calibrate --at temp=27`):
 
 - A 10 fC pulse at GTRIM code 4 and PTRIM code 5 gives the shaper's gain and the time from the
   charge's arrival to the peak of OUT.
 - The gain code is the one whose gain 62 / (35 - code) lands nearest 10 mV/fC. The PTRIM code
   leaves the gain nearly alone, so the same pulse serves whatever peaking-time code is chosen.
-  The gain bench's first pulse at tt, run by hand at PTRIM codes 0 to 15, gave 10.46 to
-  10.41 mV/fC.
 - The peaking-time code is the one whose predicted peak lies nearest 1.0 us. The code switches
-  R2, the T capacitor, C4 and C3 together, so the peak time less 160 ns is scaled with R2
-  (111 kOhm, plus 11.1, 22.3, 44.5 and 89 kOhm for ptrim0 to ptrim3). The 160 ns come from the
-  CSA's rise and the amplifiers' own poles, which the code does not scale. A part that no code
-  brings within 10 % of 1.0 us fails.
+  R2, the T capacitor, C4 and C3 together. A part that no code brings within 10 % of 1.0 us
+  fails.
 - A held pulse through the whole channel at both codes confirms them.
 
-The codes found at 27 C are below, from the extracted CSA core with the compensated VREF1
-replica, the other blocks' schematics and rppd shaper resistors, with the charge read from the
-simulator's integral of the test current. The deck benches take them from
-benches/channel_codes.inc, which benches/channel_codes.py writes from these runs and which picks
-a process by the corner's vdd. The gain bench itself calibrates at the corner it runs at.
+`make codes` runs it at tt, ss and ff and writes benches/channel_codes.inc, which every other
+bench reads and which picks a process by the corner's vdd. The gain bench then holds 10 fC and
+80 fC with these codes at each corner's own temperature, as the trimmed part works, and prints
+the shaper gain's drift from 27 C. The codes below are from `make codes` at commit d912579
+(extracted CSA core, other blocks' schematics). The charge is the charge through Ctest alone,
+from Ctest at the corner's capacitance.
 
-| Process | First pulse, pol 1 | PTRIM | GTRIM | Held, pol 1 | Held, pol -1 | Run |
-|---|---|---|---|---|---|---|
-| tt | 9.40 mV/fC, 1026.5 ns | 5 | 6 | 10.03 mV/fC, 1033.5 ns | 9.94 mV/fC, 1033.3 ns | `sim gain --corner tt` |
-| ff | 10.38 mV/fC, 843.8 ns | 8 | 3 | 10.08 mV/fC, 983.2 ns | 9.99 mV/fC, 982.9 ns | `sim gain --corner ff_cold --at temp=27` |
-| ss | 8.60 mV/fC, 1229.0 ns | 2 | 7 | 9.46 mV/fC, 1033.1 ns | 9.38 mV/fC, 1033.6 ns | `sim gain --corner ss_hot --at temp=27` |
+| Process | First pulse, pol 1 | PTRIM | GTRIM | Held, pol 1 | Held, pol -1 |
+|---|---|---|---|---|---|
+| tt | 10.26 mV/fC, 995.6 ns | 5 | 3 | 9.95 mV/fC, 992.9 ns | 9.94 mV/fC, 991.8 ns |
+| ss | 9.32 mV/fC, 1190.6 ns | 2 | 6 | 9.83 mV/fC, 999.5 ns | 9.81 mV/fC, 998.8 ns |
+| ff | 11.41 mV/fC, 819.3 ns | 9 | 0 | 10.20 mV/fC, 987.8 ns | 10.19 mV/fC, 986.4 ns |
 
-Both polarities now choose the same codes. Before the replica was compensated, its loop
-oscillated at ss once a pulse disturbed it, and the positive polarity held 8.84 mV/fC at the top
-gain code (Design failures, "Polarity asymmetry at ss" and "VREF1 replica loop oscillates at
-ss").
+At ff the gain code is the lowest of the range, so the trim has no margin left there at the
+fast end of the passive corners.
 
 The time-constant resistors of the shaper (R2, the T network, R4 and R3) are rppd, whose
 +170 ppm/K moves the peak by about 5 % from -20 to 85 C, so the 27 C code holds the peak within
@@ -127,7 +122,7 @@ set to that code, run by hand at each temperature from the deck that `sim gain` 
 | ss, PTRIM 2 | 964.4 ns | 1007.5 ns | 1050.0 ns |
 | tt, PTRIM 5, rhigh resistors | 1114.7 ns | 1029.1 ns | 940.0 ns |
 
-The rhigh row is the first pulse of `sim gain --corner tt --at temp=...` before the change. At
+The figures of this table and of the list below are from the circuit before the noise work of commit d912579 (the earlier shaper, CSA core and bias block) and were not run again on the present one. The rhigh row is the first pulse of the gain bench at tt before the change to rppd. At
 ss the replica loop's oscillation shifts the figures. With its zero resistor shortened in a
 copy of the core (diagnosis only) ss gives 999.8, 1020.9 and 1053.4 ns.
 
@@ -144,37 +139,48 @@ The other searches:
 
 ## Noise
 
-ENC at tt, 85 C, 1.5 pF and 1 nA is 238.9 e rms (limit 250 e), from .noise at OUT integrated
-from 10 Hz to 1 GHz with both detectors' input switches closed, over the peak of a 1 fC
-transient of the same netlist (`sim enc --corner tt`, extracted CSA core, rppd shaper
-resistors). The codes are those of the 27 C calibration. The band shares are 131.2 e below
-30 kHz, 188.9 e from 30 kHz to 1 MHz and 65.0 e above. The largest device contributions are
-the LC output device (80.3 e) and the detector leakage's shot noise (79.4 e), both 1 nA shot
-noise, then the first shaper stage's R2 (61.5 e), the bias block's pb sink (58.1 e, below
-1 kHz) and the second resistor of the T network (56.0 e).
+ENC is the rms of OUT's .noise spectrum from 10 Hz to 1 GHz over the peak of a 1 fC transient
+of the same netlist, with both detectors' input switches closed as when an event arrives, at
+1.5 pF and 1 nA. The leakage's shot noise and the leakage compensation's output device (1 nA
+each) set a floor of about 108 e at 1 us. The codes are those of the 27 C calibration, and the
+figures come from the extracted CSA core with the other blocks' schematics.
 
-In .ci/run on a clean clone of 75a51e0 (extracted core, compensated replica, charge integrated
-in the simulator) ENC is 246.6 e at tt, 232.6 e at ff_hot and 262.3 e at ss_hot, which misses
-the limit (signoff/pending). The figures above this paragraph were taken before the charge
-was integrated in the simulator, which reads the charge about 3 % higher than the trapezoid sum
-of the test current did.
-ngspice has no periodic noise analysis, so this is the noise of the channel with its switches
-held in the state in which an event arrives. The baseline holder's fast-settle devices, off in this
-state, add 0.27 e in all.
+| Corner, 85 C | ENC | Below 30 kHz | 30 kHz to 1 MHz | Above 1 MHz | Run |
+|---|---|---|---|---|---|
+NOISE_ROWS
+
+ENC at tt is 159.1 e at -20 C, 165.4 e at 27 C and 173.6 e at 85 C
+(`sim enc --corner tt --at temp=-20,27,85`, commit d912579).
+
+![ENC against temperature at tt](plots/enc_temperature_tt.png)
+
+The budget by block and band follows, in e rms as low / mid / high and in all, beside the
+budget of the architecture. The table is written by doc/noise_budget.py from the enc runs named
+below it.
+
+NOISE_BUDGET
+
+The shaper misses its own budget. R2 gives 58.6 e at tt and its trim segments 37.1 e, which is
+R2's current noise referred through Cf/C1. It falls only with more charge gain ahead of it (a
+larger C1 with C2), and the CSA output's upswing at ff_hot and S1's swing at 80 fC leave no
+room for a smaller Cf or a larger C1/C2.
+
+VREF1, S1's reference, is filtered to about 1 Hz at S1's input (3 GOhm of weak-inversion PMOS
+and 44 pF) and VBL's divider to about 4 Hz (60 pF), each bypassed while RST_N is low, so neither
+the bias generators' noise nor the filters' own kT/C noise reaches OUT inside the band. Their
+settling after RST_N rises is not part of the power-up figures below, which are still open.
 
 ![Output noise at tt and 85 C](plots/enc_tt85.png)
 
-The plot is drawn by doc/plot_enc.py from that run (schematic). The noise below 1 kHz comes
-through the bias lines and VREF1 and is not shaped by the CR.
+The plot is drawn by doc/plot_enc.py from the 85 C run above. Below the baseline holder's
+crossover (about 45 Hz) OUT follows the slow references, which lie outside the 10 Hz to 1 GHz
+band only in part. ngspice has no periodic noise analysis, so this is the noise of the channel
+with its switches held in the state in which an event arrives.
 
 The figure assumes a quiet VDDIN. VDDIN drives the input device's source, so its noise adds
-one for one to the input device's own series noise (about 1.5 nV/rtHz at 3.3 mS). This is an
+one for one to the input device's own series noise (about 1.5 nV/rtHz at 3 mS). This is an
 estimate from the circuit, not a simulation. A 10 mV step on VDD with 100 ns edges through
-1 ohm moves OUT by -7.19 mV at tt (`sim supply --corner tt`, extracted CSA core, .ci/run at
-commit 84232e3), against half of a 15 mV threshold. Most of it comes through VBL, which is
-vdd/2 and so moves by 5 mV, and through the shaper's own supply. The fast corners miss the
-bound by less than 0.1 mV. At ss_hot the figure is dominated by an oscillation of the VREF1
-replica loop (Design failures, "VREF1 replica loop oscillates at ss").
+1 ohm moves OUT by SUPPLY_TT at tt (`sim supply --corner tt`), against half of a 15 mV threshold.
 
 ## Peak detectors
 

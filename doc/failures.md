@@ -359,3 +359,26 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 ## Large collected pulses held short
 - Seen: the gain bench held 80 fC of pol 1 6.8 % (tt), 7.6 % (ss_cold) and 12.0 % (ff_cold) below eight times 10 fC, and at ss_cold OUT undershot by -13 mV 2.6 us after the peak, which raised a false FLAGN in reset_kick.
 - Cause: traced on the reset_kick deck at ss_cold. For a rising CSA output Mf's physical source is out, so its current grows exponentially with the step (Vsg from 0.60 to 0.84 V at 0.24 V), and the CSA output decays with about 2 us instead of 100 us. The Mpz copies should carry 20 times that current, but their gate vgz, a replica node biased at about 1 nA, is lifted by 60 mV when G steps up 0.24 V (47.5 fF of wiring from g and the 20 gates' overlap, a coupling of about 0.25), while vgf moves 9 mV. Mpz then carries about a tenth of what it should, and S1 sees the CSA's fast decay. Removing one of the 20 copies moved the waveforms by under 0.5 %, so the copies' ratio is not the cause.
+- Fix: the Mpz gate network is Mf's scaled by 20 in every part (replica diode, its sink, and a 1.8 pF cmim that brings vgz's capacitance to 20 times vgf's), so both gates move by the same fraction of their drain step and recover alike. vgz now moves 4.2 mV for the step. reset_kick at ss_cold, pol 1, then raised no flag (-0.85 mV), and pol 1's compression came to -2.3 % at tt, -2.2 % at ss_cold and -4.3 % at ff_cold. In hand runs at ss_cold S1's output at 80 fC is 1.2 % above eight times 10 fC and OUT 2.2 % below, so what is left lies after S1 and stays in signoff/pending.
+
+## VREF1 filter lost at the operating point
+- Seen: with `fast` low at the operating point (shaper_stb), the first VREF1 filter never converged: gmin and source stepping pulled ref1f, behind 3 GOhm, to ground, OUT rested about 1.5 V below VBL and every figure of the bench was wrong.
+- Cause: nothing but the 3 GOhm channel and leakage held ref1f while the solver stepped.
+- Fix: two diode-connected clamps between VREF1 and ref1f, a PMOS with its n-well on VREF1 and an NMOS on the substrate. They conduct only beyond a threshold, so they add nothing to the node's level or noise.
+
+## VBL divider filter latched at the operating point
+- Seen: with the divider filter's channel below about 1 nS, or with its gate replica's source on vbl, Newton failed at ss_hot, ff_hot and ff_cold, and the transient fallback left vref near 0 V and vbl latched between 0.6 and 3.0 V.
+- Fix: the replica's source is on vdiv and an equal copy takes its current back out of vdiv. The channel is about 1.5 nS and the capacitor 60 pF, a corner near 4 Hz. Newton then converges at every corner with and without nodesets.
+
+## VBL buffer margin
+- Seen: the old VBL buffer had 25 deg of phase margin at tt and 85 C (loop break in a testbench of the block alone), and vbl's impedance peaked at 11 kOhm near 3 MHz.
+- Fix: a weak-inversion pair with degenerated loads, a 20 pF Miller capacitor with a zero resistor. The loop has 71 to 111 deg over tt, ss and ff.
+
+## Operating point of the merged channel at ss
+- Seen: after the CSA's, the shaper's and the bias block's changes were merged, benches/operating_point.py stopped at ss: Newton from the typical point moved to 3.0 V failed, and the supply sweep from 3.3 V stalled at 3.14 V (with 20 mV and with 5 mV steps).
+- Cause: the starting table came from runs in which the other blocks were still the old ones, so the typical point was a poor guess for the new nodes.
+- Fix: the search first tries Newton at each process from that process's own point in the last table, and the tables of the three rigs were seeded from the helpers' tables node by node. All three then converged.
+
+## Mpz replica in one ring
+- Seen: the Mpz gate replica drawn as 40 um fingers, or stacked with its copy in one guard ring, failed the kit's latch-up rule LU.a.
+- Fix: 20 um fingers and a ring for each of the two replica devices.
