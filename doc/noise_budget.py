@@ -56,7 +56,8 @@ def cell(figures, block, where):
 
 
 def table(runs):
-    places = sorted(runs)
+    order = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+    places = sorted(runs, key=lambda place: (next((k for k, name in enumerate(order) if place.startswith(name + " ")), len(order)), place))
     lines = ["| Block | Budget | " + " | ".join(f"{place} C" for place in places) + " |",
              "|---|---|" + "---|" * len(places)]
     for block, (label, budget) in BLOCKS.items():
@@ -70,7 +71,8 @@ def table(runs):
     totals = []
     for place in places:
         figures = runs[place]
-        totals.append(f"{' / '.join(f'{figures[f"enc_{band}_e"]:.0f}' for band in BANDS)}, **{figures['enc_e']:.1f}**")
+        bands = " / ".join(f"{figures['enc_' + band + '_e']:.0f}" for band in BANDS)
+        totals.append(f"{bands}, **{figures['enc_e']:.1f}**")
     lines.append("| Channel | 146 | " + " | ".join(totals) + " |")
     return "\n".join(lines)
 

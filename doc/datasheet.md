@@ -147,7 +147,12 @@ figures come from the extracted CSA core with the other blocks' schematics.
 
 | Corner, 85 C | ENC | Below 30 kHz | 30 kHz to 1 MHz | Above 1 MHz | Run |
 |---|---|---|---|---|---|
-NOISE_ROWS
+| tt | 173.6 e | 58.3 e | 157.6 e | 43.9 e | .ci/run on a clean clone of d912579 |
+| ss_hot | 181.7 e | 60.8 e | 165.0 e | 45.8 e | the same |
+| ff_hot | 166.8 e | 56.5 e | 151.3 e | 41.9 e | the same |
+
+The specification's limit is 250 e at 85 C at every process corner, and the stretch goal 180 e,
+which ss_hot misses by 1.7 e.
 
 ENC at tt is 159.1 e at -20 C, 165.4 e at 27 C and 173.6 e at 85 C
 (`sim enc --corner tt --at temp=-20,27,85`, commit d912579).
@@ -158,7 +163,20 @@ The budget by block and band follows, in e rms as low / mid / high and in all, b
 budget of the architecture. The table is written by doc/noise_budget.py from the enc runs named
 below it.
 
-NOISE_BUDGET
+| Block | Budget | tt 85 C | ss_hot 85 C | ff_hot 85 C |
+|---|---|---|---|---|
+| CSA core, with the leakage compensation and Mf | 104 | 29 / 98 / 10, **103.1** | 29 / 100 / 10, **104.1** | 30 / 98 / 10, **102.8** |
+| Detector leakage, 1 nA shot noise | 80 | 26 / 71 / 3, **75.8** | 26 / 71 / 3, **75.6** | 26 / 72 / 3, **76.4** |
+| Shaper | 60 | 36 / 100 / 42, **114.0** | 40 / 110 / 44, **125.0** | 32 / 90 / 39, **103.5** |
+| Baseline holder | 20 with the bias block | 24 / 0 / 0, **24.3** | 25 / 0 / 0, **24.9** | 24 / 0 / 0, **23.6** |
+| Bias block and VBL | see the baseline holder | 5 / 6 / 7, **10.8** | 5 / 8 / 8, **11.9** | 5 / 5 / 7, **10.2** |
+| Peak detectors |  | 0 / 5 / 6, **7.8** | 0 / 6 / 5, **7.9** | 0 / 4 / 6, **7.0** |
+| Discriminators |  | 0 / 0 / 1, **0.9** | 0 / 0 / 1, **0.8** | 0 / 0 / 1, **1.0** |
+| Level shifters |  | 0 / 0 / 0, **0.0** | 0 / 0 / 0, **0.0** | 0 / 0 / 0, **0.0** |
+| Testbench sources |  | 0 / 2 / 0, **2.3** | 0 / 2 / 0, **2.4** | 0 / 2 / 0, **2.2** |
+| Channel | 146 | 58 / 158 / 44, **173.6** | 61 / 165 / 46, **181.7** | 56 / 151 / 42, **166.8** |
+
+Runs: the enc bench of .ci/run on a clean clone of commit d912579 (`sim enc`).
 
 The shaper misses its own budget. R2 gives 58.6 e at tt and its trim segments 37.1 e, which is
 R2's current noise referred through Cf/C1. It falls only with more charge gain ahead of it (a
