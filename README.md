@@ -21,32 +21,35 @@ and a small SystemVerilog sequencer holds each lobe and raises its flag until a 
 ## Results
 
 Figures come from the extracted CSA core with the other blocks' schematics, in `.ci/run` on a
-clean clone of commit 75a51e0 unless another run is named; `sim BENCH` is
-`signoff sim signoff/odepix.toml BENCH`. Rows not met at every corner are in signoff/pending
-with their reasons and attempts.
+clean clone of commit d912579 unless another run is named; `sim BENCH` is
+`signoff sim signoff/odepix.toml BENCH`. The gain and peaking-time codes are those of the 27 C
+calibration (`make codes`), and every charge is the charge through Ctest. Rows not met at every
+corner are in signoff/pending with their reasons and attempts.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | function_tt, function | 3 lobes | 3 lobes at every corner, no false flag | `sim chain` |
-| gain | 9 to 11 mV/fC | 9.40 to 10.15 mV/fC over the five corners and both polarities, calibrated at each corner | `sim gain` |
-| enc | 250 e at 85 C | 246.6 e at tt, 232.6 e at ff_hot; 262.3 e at ss_hot, missed (signoff/pending) | `sim enc` |
-| hold_error | 1.0 x allowance | 0.022 to 0.688, worst the 2 fC positive point at ff_hot | `sim pdh` |
-| flag_delay | 0 to 500 ns | 117 to 199.8 ns | `sim pdh` |
-| power | 3.3 mW at tt | 3.033 mW from VDD, VDDIN and VDDD | `sim chain --corner tt` |
-| trim_offset | +-2 mV | -1.128 to +1.09 mV over 20 seeds and -20, 27, 85 C (schematic) | `sim trim --corner tt` |
-| csa_pm, lc_pm | 55 deg | 94.4 to 127.1 deg and 64.2 to 82.4 deg over 0.5 to 3 pF | `sim csa_stb` |
-| pd_pm | 55 deg | 58.96 deg worst (PDN, ff_cold) | `sim pd_stb` |
-| shaper_pm, blh_pm, blh_fast_pm | 55 deg | at least 71.0, 89.8 and 82.2 deg | `sim shaper_stb` |
-| peaking_time (project) | 900 to 1100 ns | 982.0 to 1026.1 ns | `sim shaper_stb` |
-| disc_delay (project) | 50 ns | 32.9 to 41.0 ns | `sim disc_delay` |
-| supply_step (project) | +-7.5 mV | -6.43 and -6.89 mV at ss; -7.58 at tt and -7.67 at ff_cold missed, no figure at ff_hot (signoff/pending) | `sim supply` |
-| reset_kick (project) | +-7.5 mV, no flag | met in nine runs; at ss_cold pol 1 FLAGN rose before the strobe (signoff/pending) | `sim reset_kick` |
-| afterpulse_shift (project) | +-2 mV | -0.212 mV | `sim afterpulse --corner tt` |
-| overload (stretch) | 20 us | 4.17 to 5.8 us | `sim overload` |
-| replica_swing, pole_zero_tail (project) | 0.1 mV, +-0.2 % | replica's gate within a few uV at every corner; tail -0.075 to -0.009 % | `sim csa_stb` |
-| csa_rise (project) | 50 ns | 76.2 to 101.0 ns at 3 pF, missed (signoff/pending) | `sim csa_stb` |
-| powerup_time, powerup_in, powerup_vref1 (project) | 2 ms | 1.118, 0.171 and 0.849 ms at ff_hot; the other corners stop in the supply ramp (signoff/pending) | `sim powerup` |
+| gain | 9 to 11 mV/fC | 9.79 to 10.25 mV/fC over the five corners and both polarities, with the 27 C codes; drift of the shaper's gain from 27 C -0.41 to +0.41 % | `sim gain` |
+| enc | 250 e at 85 C | 173.6 e at tt, 181.7 e at ss_hot, 166.8 e at ff_hot | `sim enc` |
+| enc_stretch (stretch) | 180 e | missed at ss_hot by 1.7 e | `sim enc` |
+| enc_low (project) | 75 e below 30 kHz | 56.5 to 60.8 e | `sim enc` |
+| hold_error | 1.0 x allowance | 0.021 to 0.711, worst the 2 fC positive point at ff_hot | `sim pdh` |
+| flag_delay | 0 to 500 ns | 99.6 to 195.8 ns | `sim pdh` |
+| power | 3.3 mW at tt | 3.177 mW from VDD, VDDIN and VDDD | `sim chain --corner tt` |
+| trim_offset | +-2 mV | -1.29 to +1.20 mV over 20 seeds and -20, 27, 85 C (schematic) | `sim trim --corner tt` |
+| csa_pm, lc_pm | 55 deg | at least 99.4 and 70.1 deg over 0.5 to 3 pF | `sim csa_stb` |
+| supply_step (project) | +-7.5 mV | 3.38 to 4.26 mV | `sim supply` |
+| reset_kick (project) | +-7.5 mV, no flag | -1.15 to +0.95 mV and no flag at tt and ss; ff in the closing note of this change | `sim reset_kick` |
+| compression (project) | +-1 % | pol 1 -1.89 % (ss_cold) to -13.68 % (ff_hot), missed (signoff/pending) | `sim gain` |
+| afterpulse_shift (project) | +-2 mV | -0.204 mV | `sim afterpulse --corner tt` |
+| overload (stretch) | 20 us | 4.54 to 5.40 us | `sim overload` |
+| replica_swing, pole_zero_tail (project) | 0.1 mV, +-0.2 % | at most 1 uV; tail 0.007 to 0.125 % | `sim csa_stb` |
+| csa_rise (project) | 50 ns | 69.3 to 93.4 ns at 3 pF, missed (signoff/pending) | `sim csa_stb` |
+| powerup_time, powerup_in, powerup_vref1 (project) | 2 ms | every corner stops in the run (signoff/pending) | `sim powerup` |
+| pd_pm, shaper_pm, blh_pm, blh_fast_pm, peaking_time, disc_delay | | met; figures in the run's report | `sim pd_stb`, `sim shaper_stb`, `sim disc_delay` |
 | inl, model_agreement, logic and flow rows | | not built | |
+
+The noise budget by block and band is in the datasheet (doc/datasheet.md, "Noise").
 
 ## CSA core layout
 
