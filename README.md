@@ -39,14 +39,15 @@ corner are in signoff/pending with their reasons and attempts.
 | trim_offset | +-2 mV | -1.29 to +1.20 mV over 20 seeds and -20, 27, 85 C (schematic) | `sim trim --corner tt` |
 | csa_pm, lc_pm | 55 deg | at least 99.4 and 70.1 deg over 0.5 to 3 pF | `sim csa_stb` |
 | supply_step (project) | +-7.5 mV | 3.38 to 4.26 mV | `sim supply` |
-| reset_kick (project) | +-7.5 mV, no flag | -1.15 to +0.95 mV and no flag at tt and ss; ff in the closing note of this change | `sim reset_kick` |
+| reset_kick, reset_kick_flags (project) | +-7.5 mV, no flag | -1.25 to +0.95 mV, no flag at any corner | `sim reset_kick` |
 | compression (project) | +-1 % | pol 1 -1.89 % (ss_cold) to -13.68 % (ff_hot), missed (signoff/pending) | `sim gain` |
 | afterpulse_shift (project) | +-2 mV | -0.204 mV | `sim afterpulse --corner tt` |
 | overload (stretch) | 20 us | 4.54 to 5.40 us | `sim overload` |
 | replica_swing, pole_zero_tail (project) | 0.1 mV, +-0.2 % | at most 1 uV; tail 0.007 to 0.125 % | `sim csa_stb` |
 | csa_rise (project) | 50 ns | 69.3 to 93.4 ns at 3 pF, missed (signoff/pending) | `sim csa_stb` |
 | powerup_time, powerup_in, powerup_vref1 (project) | 2 ms | every corner stops in the run (signoff/pending) | `sim powerup` |
-| pd_pm, shaper_pm, blh_pm, blh_fast_pm, peaking_time, disc_delay | | met; figures in the run's report | `sim pd_stb`, `sim shaper_stb`, `sim disc_delay` |
+| pd_pm, disc_delay | 55 deg, 50 ns | met at every corner; figures in the run's report | `sim pd_stb`, `sim disc_delay` |
+| shaper_pm, blh_pm, blh_fast_pm, peaking_time | 55 deg, 900 to 1100 ns | met at tt and ff_hot (at least 67.7, 89.8 deg; 977.6 and 1006.2 ns); no operating point at ss_hot, ss_cold and ff_cold (signoff/pending) | `sim shaper_stb` |
 | inl, model_agreement, logic and flow rows | | not built | |
 
 The noise budget by block and band is in the datasheet (doc/datasheet.md, "Noise").
@@ -112,12 +113,12 @@ the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 item is listed in signoff/pending with its reason. ngspice 45 with Icarus Verilog for d_cosim,
 Python 3 with numpy and scipy, and GNU make are used as well.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 30.5 minutes on 8 cores (commit
-75a51e0), against 50 to 55 minutes before the clock stopped driving a pin load. The core's
-configuration ended SIGNOFF PASS. The channel's ended SIGNOFF FAIL on items that were not yet
-listed (reset_kick at ss_cold, replica_swing read as a unit error, and with it its planted
-fault). Those are listed or mended since, and a second clean run is recorded in the closing
-note of that change.
+The whole `.ci/run` on a clean clone with an empty HOME took 62.3 minutes of wall time on 8 cores
+(commit d912579) and 411 core-minutes of user time. The core's configuration ended SIGNOFF PASS and the channel's
+SIGNOFF FAIL, on the four shaper_stb rows alone (no operating point at ss and ff_cold), which were
+not yet listed. They are listed since, and the other failing items of that run are exactly those of
+signoff/pending, so the same run is expected to end SIGNOFF OPEN; that was not run again. The CPU time is well over the 200 core-minutes that a 2-core machine can give within
+CI's 120 minutes; the pdh, gain, reset_kick and power-up benches take most of it.
 
 ## Layout of the repository
 

@@ -382,3 +382,8 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 ## Mpz replica in one ring
 - Seen: the Mpz gate replica drawn as 40 um fingers, or stacked with its copy in one guard ring, failed the kit's latch-up rule LU.a.
 - Fix: 20 um fingers and a ring for each of the two replica devices.
+
+## shaper_stb without an operating point at ss and ff_cold
+- Seen: in .ci/run of d912579 shaper_stb found no operating point at ss_hot, ss_cold and ff_cold (gmin and source stepping failed, and every measure found nothing), while tt and ff_hot gave their figures.
+- Cause: not traced. The bench has no nodeset table, and the VREF1 filter's node behind about 3 GOhm is the new part since the bench last passed at those corners.
+- Tried: a .nodeset of the filtered node at VREF1 in both shaper instances; ss_hot and ff_cold still failed, so it was not kept. The rows stay in signoff/pending.
