@@ -198,7 +198,7 @@ with its switches held in the state in which an event arrives.
 The figure assumes a quiet VDDIN. VDDIN drives the input device's source, so its noise adds
 one for one to the input device's own series noise (about 1.5 nV/rtHz at 3 mS). This is an
 estimate from the circuit, not a simulation. A 10 mV step on VDD with 100 ns edges through
-1 ohm moves OUT by SUPPLY_TT at tt (`sim supply --corner tt`), against half of a 15 mV threshold.
+1 ohm moves OUT by 3.74 mV at tt and by 3.38 to 4.26 mV over the five corners (`sim supply`, .ci/run of d912579), against half of a 15 mV threshold. VBL no longer follows vdd/2 inside the band, because its divider is filtered to about 4 Hz.
 
 ## Peak detectors
 
@@ -306,8 +306,9 @@ reset current (the pd_tran deck at ss_hot, run by hand with Ch saved, detectors 
 
 ## Power
 
-The analog channel draws 2.993 mW at tt, 3.3 V and 27 C, idle, from VDD, VDDIN and VDDD
-(`sim chain --corner tt`, schematic). The sequencer's own supply current is not included,
+The analog channel draws 3.177 mW at tt, 3.3 V and 27 C, idle, from VDD, VDDIN and VDDD
+(`sim chain --corner tt`, .ci/run of d912579, extracted CSA core), against the specification's
+3.3 mW. The chain bench gives 2.78 to 2.82 mW at ss and 3.58 to 3.64 mW at ff. The sequencer's own supply current is not included,
 because d_cosim draws none; it will come from the flow's power report.
 
 ## Not run yet
@@ -315,3 +316,7 @@ because d_cosim draws none; it will come from the flow's power report.
 - The behavioural model, INL and model agreement, the sequencer's self-checking bench, reset
   test and flow, and the planted model and logic faults.
 - Mismatch runs of the whole channel; only the discriminator trim has seeds.
+- The power-up figures on the present circuit: every corner's power-up run stops in the supply
+  ramp, and the settling of the VREF1 and VBL filters after RST_N rises is not shown.
+- shaper_stb at ss_hot, ss_cold and ff_cold, where it finds no operating point.
+- The held peak against charge from 1 to 80 fC; only 10 and 80 fC are held (compression row).
