@@ -51,6 +51,9 @@ FLAGP and FLAGN.
 
 ## Power-up
 
+The settling figures of this section are from the circuit before the noise work of commit d912579.
+On the present circuit every corner's power-up run stops in the supply ramp (signoff/pending).
+
 RST_N must be held low from power-up until at least 2 ms after VDD, VDDIN and VDDD have reached
 their levels. While it is low, both detectors are held in reset and the baseline holder runs in
 a fast-settle mode, in which it drives its integrator with up to 100 nA and its loop crosses
