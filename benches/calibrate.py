@@ -4,7 +4,6 @@ channel at those codes confirms them. benches/channel_codes.py turns the runs at
 codes that every other bench uses."""
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.getcwd())
@@ -21,7 +20,7 @@ TARGET_PEAK = 1e-6      # s
 FIRST_GAIN_CODE = 4
 FIRST_PEAKING_CODE = 5
 EVENT = 1e-6
-IDLE = (1.5e-6, 1.95e-6)    # held run, after reset release
+IDLE = (1.5e-6, 1.95e-6)    # held runs, after reset release
 SETTLED = 1e-3              # V, OUT's spread before the event
 
 # Detectors held in reset and discriminators idle, so the shaper sees its
@@ -57,15 +56,26 @@ wrdata {name}.dat v(xchan.out) i(vsense) v(qtp)
 """
 
 
-def held_deck(root, gain_code, peaking_code):
-    """The pdh bench's deck at the chosen codes in place of the generated ones."""
-    with open(os.path.join(root, "benches", "pdh.sp")) as handle:
-        text = handle.read().split("\n", 1)[1]
-    codes = ".include benches/channel_codes.inc"
-    if codes not in text:
+def held_gain(run, name, header, polarity, codes=None):
+    """Held gain (mV/fC), held amplitude (V), delivered charge (C) and peak time (s) of one
+    event through the pdh bench's deck, at the charge that header names. codes, as deck text,
+    replace the generated codes of benches/channel_codes.inc where given."""
+    with open(run.project("benches/pdh.sp")) as handle:
+        deck = handle.read().split("\n", 1)[1]
+    generated = ".include benches/channel_codes.inc"
+    if generated not in deck:
         raise MeasureError("the pdh deck no longer takes its codes from channel_codes.inc")
-    text = text.replace(codes, f".param gtrim_code={gain_code} ptrim_code={peaking_code}")
-    return resolved(root, text).replace(".end\n", "").rstrip() + "\n"
+    if codes is not None:
+        deck = deck.replace(generated, codes)
+    run.simulate(name, header + resolved(run.root, deck).replace(".end\n", "").rstrip() + "\n")
+    wave = read_wrdata(run.path("pdh.dat"))
+    require_settled(wave.time, wave["v(xchan.out)"], *IDLE, SETTLED, "OUT")
+    event = analyse_chain(wave, [[polarity]], run.vddd / 2, IDLE).events[0]
+    lobe = event.lobes[0]
+    if lobe.held is None:
+        raise MeasureError(f"{name}: the flag never rose")
+    arrival = peaking.arrival_time(wave.time, wave["i(vsense)"], event.start - 0.1e-6, event.start + 0.1e-6)
+    return abs(lobe.held / event.charge) * 1e-12, lobe.held, event.charge, lobe.peak_time - arrival
 
 
 def shaper_pulse(run, name, header, polarity, codes, model_header=None):
@@ -107,20 +117,12 @@ def main():
     print(f"predicted_mv_fc = {predicted_gain:.4f}")
 
     # HELD RUN, CHOSEN CODES
-    run.simulate("gain_held", header + held_deck(run.root, gain_code, peaking_code))
-    wave = read_wrdata(run.path("pdh.dat"))
-    require_settled(wave.time, wave["v(xchan.out)"], *IDLE, SETTLED, "OUT")
-    result = analyse_chain(wave, [[polarity]], run.vddd / 2, IDLE)
-    event = result.events[0]
-    lobe = event.lobes[0]
-    arrival = peaking.arrival_time(wave.time, wave["i(vsense)"], event.start - 0.1e-6, event.start + 0.1e-6)
-    print(f"tpeak_ns = {(lobe.peak_time - arrival) * 1e9:.1f}")
-    if lobe.held is None:
-        raise MeasureError("the flag never rose at the chosen codes")
-    print(f"held_mv = {lobe.held * 1e3:.3f}")
-    print(f"charge_fc = {abs(event.charge) * 1e15:.4f}")
-    print(f"gain_mv_fc = {abs(lobe.held / event.charge) * 1e-12:.4f}")
-
+    chosen = f".param gtrim_code={gain_code} ptrim_code={peaking_code}"
+    held_mv_fc, held, charge, peak_time = held_gain(run, "gain_held", header, polarity, chosen)
+    print(f"tpeak_ns = {peak_time * 1e9:.1f}")
+    print(f"held_mv = {held * 1e3:.3f}")
+    print(f"charge_fc = {abs(charge) * 1e15:.4f}")
+    print(f"gain_mv_fc = {held_mv_fc:.4f}")
 
 if __name__ == "__main__":
     run(main, "calibrate")

@@ -9,36 +9,13 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from odepix_meas.post import run  # noqa: E402
-from odepix_meas.chain import analyse_chain  # noqa: E402
 from odepix_meas.ngspice import Run, at_temperature, resolved  # noqa: E402
-from odepix_meas import peaking  # noqa: E402
 from odepix_meas.gain import compression_pct, drift_pct  # noqa: E402
-from benches.calibrate import shaper_pulse  # noqa: E402
-from odepix_meas.wave import MeasureError, read_wrdata, require_settled  # noqa: E402
+from benches.calibrate import held_gain, shaper_pulse  # noqa: E402
 
 CHARGE_FC = 10
 FULL_SCALE_FC = 80
 CALIBRATION_TEMP = 27
-IDLE = (1.5e-6, 1.95e-6)    # after reset release
-SETTLED = 1e-3              # V, OUT's spread before the event
-
-
-def held_gain(run, name, header, polarity):
-    """Held gain (mV/fC), held amplitude (V), delivered charge (C) and peak time (s) of one
-    event through the pdh bench's deck, at the charge that header names."""
-    with open(run.project("benches/pdh.sp")) as handle:
-        deck = handle.read().split("\n", 1)[1]
-    if ".include benches/channel_codes.inc" not in deck:
-        raise MeasureError("the pdh deck no longer takes its codes from channel_codes.inc")
-    run.simulate(name, header + resolved(run.root, deck).replace(".end\n", "").rstrip() + "\n")
-    wave = read_wrdata(run.path("pdh.dat"))
-    require_settled(wave.time, wave["v(xchan.out)"], *IDLE, SETTLED, "OUT")
-    event = analyse_chain(wave, [[polarity]], run.vddd / 2, IDLE).events[0]
-    lobe = event.lobes[0]
-    if lobe.held is None:
-        raise MeasureError(f"{name}: the flag never rose")
-    arrival = peaking.arrival_time(wave.time, wave["i(vsense)"], event.start - 0.1e-6, event.start + 0.1e-6)
-    return abs(lobe.held / event.charge) * 1e-12, lobe.held, event.charge, lobe.peak_time - arrival
 
 
 def main():

@@ -238,7 +238,7 @@ def process_points(rig, process, start, body, base, own=None):
         try:
             room = solve(rig, folder, "t27_own", top, body, own, None)
         except MeasureError:
-            room = None
+            pass
     try:
         room = room or solve(rig, folder, "t27", top, body, shifted(start, vdd), None)
     except MeasureError:
@@ -328,8 +328,8 @@ def main():
         return
     base = os.path.join(ROOT, "build", "operating_point", arguments.rig)
     body = rig_body(rig)
-    start = typical_start(table)
     own = {process: typical_start(table, process) for process in PROCESSES}
+    start = own["tt"]
     with ThreadPoolExecutor(arguments.jobs) as pool:
         points = dict(pool.map(lambda process: process_points(rig, process, start, body, base, own[process]), PROCESSES))
     write_table(rig, points, table)
