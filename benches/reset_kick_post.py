@@ -1,4 +1,5 @@
-"""Figures of the reset_kick bench: OUT's disturbance at the strobe and late flags."""
+"""Figures of the reset_kick bench: OUT's disturbance at the strobe, false flags, and the
+small lobe that the reset detector takes next."""
 
 import os
 import sys
@@ -7,6 +8,7 @@ sys.path.insert(0, os.getcwd())
 
 from odepix_meas.kick import analyse_reset_kick  # noqa: E402
 from odepix_meas.post import run, run_data  # noqa: E402
+from odepix_meas.wave import MeasureError  # noqa: E402
 
 IDLE = (1.5e-6, 1.95e-6)
 
@@ -20,6 +22,16 @@ def main():
     print(f"kick_mv = {result.kick * 1e3:.3f}")
     print(f"kick_ns = {result.kick_time * 1e9:.1f}")
     print(f"false_flags = {result.false_flags}")
+    print(f"rearm_ns = {(result.rearm - result.strobe) * 1e9:.1f}")
+    print(f"rearm_offset_mv = {result.rearm_offset * 1e3:.2f}")
+    small = result.small
+    print(f"small_peak_mv = {small.peak * 1e3:.3f}")
+    if small.flag_time is None:
+        raise MeasureError("the small lobe after the strobe raised no flag")
+    print(f"small_held_mv = {small.held * 1e3:.3f}")
+    print(f"small_hold_err_mv = {small.hold_error * 1e3:.3f}")
+    print(f"small_hold_err_rel = {small.hold_error_relative:.4f}")
+    print(f"small_flag_delay_ns = {small.flag_delay * 1e9:.1f}")
 
 
 if __name__ == "__main__":

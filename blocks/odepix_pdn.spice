@@ -111,18 +111,14 @@ xrbn rstb rst vss vss sg13_hv_nmos w=0.5u l=0.45u
 xswout out outgate ao vss sg13_hv_nmos w=1u l=0.45u
 
 * RESET CLAMP
-* During rst the diode carries 1.25 uA, so the one-way device keeps a few hundred nA flowing out
-* of Ch and the clamp supplies it. Ch settles some tens of mV above in and the track loop starts
-* from a defined state when rst falls.
-xclamp vdd gate hold vss sg13_hv_nmos w=2u l=0.5u
-xreplica gate gate in vss sg13_hv_nmos w=1u l=0.5u     ; half the clamp, which carries a quarter
-* The switches sit behind the current devices, so their gate edges do not reach the replica
-* gate and through it in.
-xrstsource gate pb rstsource vdd sg13_hv_pmos w=2u l=5u     ; 1 uA into in during rst
-xrstsw rstsource rstb vdd vdd sg13_hv_pmos w=1u l=0.4u
-xrstlim gate nb rstdown vss sg13_hv_nmos w=2u l=2u      ; 5 uA pull-down
-xrstdown rstdown rstb vss vss sg13_hv_nmos w=0.5u l=0.45u
+* As in odepix_pdp, the replica runs in every phase and a switch joins Ch to the clamp in rst.
+* During rst the diode carries about 5 uA and the one-way device draws about 7 uA out of Ch, so
+* Ch reaches its reset level, 50 to 130 mV above in, within the four clocks of the least reset.
+xclampsw hold rst clampsource vss sg13_hv_nmos w=8u l=0.45u ng=2   ; Ch at 0.8 to 1.7 V
+xclamp vdd gate clampsource vss sg13_hv_nmos w=32u l=0.5u ng=8     ; about a quarter of the replica's density
+xreplica gate gate in vss sg13_hv_nmos w=1.5u l=0.75u
+xrepsource gate pb vdd vdd sg13_hv_pmos w=2u l=5u       ; 1 uA into in
 xpgsw pg rstb pgsource vdd sg13_hv_pmos w=1u l=0.4u
-xpgsource pgsource pb vdd vdd sg13_hv_pmos w=1u l=2u   ; 1.25 uA through the diode
+xpgsource pgsource pb vdd vdd sg13_hv_pmos w=4u l=2u    ; 5 uA through the diode
 
 .ends odepix_pdn

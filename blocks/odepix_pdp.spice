@@ -110,18 +110,16 @@ xrbn rstb rst vss vss sg13_hv_nmos w=0.5u l=0.45u
 xswout out outgate ao vdd sg13_hv_pmos w=1u l=0.4u
 
 * RESET CLAMP
-* During rst the diode carries 1 uA, so the one-way device keeps a few hundred nA flowing into Ch
-* and the clamp takes it. Ch settles some tens of mV below in and the track loop starts from a
-* defined state when rst falls.
-xclamp vss gate hold vdd sg13_hv_pmos w=4u l=0.5u
-xreplica gate gate in vdd sg13_hv_pmos w=2u l=0.5u     ; half the clamp, which carries a quarter
-* The switches sit behind the current devices, so their gate edges do not reach the replica
-* gate and through it in.
-xrstsink gate nb rstsink vss sg13_hv_nmos w=1u l=5u       ; 1 uA out of in during rst
-xrstsw rstsink rst vss vss sg13_hv_nmos w=1u l=0.45u
-xrstlim gate pb rstup vdd sg13_hv_pmos w=4u l=2u        ; 5 uA pull-up
-xrstup rstup rst vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+* The replica runs in every phase, so the clamp's gate already sits one Vsg below in when rst
+* rises and the clamp pulls Ch down at once, from any held level. The switch keeps the clamp's
+* channel charge, which follows the held level in the hold phase, off Ch. During rst the diode
+* carries about 4 uA and the one-way device about 3 uA into the clamp, so Ch reaches its reset
+* level, 55 to 130 mV below in, within the four clocks of the least reset.
+xclampsw hold rstb clampsource vdd sg13_hv_pmos w=8u l=0.4u ng=2   ; Ch at 1.5 to 2.5 V
+xclamp vss gate clampsource vdd sg13_hv_pmos w=32u l=0.5u ng=8     ; about a fifth of the replica's density
+xreplica gate gate in vdd sg13_hv_pmos w=3u l=0.75u
+xrepsink gate nb vss vss sg13_hv_nmos w=1u l=5u         ; 1 uA out of in
 xpgsw pg rst pgsink vss sg13_hv_nmos w=1u l=0.45u
-xpgsink pgsink nb vss vss sg13_hv_nmos w=0.5u l=2.5u   ; 1 uA through the diode
+xpgsink pgsink nb vss vss sg13_hv_nmos w=2u l=2.5u      ; 4 uA through the diode
 
 .ends odepix_pdp

@@ -1,14 +1,17 @@
-"""Disturbance of the shared shaper output when a detector is reset by the strobe."""
+"""Disturbance of the shared shaper output when a detector is reset by the strobe, and
+the small lobe that the reset detector takes next."""
 
 from dataclasses import dataclass
 
 import numpy as np
 
-from .hold import flag_rises
+from .chain import step_edges
+from .hold import READ_DELAY, flag_rises, measure_lobe
 from .wave import MeasureError, crossings, value_at, window
 
 TREND = 1e-6                # OUT's trend is fitted over this long before the strobe
 SPAN = 1.5e-6               # and the disturbance searched over this long after it
+LEAD = 0.5e-6               # OUT's level before the small lobe is taken over this long
 
 
 def largest_excursion(time, value, when, lead=TREND, span=SPAN):
@@ -30,13 +33,16 @@ class ResetKick:
     kick: float             # V, signed
     kick_time: float        # s after the strobe
     held: float             # held lobe minus OUT's level before the event, V
-    false_flags: int
+    false_flags: int        # flags after the strobe other than the small lobe's own
+    rearm: float            # end of the reset that the strobe started, s
+    rearm_offset: float     # Ch minus OUT at that time, V
+    small: object           # the small lobe after the strobe, a hold.Lobe
 
 
 def analyse_reset_kick(wave, polarity, level, idle):
-    """One event held by the detector of the given polarity, then one strobe while
-    the other detector is armed. level is the logic threshold; idle is a window
-    before the event that gives OUT's level."""
+    """One large event held by the detector of the given polarity, one strobe while the
+    other detector is armed, then one small event of the same polarity. level is the
+    logic threshold; idle is a window before the first event that gives OUT's level."""
     if polarity not in (1, -1):
         raise MeasureError(f"polarity must be 1 or -1, not {polarity}")
     time = wave.time
@@ -44,6 +50,12 @@ def analyse_reset_kick(wave, polarity, level, idle):
     if len(strobes) != 1:
         raise MeasureError(f"{len(strobes)} strobes in the run, one expected")
     strobe = strobes[0]
+    steps = [when for when, _ in step_edges(time, wave["v(tp_source)"], 1e6)]
+    before = [when for when in steps if when < strobe]
+    after = [when for when in steps if when > strobe]
+    if len(before) != 1 or len(after) != 1:
+        raise MeasureError(f"{len(before)} test steps before the strobe and {len(after)} after, one each expected")
+    small_start = after[0]
 
     own, other = ("p", "n") if polarity > 0 else ("n", "p")
     held_rises = flag_rises(time, wave[f"v(flag{own})"], level, time[0], strobe)
@@ -59,7 +71,24 @@ def analyse_reset_kick(wave, polarity, level, idle):
     held = value_at(time, wave[f"v(hold{own})"], strobe) - baseline
     if polarity * held <= 0:
         raise MeasureError(f"hold{own} holds {held * 1e3:.1f} mV, not a lobe of polarity {polarity}")
-
     kick_at, kick = largest_excursion(time, out, strobe)
-    late = sum(len(flag_rises(time, wave[f"v(flag{side})"], level, strobe, time[-1])) for side in "pn")
-    return ResetKick(strobe, kick, kick_at - strobe, held, late)
+
+    # RE-ARMING
+    ends = [when for when in crossings(time, wave[f"v(rst{own})"], level, -1) if strobe < when < small_start]
+    if not ends:
+        raise MeasureError(f"rst{own} does not fall between the strobe and the small event")
+    rearm = ends[0]
+    rearm_offset = value_at(time, wave[f"v(xchan.xpd{own}.hold)"], rearm) - value_at(time, out, rearm)
+
+    # SMALL LOBE
+    stop = time[-1] - READ_DELAY
+    if stop <= small_start:
+        raise MeasureError("the run ends before the small lobe can be read")
+    small_baseline = float(np.mean(out[window(time, small_start - LEAD, small_start)]))
+    own_rises = flag_rises(time, wave[f"v(flag{own})"], level, strobe, time[-1])
+    other_rises = flag_rises(time, wave[f"v(flag{other})"], level, strobe, time[-1])
+    small = measure_lobe(time, out, wave[f"v(hold{own})"], wave[f"v(flag{own})"], small_baseline,
+                         polarity, small_start, stop, level, own_rises + other_rises)
+    claimed = 1 if small.flag_time is not None else 0
+    late = len(own_rises) - claimed + len(other_rises)
+    return ResetKick(strobe, kick, kick_at - strobe, held, late, rearm, rearm_offset, small)

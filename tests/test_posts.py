@@ -290,6 +290,19 @@ def test_reset_kick_post_known_kick(tmp_path, polarity):
     assert figures["kick_ns"] == pytest.approx(60.0, abs=3.0)
     assert figures["false_flags"] == 0
     assert polarity * figures["held_mv"] > 700
+    assert figures["small_peak_mv"] == pytest.approx(polarity * 20.0, abs=0.02)
+    assert figures["small_hold_err_mv"] == pytest.approx(polarity * 0.5, abs=0.02)
+    assert figures["small_hold_err_rel"] == pytest.approx(0.5, abs=0.02)
+    assert figures["small_flag_delay_ns"] == pytest.approx(150.0, abs=3.0)
+    assert figures["rearm_offset_mv"] == pytest.approx(-60.0, abs=0.1)
+
+
+def test_reset_kick_post_small_lobe_without_flag_fails(tmp_path):
+    from test_kick import rig as kick_rig
+
+    wave = kick_rig(1, small_flag=None)
+    write_wrdata(tmp_path / "reset_kick.dat", wave.time, wave.signals)
+    assert run_post("reset_kick_post.py", tmp_path, SIGNOFF_POL="1") is None
 
 
 def test_reset_kick_post_missing_file_fails(tmp_path):
@@ -301,7 +314,8 @@ def supply_run(step=10e-3, dip=-5e-3, load_step=0.0):
     source = 3.3 + step * np.clip((time - 15e-6) / 100e-9, 0, 1)
     # a fast change of the channel's current, seen through the 1 ohm on v(vdd) only
     vdd = source - load_step * np.clip((time - 25e-6) / 20e-9, 0, 1)
-    out = VBL + dip * np.clip((time - 15e-6) / 2e-6, 0, 1)
+    # the disturbance peaks 2 us after the step and decays, so its largest point is unique
+    out = VBL + dip * np.clip(np.minimum((time - 15e-6) / 2e-6, (23e-6 - time) / 6e-6), 0, 1)
     return time, {"v(xchan.out)": out, "v(vdd)": vdd, "v(vdd_source)": source, "v(vbl)": VBL + vdd / 2 - 1.65,
                   "v(vthp)": 0 * time + 1.665, "v(vthn)": 0 * time + 1.635}
 

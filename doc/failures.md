@@ -387,3 +387,9 @@ Each entry is a fault that a simulation showed in a block or bench, with its cau
 - Seen: in .ci/run of d912579 shaper_stb found no operating point at ss_hot, ss_cold and ff_cold (gmin and source stepping failed, and every measure found nothing), while tt and ff_hot gave their figures.
 - Cause: not traced. The bench has no nodeset table, and the VREF1 filter's node behind about 3 GOhm is the new part since the bench last passed at those corners.
 - Tried: a .nodeset of the filtered node at VREF1 in both shaper instances; ss_hot and ff_cold still failed, so it was not kept. The rows stay in signoff/pending.
+
+## Small lobe lost after a strobe
+- Seen: with 80 fC held, strobed, and a 2 fC lobe of the same polarity 4 us after the strobe (reset_kick), the small lobe raised no flag at tt for pol 1, and at ss_hot for pol -1. The strobe's reset, four clocks, left PDP's Ch 61 mV above OUT at tt, and the one-way device cannot pull it down, so a smaller lobe is never tracked and pkf never rises. In the detectors alone (ideal 800 mV lobe, then 100 ns of rst) PDP's Ch stayed 56 to 91 mV above in at every corner and PDN's 36 mV below at ss_hot.
+- Cause: outside reset the clamp's gate sat at vdd, and in rst it fell on the replica's 1 uA for about 30 ns before the clamp conducted. The clamp then discharged Ch as a source follower whose current fell as the step shrank, and the last 100 mV approached the 125 nA reset equilibrium with a time constant of several hundred ns.
+- Tried: the replica running in every phase, with the clamp's drain switched. Ch was back in time, but the clamp's channel sat on Ch and took charge from it as OUT fell after the peak, so 80 fC was held 34 mV short at tt (pdh). A clamp 32 um wide with the one-way device's reset current doubled again brought the reset level to 8 mV from in at ss_cold, so the current was not raised further.
+- Fix: the replica runs in every phase, so the clamp's gate waits one Vsg below in, and a switch joins Ch to the clamp's source only in rst, so its channel charge stays off Ch. The clamp is 32 um wide and the one-way device carries about 3 uA (PDP) and 7 uA (PDN) into it in rst. After the strobe's reset PDP's Ch is 55 to 129 mV below OUT and PDN's 53 to 133 mV above, and the 2 fC lobe is held within 0.70 of the allowance and flagged 99 to 182 ns after its peak at every corner (reset_kick). The rows rearm_hold_error and rearm_flag_delay hold the case.
