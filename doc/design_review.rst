@@ -351,3 +351,21 @@ figures below are from the extracted core with the other blocks' schematics, at 
      - The attempts are recorded in doc/failures.md. The enc row is met and off the pending
        list.
      - signoff/pending.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - LF1
+     - critical
+     - 2 fC lost after a strobed 80 fC lobe: Ch left beyond OUT.
+     - Clamp gate biased always; Ch switched to the clamp in reset.
+     - rearm_hold_error, rearm_flag_delay (reset_kick): met at every corner.

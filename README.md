@@ -33,13 +33,14 @@ corner are in signoff/pending with their reasons and attempts.
 | enc | 250 e at 85 C | 173.6 e at tt, 181.7 e at ss_hot, 166.8 e at ff_hot | `sim enc` |
 | enc_stretch (stretch) | 180 e | missed at ss_hot by 1.7 e | `sim enc` |
 | enc_low (project) | 75 e below 30 kHz | 56.5 to 60.8 e | `sim enc` |
-| hold_error | 1.0 x allowance | 0.021 to 0.711, worst the 2 fC positive point at ff_hot | `sim pdh` |
-| flag_delay | 0 to 500 ns | 99.6 to 195.8 ns | `sim pdh` |
-| power | 3.3 mW at tt | 3.177 mW from VDD, VDDIN and VDDD | `sim chain --corner tt` |
+| hold_error | 1.0 x allowance | 0.021 to 0.714, worst the 2 fC positive point at ff_hot | `sim pdh` at the five corners, commit 081c7a5 |
+| flag_delay | 0 to 500 ns | 98.7 to 195.2 ns | `sim pdh` at the five corners, commit 081c7a5 |
+| power | 3.3 mW at tt | 3.179 mW from VDD, VDDIN and VDDD | `sim chain --corner tt`, commit 081c7a5 |
 | trim_offset | +-2 mV | -1.29 to +1.20 mV over 20 seeds and -20, 27, 85 C (schematic) | `sim trim --corner tt` |
 | csa_pm, lc_pm | 55 deg | at least 99.4 and 70.1 deg over 0.5 to 3 pF | `sim csa_stb` |
 | supply_step (project) | +-7.5 mV | 3.38 to 4.26 mV | `sim supply` |
-| reset_kick, reset_kick_flags (project) | +-7.5 mV, no flag | -1.25 to +0.95 mV, no flag at any corner | `sim reset_kick` |
+| reset_kick, reset_kick_flags (project) | +-7.5 mV, no flag | -0.56 to +0.88 mV, no flag at any corner | `sim reset_kick` at the five corners, commit 081c7a5 |
+| rearm_hold_error, rearm_flag_delay (project) | 1.0 x allowance, 0 to 500 ns | 2 fC 4 us after a strobe of 80 fC: 0.05 to 0.70 of the allowance, 98.5 to 182.1 ns | `sim reset_kick` at the five corners, commit 081c7a5 |
 | compression (project) | +-1 % | pol 1 -1.89 % (ss_cold) to -13.68 % (ff_hot), missed (signoff/pending) | `sim gain` |
 | afterpulse_shift (project) | +-2 mV | -0.204 mV | `sim afterpulse --corner tt` |
 | overload (stretch) | 20 us | 4.54 to 5.40 us | `sim overload` |

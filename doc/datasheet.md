@@ -47,7 +47,17 @@ FLAGP and FLAGN.
 - STROBE is synchronised inside the sequencer, and its rising edge releases both polarities on
   the same clock. Its high and low times must each be at least two clock periods. Holding it
   high does not clear an event that is held later.
-- A detector that qualifies but finds no peak within 5 us is re-armed.
+- A strobe resets the held detector for four clock periods. The reset starts two or three
+  clocks after STROBE rises, by its phase against CLK, so it ends 125 to 175 ns after STROBE
+  (156 ns in the benches, at every corner), and the detector is armed once its discriminator
+  has also been low for four clocks. The reset brings Ch back from any held level up to 80 fC to its
+  reset level beyond OUT, on the side away from the detector's lobe (55 to 129 mV below OUT
+  for PDP, 53 to 133 mV above it for PDN), and the track loop then brings Ch to OUT, within
+  1 mV, 75 to 475 ns after the reset ends. A 2 fC lobe 4 us after the strobe is held and
+  flagged as a first event is (rows rearm_hold_error and rearm_flag_delay). These figures are
+  from `sim reset_kick` at the five corners (extracted CSA core), tabled under Peak detectors.
+- A detector that qualifies but finds no peak within 5 us is reset in the same way and
+  re-armed.
 
 ## Power-up
 
@@ -261,57 +271,59 @@ peaking 1 us after their start, and holds 100 ns after each flag.
 
 A positive PDN figure is a negative lobe held short. At ss_hot the detectors before the split
 diode gave -0.59 mV (PDP) and +1.38 mV (PDN) on the 100 mV lobe and -4.50 and +7.45 mV on the
-800 mV lobe (`sim pd_tran --corner ss_hot`). Through the whole channel, on the extracted CSA
-core:
+800 mV lobe (`sim pd_tran --corner ss_hot`). Through the whole channel, on the extracted CSA core, one event after RST_N (`sim pdh --corner
+CORNER`, at every corner with the present reset clamp):
 
-| Run | Charge, polarity | Peak | Held error | Of the allowance | Flag delay |
+| Corner | Charge | pol 1: peak, held error, allowance, flag delay | pol -1: peak, held error, allowance, flag delay |
+|---|---|---|---|
+| tt | 2 fC | 19.95 mV, +0.17 mV, 0.17, 140.2 ns | -19.76 mV, -0.24 mV, 0.24, 158.3 ns |
+|  | 10 fC | 99.55 mV, -0.02 mV, 0.02, 161.2 ns | -99.58 mV, +0.18 mV, 0.18, 187.0 ns |
+|  | 80 fC | 777.26 mV, -0.50 mV, 0.06, 168.7 ns | -801.70 mV, +2.26 mV, 0.28, 163.5 ns |
+| ss_hot | 2 fC | 19.80 mV, +0.10 mV, 0.10, 98.7 ns | -19.64 mV, -0.04 mV, 0.04, 166.5 ns |
+|  | 10 fC | 98.82 mV, -0.17 mV, 0.17, 144.6 ns | -98.92 mV, +0.61 mV, 0.61, 194.5 ns |
+|  | 80 fC | 773.72 mV, -0.99 mV, 0.13, 159.6 ns | -799.46 mV, +3.63 mV, 0.45, 170.0 ns |
+| ss_cold | 2 fC | 19.63 mV, +0.08 mV, 0.08, 105.8 ns | -19.48 mV, -0.11 mV, 0.11, 149.4 ns |
+|  | 10 fC | 98.10 mV, -0.10 mV, 0.10, 152.6 ns | -98.11 mV, +0.31 mV, 0.31, 177.7 ns |
+|  | 80 fC | 769.94 mV, -0.71 mV, 0.09, 148.5 ns | -788.92 mV, +2.19 mV, 0.28, 151.0 ns |
+| ff_hot | 2 fC | 20.46 mV, +0.71 mV, 0.71, 168.6 ns | -20.22 mV, -0.58 mV, 0.58, 182.9 ns |
+|  | 10 fC | 102.08 mV, +0.36 mV, 0.35, 189.5 ns | -102.08 mV, -0.07 mV, 0.07, 191.1 ns |
+|  | 80 fC | 707.59 mV, -0.18 mV, 0.03, 172.2 ns | -821.99 mV, +2.27 mV, 0.28, 195.2 ns |
+| ff_cold | 2 fC | 20.36 mV, +0.28 mV, 0.28, 162.4 ns | -20.18 mV, -0.40 mV, 0.40, 181.1 ns |
+|  | 10 fC | 101.74 mV, +0.15 mV, 0.15, 183.5 ns | -101.67 mV, -0.15 mV, 0.14, 185.3 ns |
+|  | 80 fC | 737.52 mV, -0.82 mV, 0.11, 183.9 ns | -816.15 mV, +1.37 mV, 0.17, 185.8 ns |
+
+The peak flag follows the true peak by 98.7 to 195.2 ns (row flag_delay, 0 to 500 ns), and the
+worst held error is 0.71 of the allowance, on the 2 fC positive lobe at ff_hot, which is held
+slightly above its peak. In the chain at tt (`sim chain --corner tt`, extracted CSA core) the
+20 fC collected pulse, the positive lobe of the bipolar transient (107.99 mV, about 300 ns
+wide) and its negative lobe are held within 0.08, 0.34 and 0.02 of the allowance, flagged 152
+to 173 ns after their peaks, with no false flag.
+
+From 0.5 us after the flag to the end of the pdh runs (5.8 us), HOLDP and HOLDN move by at
+most 13.3 uV at tt and 40.7 uV at ff_hot.
+
+The detector's reset pulls Ch through a switch into a clamp whose gate waits one Vsg below
+OUT (above it in PDN), set by a replica that runs in every phase. In rst the one-way device
+drives about 3 uA (PDP) or 7 uA (PDN) into the clamp, so Ch settles beyond OUT, on the side
+away from its lobe, within the four clocks of the sequencer's least reset. The table gives Ch
+against OUT when the strobe's reset ends, after 80 fC of the detector's own polarity
+(`sim reset_kick --corner CORNER`, extracted CSA core, with Ch saved). The same runs give OUT's
+disturbance at the strobe, while the other detector is armed (row reset_kick), and the 2 fC
+lobe of the same polarity 4 us after the strobe (rows rearm_hold_error and rearm_flag_delay).
+
+| Corner | PDP: Ch - OUT | PDN: Ch - OUT | OUT at the strobe, PDP / PDN | 2 fC lobe held, of the allowance, PDP / PDN | its flag delay, PDP / PDN |
 |---|---|---|---|---|---|
-| `sim pdh --corner tt` | 2 fC, pol 1 | 21.61 mV | +0.16 mV | 0.16 | 135.1 ns |
-| `sim pdh --corner tt` | 2 fC, pol -1 | -21.03 mV | -0.25 mV | 0.25 | 162.5 ns |
-| `sim pdh --corner tt` | 10 fC, pol 1 | 106.76 mV | -0.02 mV | 0.02 | 148.8 ns |
-| `sim pdh --corner tt` | 10 fC, pol -1 | -106.23 mV | +0.18 mV | 0.17 | 173.7 ns |
-| `sim pdh --corner tt` | 80 fC, pol 1 | 793.92 mV | -0.70 mV | 0.09 | 164.6 ns |
-| `sim pdh --corner tt` | 80 fC, pol -1 | -854.99 mV | +2.33 mV | 0.27 | 175.3 ns |
-| `sim pdh --corner ss_hot` | 2 fC, pol 1 | 22.91 mV | +0.04 mV | 0.04 | 137.2 ns |
-| `sim pdh --corner ss_hot` | 2 fC, pol -1 | -23.16 mV | -0.12 mV | 0.12 | 173.6 ns |
-| `sim pdh --corner ss_hot` | 10 fC, pol 1 | 114.17 mV | -0.26 mV | 0.23 | 148.3 ns |
-| `sim pdh --corner ss_hot` | 10 fC, pol -1 | -115.08 mV | +0.72 mV | 0.63 | 183.3 ns |
-| `sim pdh --corner ss_hot` | 80 fC, pol 1 | 870.85 mV | -1.40 mV | 0.16 | 152.2 ns |
-| `sim pdh --corner ss_hot` | 80 fC, pol -1 | -928.45 mV | +4.47 mV | 0.48 | 174.1 ns |
-| `sim pdh --corner ff_hot` | 2 fC, pol 1 | 19.64 mV | +0.70 mV | 0.70 | 166.7 ns |
-| `sim pdh --corner ff_hot` | 2 fC, pol -1 | -19.22 mV | -0.52 mV | 0.52 | 202.4 ns |
-| `sim pdh --corner ff_hot` | 10 fC, pol 1 | 97.38 mV | +0.29 mV | 0.29 | 174.4 ns |
-| `sim pdh --corner ff_hot` | 10 fC, pol -1 | -96.89 mV | -0.01 mV | 0.01 | 200.0 ns |
-| `sim pdh --corner ff_hot` | 80 fC, pol 1 | 727.80 mV | -0.84 mV | 0.12 | 173.0 ns |
-| `sim pdh --corner ff_hot` | 80 fC, pol -1 | -780.77 mV | +2.52 mV | 0.32 | 179.5 ns |
-| `sim pdh --corner ff_cold` | 10 fC, pol -1 | -96.25 mV | -0.22 mV | 0.22 | 169.6 ns |
-| `sim pdh --corner ff_cold` | 80 fC, pol -1 | -773.17 mV | +1.10 mV | 0.14 | 170.9 ns |
-| `sim pdh --corner ss_cold` | 10 fC, pol -1 | -120.83 mV | +0.29 mV | 0.24 | 169.5 ns |
-| `sim pdh --corner ss_cold` | 80 fC, pol -1 | -918.42 mV | +2.25 mV | 0.24 | 152.3 ns |
-
-Before the change the same runs gave 0.90 and 1.70 of the allowance at ss_hot and 10 fC
-(pol 1 and -1) and 1.05 at ff_hot and 80 fC, pol -1. The 2 fC lobes are held slightly above
-their peak, as before the change (at ff_hot +0.65 and -0.38 mV before, +0.70 and -0.52 mV now).
-The other points of ff_cold and ss_cold have not been run since the change. The peak flag
-follows the true peak by 135 to 202 ns in these runs (row flag_delay, 0 to
-500 ns). In the chain at tt (`sim chain --corner tt`, extracted CSA core) the 20 fC collected
-pulse, the positive lobe of the bipolar transient (110.55 mV, about 300 ns wide) and its
-negative lobe are held within 0.08, 0.31 and 0.05 of the allowance, flagged 148 to 179 ns after
-their peaks, with no false flag. Before the split diode the positive lobe was held 1.70 mV low
-(1.54 of the allowance).
-
-From 0.5 us after the flag to the end of the pdh runs at tt (5.8 us), HOLDP and HOLDN move by
-at most 3.2 uV. A strobe that resets a detector holding 80 fC moves OUT by -1.23 mV (PDP) and
-+0.85 mV (PDN), with no false flag (`sim reset_kick --corner tt`, extracted CSA core), against
--1.2 and +0.8 mV before the change. In reset the clamp now leaves Ch 53 mV (PDP) and 45 mV (PDN)
-from the input, against 89 and 74 mV, because the one-way device carries more of the diode's
-reset current (the pd_tran deck at ss_hot, run by hand with Ch saved, detectors alone).
+| tt | -101.8 mV | +93.0 mV | +0.44 / +0.55 mV | 0.16 / 0.25 | 139.8 / 157.8 ns |
+| ss_hot | -76.7 mV | +88.5 mV | +0.36 / -0.51 mV | 0.10 / 0.05 | 98.5 / 165.9 ns |
+| ss_cold | -55.2 mV | +53.5 mV | +0.30 / -0.46 mV | 0.08 / 0.12 | 105.1 / 149.1 ns |
+| ff_hot | -128.9 mV | +133.1 mV | -0.56 / +0.88 mV | 0.70 / 0.61 | 168.5 / 182.1 ns |
+| ff_cold | -110.7 mV | +99.4 mV | -0.51 / +0.68 mV | 0.27 / 0.42 | 161.9 / 180.8 ns |
 
 ## Power
 
-The analog channel draws 3.177 mW at tt, 3.3 V and 27 C, idle, from VDD, VDDIN and VDDD
-(`sim chain --corner tt`, .ci/run of d912579, extracted CSA core), against the specification's
-3.3 mW. The chain bench gives 2.78 to 2.82 mW at ss and 3.58 to 3.64 mW at ff. The sequencer's own supply current is not included,
+The analog channel draws 3.179 mW at tt, 3.3 V and 27 C, idle, from VDD, VDDIN and VDDD
+(`sim chain --corner tt`, commit 081c7a5, extracted CSA core), against the specification's
+3.3 mW. The chain bench gives 2.78 to 2.83 mW at ss and 3.58 to 3.65 mW at ff (same commit). The sequencer's own supply current is not included,
 because d_cosim draws none; it will come from the flow's power report.
 
 ## Not run yet
