@@ -49,7 +49,8 @@ corner are in signoff/pending with their reasons and attempts.
 | powerup_time, powerup_in, powerup_vref1 (project) | 2 ms | every corner stops in the run (signoff/pending) | `sim powerup` |
 | pd_pm, disc_delay | 55 deg, 50 ns | met at every corner; figures in the run's report | `sim pd_stb`, `sim disc_delay` |
 | shaper_pm, blh_pm, blh_fast_pm, peaking_time | 55 deg, 900 to 1100 ns | met at tt and ff_hot (at least 67.7, 89.8 deg; 977.6 and 1006.2 ns); no operating point at ss_hot, ss_cold and ff_cold (signoff/pending) | `sim shaper_stb` |
-| inl, model_agreement, logic and flow rows | | not built | |
+| inl | 0.5 % of full scale, on the model | the model is not built, but the transistors already miss it: 80 fC is held up to 13.68 % below eight times 10 fC (compression row), about 4 % of full scale by the 0.3 % per 1 % relation of that row (signoff/pending) | `sim gain` |
+| model_agreement, logic and flow rows | | not built | |
 
 The noise budget by block and band is in the datasheet (doc/datasheet.md, "Noise").
 

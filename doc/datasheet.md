@@ -23,12 +23,12 @@ doc/plot_chain.py.
 | in | input | vddin - 0.66 V at tt | detector anode, 0.5 to 3 pF, 0 to 6 nA of leakage drawn out |
 | tp | input | any DC | test pulse through 200 fF |
 | iref | input | about 0.92 V | 10 uA bias current into the pin |
-| vbl | output | vdd / 2 | baseline reference; OUT rests here |
-| vthp, vthn | input | vdd/2 + and - the threshold | discriminator thresholds, high impedance |
+| vbl | output | vdd/2 + 1.1 to 1.7 mV | baseline reference; OUT rests about 1 mV above it (see Operation) |
+| vthp, vthn | input | OUT's rest + and - the threshold | discriminator thresholds, high impedance; 15 mV for 2 fC events (see Operation) |
 | trimp<4:0>, trimn<4:0> | input | 0 or vdd | threshold trim, (code - 16) x 2 mV x vdd / 3.3 V |
 | gtrim<2:0> | input | 0 or vdd | gain trim, code 4 nominal, G3 = 62 / (35 - code) |
 | ptrim<3:0> | input | 0 or vdd | peaking-time trim, code 5 nominal, shaper time constants x (10 + code) / 15 |
-| holdp, holdn | output | OUT's range | held peaks, valid while the flag is high, 2 pF load |
+| holdp, holdn | output | OUT's range | held peaks, valid while the flag is high; at least 2 pF to ground, which the hold buffer needs |
 | rst_n | input | 0 or vddd | low holds both detectors in reset, whatever rstp and rstn do, and puts the baseline holder in fast settle |
 | ph2p, rstp, ph2n, rstn | input | 0 or vddd | from the sequencer, shifted to vdd inside |
 | discp, discn, pkfp, pkfn | output | 0 or vddd | to the sequencer |
@@ -39,9 +39,24 @@ FLAGP and FLAGN.
 ## Operation
 
 - RST_N must be held low for at least 2 ms after power-up (see Power-up below).
-- Thresholds are set at vdd/2 plus or minus the threshold, and OUT rests within 1 mV of vdd/2.
-  A detector is armed only after its discriminator has been low for four clocks, so a pulse
+- OUT rests a few millivolts above vdd/2. In the chain runs of commit 081c7a5 (every corner,
+  without mismatch) it rests 0.76 to 1.30 mV above VBL before the first event (the printed
+  baseline_minus_vbl_mv) and VBL 1.1 to 1.7 mV above vdd/2 (read from the same runs'
+  waveforms), so OUT is 2.0 to 2.4 mV above vdd/2 then and 2.6 to 3.0 mV above it 16 us
+  later, at the end of those runs. Device mismatch adds the offsets of the VBL buffer and of
+  the baseline holder and moves OUT's rest further from vdd/2. The discriminator trim is
+  searched on the discriminator alone and does not cover that, so a 2 fC lobe can miss a
+  threshold set from vdd/2. Set the thresholds from OUT's own rest level, or search the trim
+  with the channel connected.
+- The rows are met with VTHP and VTHN at vdd/2 + and - 15 mV, which is 12.6 to 13.0 mV above
+  and 17.0 to 17.4 mV below OUT's rest in those runs. A 2 fC lobe peaks near 20 mV (19.5 to
+  20.5 mV in `sim pdh` at the five corners), so a threshold much larger than 15 mV from OUT's
+  rest loses the 2 fC events.
+- A detector is armed only after its discriminator has been low for four clocks, so a pulse
   still above threshold at the end of a reset is not held.
+- HOLDP and HOLDN need at least 2 pF to ground. The hold buffer's phase margin (pd_stb, 68.6
+  deg or more in the hold phase) is shown with 2 pF only. A lighter load lowers it and can
+  make the buffer ring or oscillate (no run here has less than 2 pF).
 - A lobe is held when its discriminator has fired and the detector's peak flag rises. The held
   value is read from HOLDP or HOLDN while the flag is high.
 - STROBE is synchronised inside the sequencer, and its rising edge releases both polarities on
@@ -68,8 +83,14 @@ RST_N must be held low from power-up until at least 2 ms after VDD, VDDIN and VD
 their levels. While it is low, both detectors are held in reset and the baseline holder runs in
 a fast-settle mode, in which it drives its integrator with up to 100 nA and its loop crosses
 over near 20 kHz instead of 45 Hz. When RST_N rises, the holder returns to its normal loop and
-OUT steps by at most 0.12 mV. OUT, IN and VREF1 are then settled, and the channel can take
-events.
+OUT steps by at most 0.12 mV.
+
+The channel is not settled 2 ms after power-up. The leakage compensation's integrator is
+10 pF, charged by the transconductor's tail of about 0.13 nA, so it slews at about 13 V/s and
+needs some 40 ms for each half volt it has to move after the supply ramp. We therefore expect
+the leakage loop to need tens of milliseconds after power-up (an estimate from the netlist's
+values, not a simulation), and until it has settled Mf, not the compensation, carries the
+detector's leakage. VREF1's filter, about 1 Hz once RST_N is high, is not shown settled either.
 
 | Corner | OUT within 2 mV of VBL | IN within 2 mV | VREF1 within 2 mV | OUT step at RST_N release |
 |---|---|---|---|---|
@@ -101,7 +122,11 @@ a test would do, one polarity at a time (`sim calibrate --at temp=27`):
 - The gain code is the one whose gain 62 / (35 - code) lands nearest 10 mV/fC. The PTRIM code
   leaves the gain nearly alone, so the same pulse serves whatever peaking-time code is chosen.
 - The peaking-time code is the one whose predicted peak lies nearest 1.0 us. The code switches
-  R2, the T capacitor, C4 and C3 together. A part that no code brings within 10 % of 1.0 us
+  R2, the T capacitor, C4 and C3 together, which scales every shaper time constant by
+  (10 + code) / 15. The CSA's rise and the amplifiers' own poles add about 160 ns that the code
+  does not scale, so the predicted peak at a code is 160 ns plus the rest of the measured peak
+  scaled by (10 + code) / (10 + measured code). The script (odepix_meas/peaking.py) takes the
+  ratio from the R2 string's own resistances, which follow (10 + code) within 0.1 %. A part that no code brings within 10 % of 1.0 us
   fails.
 - A held pulse through the whole channel at both codes confirms them.
 
@@ -329,7 +354,10 @@ because d_cosim draws none; it will come from the flow's power report.
 ## Not run yet
 
 - The behavioural model, INL and model agreement, the sequencer's self-checking bench, reset
-  test and flow, and the planted model and logic faults.
+  test and flow, and the planted model and logic faults. The transistors already miss the INL
+  row: they hold 80 fC up to 13.68 % below eight times 10 fC (pol 1, ff_hot, row compression),
+  and a 1 % quadratic compression is about 0.3 % of full scale, so the channel's INL is several
+  times the specification's 0.5 % of full scale.
 - Mismatch runs of the whole channel; only the discriminator trim has seeds.
 - The power-up figures on the present circuit: every corner's power-up run stops in the supply
   ramp, and the settling of the VREF1 and VBL filters after RST_N rises is not shown.
