@@ -7,8 +7,8 @@ sys.path.insert(0, os.getcwd())
 
 from odepix_meas.post import run, run_data  # noqa: E402
 from odepix_meas.chain import analyse_chain  # noqa: E402
+from odepix_meas.hold import print_held  # noqa: E402
 from odepix_meas.peaking import arrival_time  # noqa: E402
-from odepix_meas.wave import MeasureError  # noqa: E402
 
 IDLE = (1.5e-6, 1.95e-6)
 
@@ -25,12 +25,7 @@ def main():
     arrival = arrival_time(wave.time, wave["i(vsense)"], event.start - 0.1e-6, event.start + 0.1e-6)
     print(f"tpeak_ns = {(lobe.peak_time - arrival) * 1e9:.1f}")
     print(f"false_flags = {result.false_flags}")
-    if lobe.flag_time is None:
-        raise MeasureError("the flag never rose")
-    print(f"held_mv = {lobe.held * 1e3:.3f}")
-    print(f"hold_err_mv = {lobe.hold_error * 1e3:.3f}")
-    print(f"hold_err_rel = {lobe.hold_error_relative:.4f}")
-    print(f"flag_delay_ns = {lobe.flag_delay * 1e9:.1f}")
+    print_held(lobe)
     print(f"gain_mv_fc = {abs(lobe.held) / abs(event.charge) * 1e-12:.4f}")
 
 

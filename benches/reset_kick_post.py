@@ -8,7 +8,7 @@ sys.path.insert(0, os.getcwd())
 
 from odepix_meas.kick import analyse_reset_kick  # noqa: E402
 from odepix_meas.post import run, run_data  # noqa: E402
-from odepix_meas.wave import MeasureError  # noqa: E402
+from odepix_meas.hold import print_held  # noqa: E402
 
 IDLE = (1.5e-6, 1.95e-6)
 
@@ -26,12 +26,7 @@ def main():
     print(f"rearm_offset_mv = {result.rearm_offset * 1e3:.2f}")
     small = result.small
     print(f"small_peak_mv = {small.peak * 1e3:.3f}")
-    if small.flag_time is None:
-        raise MeasureError("the small lobe after the strobe raised no flag")
-    print(f"small_held_mv = {small.held * 1e3:.3f}")
-    print(f"small_hold_err_mv = {small.hold_error * 1e3:.3f}")
-    print(f"small_hold_err_rel = {small.hold_error_relative:.4f}")
-    print(f"small_flag_delay_ns = {small.flag_delay * 1e9:.1f}")
+    print_held(small, "small_")
 
 
 if __name__ == "__main__":

@@ -69,3 +69,14 @@ def measure_lobe(time, shaper, hold, flag, baseline, polarity, start, stop, flag
 
 def flag_rises(time, flag, level, start, stop):
     return [when for when in crossings(time, flag, level, 1) if start <= when <= stop]
+
+
+def print_held(lobe, prefix=""):
+    """Print a lobe's held value, its error against the peak and its flag delay, each figure
+    name led by prefix. A lobe whose flag never rose fails."""
+    if lobe.flag_time is None:
+        raise MeasureError(f"{prefix or 'the '}lobe raised no flag")
+    print(f"{prefix}held_mv = {lobe.held * 1e3:.3f}")
+    print(f"{prefix}hold_err_mv = {lobe.hold_error * 1e3:.3f}")
+    print(f"{prefix}hold_err_rel = {lobe.hold_error_relative:.4f}")
+    print(f"{prefix}flag_delay_ns = {lobe.flag_delay * 1e9:.1f}")
