@@ -41,7 +41,7 @@ corner are in signoff/pending with their reasons and attempts.
 | supply_step (project) | +-7.5 mV | 3.38 to 4.26 mV | `sim supply` |
 | reset_kick, reset_kick_flags (project) | +-7.5 mV, no flag | -0.56 to +0.88 mV, no flag at any corner | `sim reset_kick` at the five corners, commit 081c7a5 |
 | rearm_hold_error, rearm_flag_delay (project) | 1.0 x allowance, 0 to 500 ns | 2 fC 4 us after a strobe of 80 fC: 0.05 to 0.70 of the allowance, 98.5 to 182.1 ns | `sim reset_kick` at the five corners, commit 081c7a5 |
-| compression (project) | +-1 % | pol 1 -1.89 % (ss_cold) to -13.68 % (ff_hot), missed (signoff/pending) | `sim gain` |
+| compression (project) | +-1 % | pol 1 -1.91 % (ss_cold) to -13.71 % (ff_hot), pol -1 +1.20 % at ss_hot, missed (signoff/pending) | `sim gain`, .ci/run of f7e4556 |
 | afterpulse_shift (project) | +-2 mV | -0.204 mV | `sim afterpulse --corner tt` |
 | overload (stretch) | 20 us | 4.54 to 5.40 us | `sim overload` |
 | replica_swing, pole_zero_tail (project) | 0.1 mV, +-0.2 % | at most 1 uV; tail 0.007 to 0.125 % | `sim csa_stb` |
@@ -49,7 +49,7 @@ corner are in signoff/pending with their reasons and attempts.
 | powerup_time, powerup_in, powerup_vref1 (project) | 2 ms | every corner stops in the run (signoff/pending) | `sim powerup` |
 | pd_pm, disc_delay | 55 deg, 50 ns | met at every corner; figures in the run's report | `sim pd_stb`, `sim disc_delay` |
 | shaper_pm, blh_pm, blh_fast_pm, peaking_time | 55 deg, 900 to 1100 ns | met at tt and ff_hot (at least 67.7, 89.8 deg; 977.6 and 1006.2 ns); no operating point at ss_hot, ss_cold and ff_cold (signoff/pending) | `sim shaper_stb` |
-| inl | 0.5 % of full scale, on the model | the model is not built, but the transistors already miss it: 80 fC is held up to 13.68 % below eight times 10 fC (compression row), about 4 % of full scale by the 0.3 % per 1 % relation of that row (signoff/pending) | `sim gain` |
+| inl | 0.5 % of full scale, on the model | the model is not built, but the transistors already miss it: 80 fC is held up to 13.71 % below eight times 10 fC (compression row), about 4 % of full scale by the 0.3 % per 1 % relation of that row (signoff/pending) | `sim gain`, .ci/run of f7e4556 |
 | model_agreement, logic and flow rows | | not built | |
 
 The noise budget by block and band is in the datasheet (doc/datasheet.md, "Noise").
@@ -115,12 +115,10 @@ the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 item is listed in signoff/pending with its reason. ngspice 45 with Icarus Verilog for d_cosim,
 Python 3 with numpy and scipy, and GNU make are used as well.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 62.3 minutes of wall time on 8 cores
-(commit d912579) and 411 core-minutes of user time. The core's configuration ended SIGNOFF PASS and the channel's
-SIGNOFF FAIL, on the four shaper_stb rows alone (no operating point at ss and ff_cold), which were
-not yet listed. They are listed since, and the other failing items of that run are exactly those of
-signoff/pending, so the same run is expected to end SIGNOFF OPEN; that was not run again. The CPU time is well over the 200 core-minutes that a 2-core machine can give within
-CI's 120 minutes; the pdh, gain, reset_kick and power-up benches take most of it.
+The whole `.ci/run` on a clean clone with an empty HOME took 62.9 minutes of wall time on 8 cores
+(commit f7e4556) and 422 core-minutes of user time. The core's configuration ended SIGNOFF PASS
+and the channel's SIGNOFF OPEN: every failing item is on signoff/pending. The CPU time is well
+over the 200 core-minutes that a 2-core machine can give within CI's 120 minutes; the pdh, gain, reset_kick and power-up benches take most of it.
 
 ## Layout of the repository
 

@@ -355,7 +355,8 @@ because d_cosim draws none; it will come from the flow's power report.
 
 - The behavioural model, INL and model agreement, the sequencer's self-checking bench, reset
   test and flow, and the planted model and logic faults. The transistors already miss the INL
-  row: they hold 80 fC up to 13.68 % below eight times 10 fC (pol 1, ff_hot, row compression),
+  row: they hold 80 fC up to 13.71 % below eight times 10 fC (pol 1, ff_hot, row compression,
+  .ci/run on a clean clone of f7e4556),
   and a 1 % quadratic compression is about 0.3 % of full scale, so the channel's INL is several
   times the specification's 0.5 % of full scale.
 - Mismatch runs of the whole channel; only the discriminator trim has seeds.
