@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .chain import step_edges
-from .hold import READ_DELAY, flag_rises, measure_lobe
+from .hold import READ_DELAY, Lobe, flag_rises, measure_lobe
 from .wave import MeasureError, crossings, value_at, window
 
 TREND = 1e-6                # OUT's trend is fitted over this long before the strobe
@@ -36,7 +36,7 @@ class ResetKick:
     false_flags: int        # flags after the strobe other than the small lobe's own
     rearm: float            # end of the reset that the strobe started, s
     rearm_offset: float     # Ch minus OUT at that time, V
-    small: object           # the small lobe after the strobe, a hold.Lobe
+    small: Lobe             # the small lobe after the strobe
 
 
 def analyse_reset_kick(wave, polarity, level, idle):
